@@ -1,0 +1,162 @@
+// Self-checking bench of the self-test sequencer (Icarus).
+//
+// A behavioural stand-in for the analog loop turns each step's tone level into the
+// comparator's verdict: the level at the rectifier is the tone (dB, relative to the
+// screen level that puts the 0 dB step 8 dB above the threshold) less the step's
+// attenuation plus a gain error; the verdict is 1 when it clears the threshold, and 0
+// in the tone-off step unless the detector is stuck. The verdict changes just after
+// CLK's rising edge, as the comparator's does. Each case checks SIG, PASS and DONE
+// against the pass rule, and the input orders of the design review (TEST_EN and RST_N
+// near a CLK edge, power-up with RST_N high, TEST_EN low in mid-run, the clock stopped
+// as TEST_EN falls). It prints `failures = N` and `unknown_outputs = N`: the number of
+// checks missed, and of output samples that were X or Z after the reset was first
+// asserted.
+`timescale 1ns / 10ps
+
+module sequencer_tb;
+  logic clk = 1'b0, clk_on = 1'b1;
+  logic rst_n, test_en, verdict = 1'b0;  // unknown at power-up
+  logic a0, a1, tone, ten, pass, done;
+  logic [4:0] sig;
+  int failures = 0, unknowns = 0, checks = 0;
+  bit watch = 1'b0;
+
+  sequencer dut (.*);
+
+  always #10 if (clk_on) clk = ~clk;  // 50 MHz while running
+
+  // Stand-in for tone, attenuator, mixer, rectifier and comparator.
+  real tone_db = 0.0;  // tone relative to the screen level
+  real gain_db = 0.0;  // gain error of the mixer
+  bit stuck_hi = 1'b0, dead = 1'b0;
+  real level;
+  always @(posedge clk) begin
+    level = tone_db + gain_db - 3.0 * (2 * a1 + a0) + 8.0;  // dB above the threshold
+    verdict <= #0.5 stuck_hi ? 1'b1 : (dead || !tone || !ten) ? 1'b0 : (level > 0.0);
+  end
+
+  // Any X or Z on an output after the reset was first asserted.
+  always @(clk or a0 or a1 or tone or ten or pass or done or sig)
+    // (a reduction is X on any X or Z bit; Icarus mis-reads $isunknown of a concatenation)
+    if (watch && (^{a0, a1, tone, ten, pass, done, sig}) === 1'bx) begin
+      if (unknowns == 0) $display("first unknown output at %0t", $time);
+      unknowns++;
+    end
+
+  task automatic check(input string what, input logic cond);
+    checks++;
+    if (!cond) begin
+      failures++;
+      $display("MISS %s at %0t: sig=%b pass=%b done=%b ten=%b tone=%b", what, $time, sig, pass, done,
+               ten, tone);
+    end
+  endtask
+
+  task automatic run_test(input string what, input logic [4:0] want_sig, input logic want_pass);
+    @(negedge clk);
+    test_en = 1'b1;
+    repeat (70) @(posedge clk);
+    #1;
+    check({what, ": done"}, done === 1'b1);
+    check({what, ": sig"}, sig === want_sig);
+    check({what, ": pass"}, pass === want_pass);
+    check({what, ": test hardware off"}, ten === 1'b0 && tone === 1'b0);
+    @(negedge clk);
+    test_en = 1'b0;
+    #1;
+    check({what, ": cleared at TEST_EN fall"}, done === 1'b0 && pass === 1'b0 && sig === 5'b0);
+    repeat (3) @(posedge clk);
+  endtask
+
+  initial begin
+    // Power-up: RST_N and TEST_EN are unknown for the first 10 ps, then low; every
+    // output must be known from 0.1 ns on, before any CLK edge.
+    #0.01 rst_n = 1'b0;
+    test_en = 1'b0;
+    #0.09 watch = 1'b1;
+    #95 rst_n = 1'b1;
+    // tone at the screen level: 0 and -3 dB above the threshold, -9 dB below
+    run_test("screen level", 5'b01110, 1'b1);
+    tone_db = 6.0;
+    run_test("6 dB above", 5'b01111, 1'b1);
+    tone_db = -10.0;
+    run_test("10 dB low", 5'b00000, 1'b0);
+    tone_db = 0.0;
+    gain_db = -6.0;
+    run_test("gain loss 6 dB", 5'b01000, 1'b0);
+    gain_db = 0.0;
+    stuck_hi = 1'b1;
+    run_test("detector stuck high", 5'b11111, 1'b0);
+    stuck_hi = 1'b0;
+    dead = 1'b1;
+    run_test("no IF", 5'b00000, 1'b0);
+    dead = 1'b0;
+
+    // TEST_EN rising 0.2 ns before a CLK edge, then 0.2 ns after one
+    @(posedge clk);
+    #19.8 test_en = 1'b1;
+    repeat (70) @(posedge clk);
+    #1 check("TEST_EN just before an edge", done === 1'b1 && pass === 1'b1);
+    test_en = 1'b0;
+    @(posedge clk);
+    #0.2 test_en = 1'b1;
+    repeat (70) @(posedge clk);
+    #1 check("TEST_EN just after an edge", done === 1'b1 && pass === 1'b1);
+    test_en = 1'b0;
+    repeat (3) @(posedge clk);
+
+    // TEST_EN low in mid-run aborts to idle at once
+    test_en = 1'b1;
+    repeat (30) @(posedge clk);
+    #3 check("mid-run: running", ten === 1'b1);
+    test_en = 1'b0;
+    #0.5 check("mid-run abort", ten === 1'b0 && tone === 1'b0 && done === 1'b0);
+    repeat (3) @(posedge clk);
+
+    // RST_N low in mid-run, released before TEST_EN falls: no second run starts
+    // until the release is synchronised, and it then runs to the end.
+    test_en = 1'b1;
+    repeat (30) @(posedge clk);
+    rst_n = 1'b0;
+    #0.5 check("RST_N abort", ten === 1'b0 && done === 1'b0);
+    #40 rst_n = 1'b1;
+    repeat (70) @(posedge clk);
+    #1 check("run after RST_N release", done === 1'b1 && pass === 1'b1);
+    test_en = 1'b0;
+    repeat (3) @(posedge clk);
+
+    // The clock stops as TEST_EN falls after a passing test, the mixer then fails, and
+    // TEST_EN rises with the clock restarted: the old result must not be read.
+    test_en = 1'b1;
+    repeat (70) @(posedge clk);
+    #1 check("stopped clock: first run passes", done === 1'b1 && pass === 1'b1);
+    @(negedge clk);
+    clk_on = 1'b0;
+    test_en = 1'b0;
+    #1 check("stopped clock: cleared with no clock", done === 1'b0 && pass === 1'b0 && sig === 5'b0);
+    #500 dead = 1'b1;
+    test_en = 1'b1;
+    #1 check("stopped clock: nothing stale at TEST_EN rise", done === 1'b0 && pass === 1'b0);
+    clk_on = 1'b1;
+    repeat (70) @(posedge clk);
+    #1 check("stopped clock: the new run reads the failure", done === 1'b1 && pass === 1'b0);
+    test_en = 1'b0;
+    dead = 1'b0;
+
+    // The clock stops in mid-run: the test hardware turns off when TEST_EN falls.
+    repeat (3) @(posedge clk);
+    test_en = 1'b1;
+    repeat (30) @(posedge clk);
+    clk_on = 1'b0;
+    #15 test_en = 1'b0;
+    #1 check("stopped mid-run: test hardware off", ten === 1'b0 && tone === 1'b0);
+    clk_on = 1'b1;
+
+    // Power-up with RST_N high and TEST_EN low: held in reset, no output unknown.
+    repeat (5) @(posedge clk);
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknowns);
+    $finish;
+  end
+endmodule
