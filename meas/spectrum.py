@@ -49,10 +49,11 @@ def read_record(path):
 
 
 def column(record, name):
-    try:
-        return record[name.lower()]
-    except KeyError:
-        raise MeasureError(f"the record has no column {name}; it has {', '.join(record)}") from None
+    """A column by its name, or by the node voltage v(name) that ngspice writes under that name."""
+    for key in (name.lower(), f"v({name.lower()})"):
+        if key in record:
+            return record[key]
+    raise MeasureError(f"the record has no column {name}; it has {', '.join(record)}")
 
 
 def whole_periods(f, t0, t1, tol=1e-6):

@@ -1,0 +1,31 @@
+* Pin drive of the whole IP, as the plan's pin table: supply, IBIAS, LO, CLK, RST_N,
+* and the loads of IFP/IFN and of the digital outputs. TEST_EN, the RF source and the
+* test tone are each deck's own. Sources are the bench's; every one drives a pin
+* through a real impedance with real edges.
+Vdd vdd 0 {vdd}
+* IBIAS: 100 uA into the pin through 50 ohm, rising in 1 ns
+Ibias 0 ibs PWL(0 0 1n 100u)
+Ribs ibs ibias 50
+* LO: 2.4 GHz trapezoid, 0.6 V peak-to-peak differential open-circuit, 50 ps edges,
+* 50 ohm a side; DC 0 (AC-coupled on chip)
+Vlop lops 0 PULSE(-0.15 0.15 0 50p 50p {0.5/2.4e9-50p} {1/2.4e9})
+Vlon lons 0 PULSE(0.15 -0.15 0 50p 50p {0.5/2.4e9-50p} {1/2.4e9})
+Rlop lops lop 50
+Rlon lons lon 50
+* CLK: 50 MHz, 0/VDD, 100 ps edges, through 50 ohm
+Vclk clks 0 PULSE(0 {vdd} 5n 100p 100p {10n-100p} 20n)
+Rclk clks clk 50
+* RST_N: low from t = 0, released at 40 ns
+Vrst rsts 0 PWL(0 0 40n 0 40.1n {vdd})
+Rrst rsts rst_n 50
+* loads: IF 2 pF to VSS each and 10 kohm between; digital outputs 10 fF each
+Cifp ifp 0 2p
+Cifn ifn 0 2p
+Rifl ifp ifn 10k
+Clpass pass 0 10f
+Cldone done 0 10f
+Cls0 sig0 0 10f
+Cls1 sig1 0 10f
+Cls2 sig2 0 10f
+Cls3 sig3 0 10f
+Cls4 sig4 0 10f

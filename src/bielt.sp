@@ -1,0 +1,56 @@
+* bielt -- the whole IP: 2.4 GHz double-balanced active down-conversion mixer with its
+* loopback self-test.
+*
+* Ports:
+*   rfp rfn        RF input, 100 ohm differential on chip; DC = VRF from inside; open in
+*                  test mode
+*   lop lon        LO input, AC-coupled on chip
+*   ifp ifn        buffered IF outputs (drive 2 pF each and 10 kohm between)
+*   ibias          100 uA bias current in
+*   tstp tstn      test tone input (100 ohm differential, referenced to VSS)
+*   test_en clk rst_n   self-test enable, its clock (50 MHz), reset (low from power-up)
+*   pass done sig0..sig4  self-test result; SIG = {b_off, b0, b1, b2, b3} = sig4..sig0
+*   vdd vss        1.8 V supply (1.62..1.98 V), ground
+*
+* Blocks: tail_mirror biases the Gilbert cell (split tails, VRF, VLO, VBP) and gives VBN
+* to the followers and the self-test; gilbert_cell down-converts; if_buffer drives the
+* pins. Self-test: the attenuator steps the tone into the RF port through its isolation
+* switches and couplers; the rectifier turns the IF amplitude into `rout` and its replica
+* gives the threshold `rthr`; the comparator, clocked by CLK through a kit buffer,
+* decides on each rising edge; the sequencer (RTL by d_cosim) steps the attenuator and
+* reads the verdict on the falling edge. Wire loads between blocks are estimates from
+* the floorplan's distances (about 0.1 fF/um of metal 2/3 route). Hand-written.
+.include src/tail_mirror.sp
+.include src/gilbert_cell.sp
+.include src/if_buffer.sp
+.include src/attenuator.sp
+.include src/rectifier.sp
+.include src/comparator.sp
+.include src/sequencer_cosim.sp
+
+.subckt bielt rfp rfn lop lon ifp ifn ibias tstp tstn test_en clk rst_n pass done sig0 sig1 sig2 sig3 sig4 vdd vss
+
+* mixer
+Xtm ibias sp sn vrf vlo vbp vbn vdd vss tail_mirror
+Xgc rfp rfn lop lon ifcp ifcn sp sn vrf vlo vbp vdd vss gilbert_cell
+Xib ifcp ifcn ifp ifn vbn vdd vss if_buffer
+
+* self-test
+Xat tstp tstn rfp rfn a0 a1 tone vdd vss attenuator
+Xre ifp ifn rout rthr ten vbn vdd vss rectifier
+Xbclk clk vss vss vdd vdd clkc sky130_fd_sc_hd__buf_2 ; comparator clock, one kit buffer from the pin
+Xcmp rout rthr clkc verdict ten vdd vss comparator
+Xseq clk rst_n test_en verdict a0 a1 tone ten pass done sig0 sig1 sig2 sig3 sig4 vdd vss sequencer_cosim
+
+* wire-load estimates between blocks
+Cw_rfp rfp vss 15f ; wire-load estimate: RF pin to the cell and the coupler, ~150 um
+Cw_rfn rfn vss 15f ; wire-load estimate: as rfp
+Cw_ifp ifp vss 20f ; wire-load estimate: follower to the pin and the rectifier, ~200 um
+Cw_ifn ifn vss 20f ; wire-load estimate: as ifp
+Cw_vbn vbn vss 30f ; wire-load estimate: VBN to the followers and the rectifier, ~300 um
+Cw_tone tone vss 10f ; wire-load estimate: sequencer to the attenuator, ~100 um
+Cw_a0 a0 vss 10f ; wire-load estimate: as tone
+Cw_a1 a1 vss 10f ; wire-load estimate: as tone
+Cw_ten ten vss 10f ; wire-load estimate: sequencer to the rectifier and comparator
+Cw_clkc clkc vss 5f ; wire-load estimate: clock buffer to the comparator, ~50 um
+.ends bielt
