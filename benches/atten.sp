@@ -4,6 +4,7 @@
 * a0/a1 stepped by alterparam through 0, -3, -6 and -9 dB. A -25 dBm tone at 2.42 GHz from
 * a 100 ohm differential source at TSTP/TSTN; nothing on RFP/RFN; LO 2.4 GHz; the 20 MHz
 * IF at the loaded outputs is recorded from 0.15 us of each 0.3 us run (meas.steps).
+* Each run starts every node at 0 V (uic) and the IP starts up from the IBIAS ramp.
 .param a0v=0 a1v=0
 .include src/bielt.sp
 .include benches/common/pins.sp
@@ -36,23 +37,23 @@ Rtn tns tstn 50
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 0.3u 0.15u 10p
+tran 10p 0.3u 0.15u 10p uic
 let vif = v(ifp) - v(ifn)
 wrdata atten_0.txt vif
 alterparam a0v=1
 reset
-tran 10p 0.3u 0.15u 10p
+tran 10p 0.3u 0.15u 10p uic
 let vif = v(ifp) - v(ifn)
 wrdata atten_1.txt vif
 alterparam a0v=0
 alterparam a1v=1
 reset
-tran 10p 0.3u 0.15u 10p
+tran 10p 0.3u 0.15u 10p uic
 let vif = v(ifp) - v(ifn)
 wrdata atten_2.txt vif
 alterparam a0v=1
 reset
-tran 10p 0.3u 0.15u 10p
+tran 10p 0.3u 0.15u 10p uic
 let vif = v(ifp) - v(ifn)
 wrdata atten_3.txt vif
 .endc

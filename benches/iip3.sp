@@ -24,13 +24,21 @@ Rte tes test_en 50
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 0.75u 0.45u 10p
+* precharge the bench's RF coupling capacitors to the operating point's VRF, then start
+* the IP from 0 V on the IBIAS ramp (as in conv)
+op
+let icn = -v(xip.vrf)
+alter crfp ic = $&icn
+alter crfn ic = $&icn
+tran 10p 0.75u 0.45u 10p uic
 let port = v(rfp) - v(rfn)
 let vif = v(ifp) - v(ifn)
 wrdata twotone_a.txt port vif
 alterparam s1=-1
 reset
-tran 10p 0.75u 0.45u 10p
+alter crfp ic = $&icn
+alter crfn ic = $&icn
+tran 10p 0.75u 0.45u 10p uic
 let port = v(rfp) - v(rfn)
 let vif = v(ifp) - v(ifn)
 wrdata twotone_b.txt port vif

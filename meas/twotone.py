@@ -9,6 +9,7 @@ runs a and b:
     4 MHz:   IM2 = |a - b| / 2,   IM3 lower = |a + b| / 2
     16 MHz:  IM3 upper = |a - b| / 2,   HD2 = |a + b| / 2
 
+The pair must be the same circuit: the 12 MHz tone (f2 alone) must agree within 0.1 dB.
 P_in is the mean port power of the two tones (dBm in 100 ohm, from the measured port
 voltage), F the mean of the two IF tones. Then
 
@@ -41,6 +42,9 @@ def figures(run_a, run_b, window=WINDOW):
         raise MeasureError(f"the two runs differ in the f1 tone at the port ({ratio:.3g}x): not a pair")
     if abs(port_b[0] + port_a[0]) > 0.5 * abs(port_a[0]):
         raise MeasureError("the f1 tone at the port is not inverted in the second run")
+    drift = 20 * math.log10((abs(b["f2"]) + 1e-30) / (abs(a["f2"]) + 1e-30))
+    if abs(drift) > 0.1:
+        raise MeasureError(f"the 12 MHz tone differs by {drift:.2f} dB between the runs: the pair is not the same circuit")
     p_in = dbm_100((abs(port_a[0]) + abs(port_a[1])) / 2)
     fund = (abs(a["f1"]) + abs(a["f2"])) / 2
     parts = {

@@ -12,14 +12,14 @@ A = 0.025  # port tone peak, about -25 dBm
 G = 4.0  # IF tone over port tone
 
 
-def pair(record, im2, im3_low, im3_high, hd2, invert=True):
+def pair(record, im2, im3_low, im3_high, hd2, invert=True, gain_b=1.0):
     """Runs a and b of a mixer with these IF products (peak volts); b inverts f1 if asked."""
     t = uneven_time(0.75e-6)
     paths = []
     for name, s in (("a", 1.0), ("b", -1.0 if invert else 1.0)):
         w = lambda f, phase=0.0: np.cos(2 * np.pi * f * t + phase)
         port = A * (s * w(2.408e9) + w(2.412e9))
-        out = G * A * (s * w(8e6) + w(12e6))
+        out = G * A * (s * w(8e6) + w(12e6)) * (gain_b if name == "b" else 1.0)
         out += im3_low * w(4e6, 0.3) + s * im2 * w(4e6, 1.1)  # 2 f1 - f2 even in s, f2 - f1 odd
         out += s * im3_high * w(16e6, -0.4) + hd2 * w(16e6, 0.9)  # 2 f2 - f1 odd in s, 2 f1 even
         paths.append(record(f"twotone_{name}.txt", {"time": t, "port": port, "vif": out + 0.55}))
@@ -63,3 +63,8 @@ def test_missing_run(record, tmp_path):
     (tmp_path / "twotone_b.txt").unlink()
     with pytest.raises(MeasureError, match="no record"):
         twotone.measure(tmp_path)
+
+
+def test_pair_of_different_circuits_fails(record):
+    with pytest.raises(MeasureError, match="not the same circuit"):
+        twotone.figures(*pair(record, 1e-5, 1e-4, 1e-4, 1e-5, gain_b=1.05))

@@ -3,8 +3,9 @@
 * test tone are each deck's own. Sources are the bench's; every one drives a pin
 * through a real impedance with real edges.
 Vdd vdd 0 {vdd}
-* IBIAS: 100 uA into the pin through 50 ohm, rising in 1 ns
-Ibias 0 ibs PWL(0 0 1n 100u)
+* IBIAS: 100 uA into the pin through 50 ohm, rising in 1 ns in a transient (uic);
+* DC 100u holds for the operating point
+Ibias 0 ibs DC 100u PWL(0 0 1n 100u)
 Ribs ibs ibias 50
 * LO: 2.4 GHz trapezoid, 0.6 V peak-to-peak differential open-circuit, 50 ps edges,
 * 50 ohm a side; DC 0 (AC-coupled on chip)

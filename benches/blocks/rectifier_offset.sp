@@ -1,0 +1,90 @@
+* Bielt bench -- rectifier: an IF DC offset must not read as signal
+* As rectifier_law.sp (20 MHz through 100 ohm a side at 0.7 V DC, vbn contract, 50 fF
+* comparator loads), but the inputs carry a DC offset between them (0, +30, -30 and
+* +45 mV, the IF's worst case) and ten starts low and rises at 100 ns (kit buffer,
+* 100 ps edge at its input). Two cases: the offset is there long before ten rises (the
+* input MIMs hold it while ten is low), or it steps in (1 ns) just as ten rises (the
+* high-pass must have removed it 240 ns later). Each with no tone and with the
+* threshold-level tone (40 mV peak differential).
+* Prints out - thr averaged over 340-440 ns (240 ns after ten rises) and over
+* 540-640 ns, and its shift from the zero-offset run of the same tone (settled, or at
+* 240 ns for the step), in mV and in dB of tone (the law's slope at threshold,
+* measured here from 40 and 44 mV runs).
+.include src/rectifier.sp
+.param amp=0 ofs=0 stp=0
+
+Vdd vdd 0 {vdd}
+Ib vdd vbn 25u
+Xbn vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ten: low, then high from 100 ns
+Vten teni 0 pwl(0 0 100n 0 100.1n {vdd})
+Xbt teni 0 0 vdd vdd ten sky130_fd_sc_hd__buf_2
+* IF: 0.7 V DC, ofs between the inputs, amp peak differential at 20 MHz, 100 ohm a side
+* (ofs: offset present from the start; stp: offset stepping in at 100 ns)
+Vip ip ip0 dc {0.7+ofs/2} sin({0.7+ofs/2} {amp/2} 20e6 0 0 0)
+Vin in in0 dc {0.7-ofs/2} sin({0.7-ofs/2} {-amp/2} 20e6 0 0 0)
+Vsp ip0 0 pwl(0 0 100n 0 101n {stp/2})
+Vsn in0 0 pwl(0 0 100n 0 101n {-stp/2})
+Rip ip inp 100
+Rin in inn 100
+XR inp inn out thr ten vbn vdd 0 rectifier
+Cop out 0 50f
+Cot thr 0 50f
+
+.control
+* slope of the law at threshold
+alterparam ofs=0
+alterparam amp=0.04
+reset
+tran 0.5n 640n 0 0.5n
+let dd=v(out)-v(thr)
+meas tran d40 avg dd from=540n to=640n
+set d40s=$&d40
+alterparam amp=0.044
+reset
+tran 0.5n 640n 0 0.5n
+let dd=v(out)-v(thr)
+meas tran d44 avg dd from=540n to=640n
+let slope=(d44-$d40s)/(20*log10(1.1))
+set slopes=$&slope
+let slope_mv_per_db=1000*slope
+print slope_mv_per_db
+
+foreach a 0 0.04
+  alterparam amp=$a
+  foreach o 0 0.03 -0.03 0.045
+    alterparam ofs=$o
+    alterparam stp=0
+    reset
+    tran 0.5n 640n 0 0.5n
+    let dd=v(out)-v(thr)
+    meas tran ds avg dd from=340n to=440n
+    meas tran df avg dd from=540n to=640n
+    if $o eq 0
+      set base=$&df
+      set base240=$&ds
+    end
+    let sh=df-$base
+    let shmv=1000*sh
+    let shdb=sh/$slopes
+    let dsmv=1000*ds
+    let dfmv=1000*df
+    echo "tone_mV $a offset_before_ten_mV $o : out-thr 240ns after ten $&dsmv mV, settled $&dfmv mV, shift by offset $&shmv mV = $&shdb dB of tone"
+  end
+  foreach o 0.03 -0.03 0.045
+    alterparam ofs=0
+    alterparam stp=$o
+    reset
+    tran 0.5n 640n 0 0.5n
+    let dd=v(out)-v(thr)
+    meas tran ds avg dd from=340n to=440n
+    meas tran df avg dd from=540n to=640n
+    let sh=ds-$base240
+    let shmv=1000*sh
+    let shdb=sh/$slopes
+    let dsmv=1000*ds
+    let dfmv=1000*df
+    echo "tone_mV $a offset_step_at_ten_mV $o : out-thr 240ns after ten $&dsmv mV, settled $&dfmv mV, shift at 240 ns $&shmv mV = $&shdb dB of tone"
+  end
+end
+.endc
