@@ -3,8 +3,10 @@
 * sequencer (RTL by d_cosim) steps the attenuator through tone-off, 0, -3, -6 and -9 dB and reads the comparator; DONE comes about 1.3 us later.
 * Nothing is connected to RFP/RFN (the tester's self-test condition). Records the
 * result pins from 1.6 us to the end (meas.signature).
+.param ib0=0
 .include src/bielt.sp
 .include benches/common/pins.sp
+.include benches/common/outputs.sp
 Xip rfp rfn lop lon ifp ifn ibias tstp tstn test_en clk rst_n pass done sig0 sig1 sig2 sig3 sig4 vdd 0 bielt
 
 * test tone: -25 dBm available, 2.42 GHz, 100 ohm differential

@@ -1,11 +1,14 @@
-* iip3: two tones at 2.408 and 2.412 GHz, -30 dBm each, on the whole IP, test mode off (iip3 (and prints IIP2 of the nominal circuit))
+* iip3: two tones at 2.408 and 2.412 GHz, -30 dBm each,
+* on the analog path of the IP (bielt_analog: every analog block, the sequencer's
+* outputs from kit buffers held low), test mode off (iip3; it prints IIP2 of the nominal circuit too)
 * A pair of runs: the second inverts the 2.408 GHz tone (param s1), so that meas.twotone
 * separates IM2 from the lower IM3 at 4 MHz and the upper IM3 from HD2 at 16 MHz. A run
-* keeps its mismatch sample across the reset. Records port and vif from 0.45 us.
-.param s1=1
+* keeps its mismatch sample across the reset. Each run starts from the operating point
+* and records port and vif from 0.1 us; meas.twotone uses 0.1-0.35 us.
+.param s1=1 ib0=100u a0v=0 a1v=0 tonev=0
 .include src/bielt.sp
 .include benches/common/pins.sp
-Xip rfp rfn lop lon ifp ifn ibias tstp tstn test_en clk rst_n pass done sig0 sig1 sig2 sig3 sig4 vdd 0 bielt
+.include benches/common/controls.sp
 
 * RF: two tones of -30 dBm available each (14.142m peak a side open-circuit), 50 ohm a side, AC-coupled
 Vrf1p rfps rf2p SIN(0 {s1*14.142e-3} 2.408G)
@@ -18,27 +21,22 @@ Crfp rfpr rfp 100p
 Crfn rfnr rfn 100p
 Rtstp tstp 0 50
 Rtstn tstn 0 50
-Vte tes 0 0
-Rte tes test_en 50
 
 .control
 set wr_singlescale
 set wr_vecnames
-* precharge the bench's RF coupling capacitors to the operating point's VRF, then start
-* the IP from 0 V on the IBIAS ramp (as in conv)
-op
-let icn = -v(xip.vrf)
-alter crfp ic = $&icn
-alter crfn ic = $&icn
-tran 10p 0.75u 0.45u 10p uic
+tran 10p 0.35u 0.1u 10p
 let port = v(rfp) - v(rfn)
 let vif = v(ifp) - v(ifn)
 wrdata twotone_a.txt port vif
+* IF common mode at the quad drains and at the pins (D9: spread over the mismatch samples)
+let ifc_cm = (v(xan.ifcp) + v(xan.ifcn)) / 2
+let if_cm = (v(ifp) + v(ifn)) / 2
+meas tran ifc_cm_v avg ifc_cm from=0.1u to=0.35u
+meas tran if_cm_v avg if_cm from=0.1u to=0.35u
 alterparam s1=-1
 reset
-alter crfp ic = $&icn
-alter crfn ic = $&icn
-tran 10p 0.75u 0.45u 10p uic
+tran 10p 0.35u 0.1u 10p
 let port = v(rfp) - v(rfn)
 let vif = v(ifp) - v(ifn)
 wrdata twotone_b.txt port vif

@@ -1,9 +1,15 @@
 """DSB noise figure from .noise with the quad frozen at its LO phases (an estimate).
 
 Each state s (one pair of quad switches on, then the other) gives the integrated
-output noise over 1-10 MHz of every contributor (noise_a.txt, noise_b.txt: ngspice's
-noise2 plot written by wrdata: a line of names, a line of values, each vector after
-its scale). With N_s the total output noise power and S_s that of the RF source's two
+output noise of every contributor over the RF band that the LO converts to 1-10 MHz
+(2.401-2.410 GHz: noise_a.txt, noise_b.txt; the bench says why there) and over the
+IF band 1-10 MHz (noise_a_if.txt, noise_b_if.txt). Contributors up to the IF nodes are
+read in the RF band; those after them (the IF buffer, the pins' 10 kohm), which the IF
+filter does not shape as it shapes the signal, in the IF band, scaled by the ratio of
+the RL loads' noise in the two bands (the loads sit on the IF nodes, so their ratio to
+what follows them is the IF's). Each record is ngspice's noise2 plot written by wrdata:
+a line of names, a line of values, each vector after its scale. With N_s the total
+output noise power (so combined) and S_s that of the RF source's two
 50 ohm resistances (rrfp, rrfn):
 
     F_frozen = (N_a + N_b) / (S_a + S_b)
@@ -22,6 +28,9 @@ import re
 from meas.spectrum import MeasureError
 
 SOURCE = ("rrfp", "rrfn")
+IP = ("xip", "xan")  # the IP's instance in the benches: the whole IP, or its analog path
+LOAD = (".xgc.xrlp", ".xgc.xrln")  # the RL loads on the IF nodes
+IF_LOAD = ("rifl",)  # the bench's 10 kohm between the IF pins
 DSB = 2 * (2 / math.pi) ** 2
 
 
@@ -71,10 +80,37 @@ def state(vectors):
     return total, sum(parts[name] for name in SOURCE), parts
 
 
+def output_side(key):
+    """Contributors after the IF nodes (the IF buffer, the pins' load), read at the IF."""
+    path = key.split(".")
+    return (path[0] in IP and len(path) > 2 and path[1] == "xib") or key in IF_LOAD
+
+
+def combined(rf_band, if_band):
+    """One state's contributors, each from the band in which its ratio to the source holds.
+
+    Up to the IF nodes: the RF band. After them: the IF band, scaled by the loads' noise
+    (RL, on the IF nodes: the same in both bands relative to what follows) of the RF band
+    over that of the IF band, which refers them to the RF band's source.
+    """
+    total, source, rf = state(rf_band)
+    _, _, at_if = state(if_band)
+    load_rf = sum(value for key, value in rf.items() if key.endswith(LOAD))
+    load_if = sum(value for key, value in at_if.items() if key.endswith(LOAD))
+    if load_rf <= 0 or load_if <= 0:
+        raise MeasureError("no noise of the loads RL in one of the bands")
+    parts = {key: value for key, value in rf.items() if not output_side(key)}
+    for key, value in at_if.items():
+        if output_side(key):
+            parts[key] = value * load_rf / load_if
+    return sum(parts.values()), source, parts
+
+
 def figures(runs):
+    """runs: (RF-band vectors, IF-band vectors) for each frozen state."""
     totals, sources, shares = 0.0, 0.0, {}
-    for vectors in runs:
-        total, source, parts = state(vectors)
+    for rf_band, if_band in runs:
+        total, source, parts = combined(rf_band, if_band)
         totals, sources = totals + total, sources + source
         for key, value in parts.items():
             shares[key] = shares.get(key, 0.0) + value
@@ -83,7 +119,8 @@ def figures(runs):
     out = {"nf_frozen_db": 10 * math.log10(totals / sources), "nf_dsb_db": 10 * math.log10(totals / sources / DSB)}
     blocks = {}
     for key, value in shares.items():
-        block = ".".join(key.split(".")[:2]) if key.startswith("xip.") else "source" if key in SOURCE else key
+        path = key.split(".")
+        block = ".".join(path[:2]) if path[0] in IP and len(path) > 2 else "source" if key in SOURCE else path[0]
         blocks[block] = blocks.get(block, 0.0) + value
     for block, value in sorted(blocks.items(), key=lambda item: -item[1]):
         out["share_" + re.sub(r"\W", "_", block) + "_pct"] = 100 * value / totals
@@ -93,7 +130,7 @@ def figures(runs):
 
 
 def measure(folder):
-    return figures([read_noise(folder / "noise_a.txt"), read_noise(folder / "noise_b.txt")])
+    return figures([(read_noise(folder / f"noise_{s}.txt"), read_noise(folder / f"noise_{s}_if.txt")) for s in "ab"])
 
 
 if __name__ == "__main__":

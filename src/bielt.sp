@@ -20,6 +20,11 @@
 * decides on each rising edge; the sequencer (RTL by d_cosim) steps the attenuator and
 * reads the verdict on the falling edge. Wire loads between blocks are estimates from
 * the floorplan's distances (about 0.1 fF/um of metal 2/3 route). Hand-written.
+*
+* bielt_analog holds every analog block and the wires between them, with the
+* sequencer's four controls (a0 a1 tone ten), the comparator's clock (clkc) and its
+* verdict as ports; bielt adds the clock buffer and the sequencer. Benches of the
+* analog path alone (atten, iip3, iip2) drive the controls from kit buffers.
 .include src/tail_mirror.sp
 .include src/gilbert_cell.sp
 .include src/if_buffer.sp
@@ -28,19 +33,17 @@
 .include src/comparator.sp
 .include src/sequencer_cosim.sp
 
-.subckt bielt rfp rfn lop lon ifp ifn ibias tstp tstn test_en clk rst_n pass done sig0 sig1 sig2 sig3 sig4 vdd vss
+.subckt bielt_analog rfp rfn lop lon ifp ifn ibias tstp tstn a0 a1 tone ten clkc verdict vdd vss
 
 * mixer
 Xtm ibias sp sn vrf vlo vbp vbn vdd vss tail_mirror
 Xgc rfp rfn lop lon ifcp ifcn sp sn vrf vlo vbp vdd vss gilbert_cell
 Xib ifcp ifcn ifp ifn vbn vdd vss if_buffer
 
-* self-test
+* self-test analog blocks
 Xat tstp tstn rfp rfn a0 a1 tone vdd vss attenuator
 Xre ifp ifn rout rthr ten vbn vdd vss rectifier
-Xbclk clk vss vss vdd vdd clkc sky130_fd_sc_hd__buf_2 ; comparator clock, one kit buffer from the pin
 Xcmp rout rthr clkc verdict ten vdd vss comparator
-Xseq clk rst_n test_en verdict a0 a1 tone ten pass done sig0 sig1 sig2 sig3 sig4 vdd vss sequencer_cosim
 
 * wire-load estimates between blocks
 Cw_rfp rfp vss 15f ; wire-load estimate: RF pin to the cell and the coupler, ~150 um
@@ -53,4 +56,10 @@ Cw_a0 a0 vss 10f ; wire-load estimate: as tone
 Cw_a1 a1 vss 10f ; wire-load estimate: as tone
 Cw_ten ten vss 10f ; wire-load estimate: sequencer to the rectifier and comparator
 Cw_clkc clkc vss 5f ; wire-load estimate: clock buffer to the comparator, ~50 um
+.ends bielt_analog
+
+.subckt bielt rfp rfn lop lon ifp ifn ibias tstp tstn test_en clk rst_n pass done sig0 sig1 sig2 sig3 sig4 vdd vss
+Xan rfp rfn lop lon ifp ifn ibias tstp tstn a0 a1 tone ten clkc verdict vdd vss bielt_analog
+Xbclk clk vss vss vdd vdd clkc sky130_fd_sc_hd__buf_2 ; comparator clock, one kit buffer from the pin
+Xseq clk rst_n test_en verdict a0 a1 tone ten pass done sig0 sig1 sig2 sig3 sig4 vdd vss sequencer_cosim
 .ends bielt

@@ -1,11 +1,13 @@
 * Pin drive of the whole IP, as the plan's pin table: supply, IBIAS, LO, CLK, RST_N,
-* and the loads of IFP/IFN and of the digital outputs. TEST_EN, the RF source and the
+* and the loads of IFP/IFN (the digital outputs' loads are in outputs.sp, for the
+* decks of the whole IP). TEST_EN, the RF source and the
 * test tone are each deck's own. Sources are the bench's; every one drives a pin
 * through a real impedance with real edges.
 Vdd vdd 0 {vdd}
-* IBIAS: 100 uA into the pin through 50 ohm, rising in 1 ns in a transient (uic);
-* DC 100u holds for the operating point
-Ibias 0 ibs DC 100u PWL(0 0 1n 100u)
+* IBIAS: 100 uA into the pin through 50 ohm, rising in 1 ns. Each deck sets ib0, the
+* current at t = 0: 0 for a deck that starts the IP up from 0 V (uic), 100u for a deck
+* that starts its transient from the operating point (the ramp is then flat)
+Ibias 0 ibs DC 100u PWL(0 {ib0} 1n 100u)
 Ribs ibs ibias 50
 * LO: 2.4 GHz trapezoid, 0.6 V peak-to-peak differential open-circuit, 50 ps edges,
 * 50 ohm a side; DC 0 (AC-coupled on chip)
@@ -19,14 +21,7 @@ Rclk clks clk 50
 * RST_N: low from t = 0, released at 40 ns
 Vrst rsts 0 PWL(0 0 40n 0 40.1n {vdd})
 Rrst rsts rst_n 50
-* loads: IF 2 pF to VSS each and 10 kohm between; digital outputs 10 fF each
+* loads: IF 2 pF to VSS each and 10 kohm between
 Cifp ifp 0 2p
 Cifn ifn 0 2p
 Rifl ifp ifn 10k
-Clpass pass 0 10f
-Cldone done 0 10f
-Cls0 sig0 0 10f
-Cls1 sig1 0 10f
-Cls2 sig2 0 10f
-Cls3 sig3 0 10f
-Cls4 sig4 0 10f
