@@ -4,8 +4,8 @@
 * low and the sequencer idles with CLK running. The transient starts from the operating
 * point (IBIAS at its 100 uA from t = 0), so the bench's RF coupling capacitors hold VRF
 * from the start; the IP's own start-up from 0 V is the bist benches' (uic). Records port
-* (RFP-RFN), vif (IFP-IFN) and idd from 0.1 us; meas.conv takes gain and mean current
-* over 0.1-0.3 us (one IF period, 481 RF periods).
+* (RFP-RFN), vif (IFP-IFN) and idd from 0.05 us; meas.conv takes gain and mean current
+* over 0.05-0.25 us (one IF period, 481 RF periods).
 * Prints each stacked device's VDS - VDSAT (mt_*, D8): its least value over the window,
 * from the device's own VDS and VDSAT at each time point, LO and RF running.
 .param ib0=100u
@@ -40,15 +40,15 @@ save @m.xip.xan.xgc.xcore.xm3a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xip.xan.xgc.
 save @m.xip.xan.xgc.xmbp.msky130_fd_pr__pfet_01v8[vds] @m.xip.xan.xgc.xmbp.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xip.xan.xib.xmfp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xip.xan.xib.xmfp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xip.xan.xib.xmsp.msky130_fd_pr__nfet_01v8[vds] @m.xip.xan.xib.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
-tran 10p 0.3u 0.1u 10p
+tran 10p 0.25u 0.05u 10p
 let port = v(rfp) - v(rfn)
 let vif = v(ifp) - v(ifn)
 let idd = -i(vdd)
 wrdata conv.txt port vif idd
-meas tran vrf_v avg v(xip.xan.vrf) from=0.1u to=0.3u
-meas tran vlo_v avg v(xip.xan.vlo) from=0.1u to=0.3u
-meas tran if_dc_v avg v(ifp) from=0.1u to=0.3u
-meas tran ifc_dc_v avg v(xip.xan.ifcp) from=0.1u to=0.3u
+meas tran vrf_v avg v(xip.xan.vrf) from=0.05u to=0.25u
+meas tran vlo_v avg v(xip.xan.vlo) from=0.05u to=0.25u
+meas tran if_dc_v avg v(ifp) from=0.05u to=0.25u
+meas tran ifc_dc_v avg v(xip.xan.ifcp) from=0.05u to=0.25u
 * VDS - VDSAT of each stacked device, its least value over the window with the LO and RF
 * running (PMOS by magnitude), in volts
 let mt_tail_bot = vecmin(@m.xip.xan.xtm.xmtbp.msky130_fd_pr__nfet_01v8[vds] - @m.xip.xan.xtm.xmtbp.msky130_fd_pr__nfet_01v8[vdsat])

@@ -4,7 +4,7 @@
 * A pair of runs: the second inverts the 2.408 GHz tone (param s1), so that meas.twotone
 * separates IM2 from the lower IM3 at 4 MHz and the upper IM3 from HD2 at 16 MHz. A run
 * keeps its mismatch sample across the reset. Each run starts from the operating point
-* and records port and vif from 0.1 us; meas.twotone uses 0.1-0.35 us.
+* and records port and vif from 0.05 us; meas.twotone uses 0.05-0.3 us.
 .param s1=1 ib0=100u a0v=0 a1v=0 tonev=0
 .include src/bielt.sp
 .include benches/common/pins.sp
@@ -25,18 +25,18 @@ Rtstn tstn 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 0.35u 0.1u 10p
+tran 10p 0.3u 0.05u 10p
 let port = v(rfp) - v(rfn)
 let vif = v(ifp) - v(ifn)
 wrdata twotone_a.txt port vif
 * IF common mode at the quad drains and at the pins (D9: spread over the mismatch samples)
 let ifc_cm = (v(xan.ifcp) + v(xan.ifcn)) / 2
 let if_cm = (v(ifp) + v(ifn)) / 2
-meas tran ifc_cm_v avg ifc_cm from=0.1u to=0.35u
-meas tran if_cm_v avg if_cm from=0.1u to=0.35u
+meas tran ifc_cm_v avg ifc_cm from=0.05u to=0.3u
+meas tran if_cm_v avg if_cm from=0.05u to=0.3u
 alterparam s1=-1
 reset
-tran 10p 0.35u 0.1u 10p
+tran 10p 0.3u 0.05u 10p
 let port = v(rfp) - v(rfn)
 let vif = v(ifp) - v(ifn)
 wrdata twotone_b.txt port vif

@@ -12,7 +12,7 @@ from meas.spectrum import MeasureError, column, read_record, tone
 
 F_RF, F_LO = 2.405e9, 2.4e9
 F_IF = F_RF - F_LO
-WINDOW = (0.1e-6, 0.3e-6)  # 200 ns: whole periods of 2.405 GHz and 5 MHz
+WINDOW = (0.05e-6, 0.25e-6)  # 200 ns: whole periods of 2.405 GHz and 5 MHz
 
 
 def gain_db(record, window=WINDOW):

@@ -11,7 +11,7 @@ import math
 from meas.spectrum import MeasureError, column, read_record, tone
 
 F_TONE, F_LO = 2.42e9, 2.4e9
-WINDOW = (0.05e-6, 0.15e-6)  # 100 ns: whole periods of 20 MHz
+WINDOW = (0.05e-6, 0.1e-6)  # 50 ns: a whole period of 20 MHz and of 2.42 GHz
 NOMINAL = [0.0, -3.0, -6.0, -9.0]
 
 

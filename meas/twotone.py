@@ -23,7 +23,7 @@ import math
 from meas.spectrum import MeasureError, column, dbm_100, read_record, tones
 
 F1, F2, F_LO = 2.408e9, 2.412e9, 2.4e9
-WINDOW = (0.1e-6, 0.35e-6)  # 250 ns: whole periods of every tone
+WINDOW = (0.05e-6, 0.3e-6)  # 250 ns: whole periods of every tone
 IF = {"f1": F1 - F_LO, "f2": F2 - F_LO, "low": F2 - F1, "high": 2 * F2 - F1 - F_LO}
 
 

@@ -2,11 +2,16 @@
 * The rectifier driven by a 20 MHz differential sine through 100 ohm a side (the IF
 * followers' output impedance) at 0.7 V DC, ten high (kit buffer), vbn from an ideal
 * 25 uA into a diode nfet 2/1 (the bias contract), out and thr each loaded with 50 fF
-* (the comparator's inputs). Amplitudes 0..200 mV peak differential, one transient
-* each from the operating point; out and thr are averaged over 300-500 ns (four IF
-* periods, after the output RC and the input high-pass have settled).
-* Prints, per amplitude, out - thr, out, and the ripple of out; then the threshold
-* amplitude (out == thr, interpolated in log amplitude) in mV and in dB against 40 mV.
+* (the comparator's inputs). Source amplitudes 0..200 mV peak differential, one
+* transient each from the operating point; out and thr are averaged over 300-500 ns
+* (four IF periods, after the output RC and the input high-pass have settled).
+* Amplitudes are read at the rectifier's inputs (IFP-IFN, where the target is set): an
+* AC run at 20 MHz first gives the pins' share of the source, hpin (the rectifier's
+* input is not a pure capacitance: its bias resistors take a little of the IF).
+* Prints hpin_db, then per amplitude (source and pins), out - thr, out, and the ripple
+* of out; then the threshold amplitude at the pins (out == thr, interpolated in log
+* amplitude) in mV and in dB against 26.1 mV, the target (5 dB of tone below the -3 dB
+* step at the IF).
 * Then the supply current with ten high and low, the input capacitance the IF sees
 * (each side, differential drive) with ten low and high, the high-pass corner, the
 * gate-over-input division at 20 MHz and the gain stage's gain.
@@ -33,10 +38,16 @@ Cop out 0 50f
 Cot thr 0 50f
 
 .control
+* the pins' share of the source at 20 MHz (ten high)
+ac lin 1 20e6 20e6
+let hpin=abs((v(inp)-v(inn))/(v(ip)-v(in)))
+set hpins=$&hpin
+let hpin_db=20*log10(hpin)
+print hpin_db
 set preva=0
 set prevd=0
 set found=0
-foreach a 0 0.015 0.02 0.03 0.035 0.04 0.045 0.05 0.07 0.1 0.15 0.2
+foreach a 0 0.01 0.015 0.02 0.022 0.024 0.026 0.028 0.03 0.035 0.04 0.05 0.07 0.1 0.15 0.2
   alterparam amp=$a
   reset
   tran 0.5n 500n 0 0.5n
@@ -47,11 +58,13 @@ foreach a 0 0.015 0.02 0.03 0.035 0.04 0.045 0.05 0.07 0.1 0.15 0.2
   meas tran rpl pp v(out) from=300n to=500n
   let dmv=d*1000
   let rmv=rpl*1000
-  echo "amp_mV $a : out-thr_mV $&dmv  out_V $&o  thr_V $&t  ripple_pp_mV $&rmv"
+  let asmv=1000*$a
+  let apmv=1000*$a*$hpins
+  echo "amp_mV source $&asmv pins $&apmv : out-thr_mV $&dmv  out_V $&o  thr_V $&t  ripple_pp_mV $&rmv"
   if (d ge 0) & ($found eq 0) & ($a gt 0)
     let la=ln($preva)+(0-$prevd)/(d-$prevd)*(ln($a)-ln($preva))
-    let thr_mv=1000*exp(la)
-    let thr_db=20*log10(exp(la)/0.04)
+    let thr_mv=1000*exp(la)*$hpins
+    let thr_db=20*log10(exp(la)*$hpins/0.0261)
     set found=1
     set thr_mv_s=$&thr_mv
     set thr_db_s=$&thr_db
@@ -59,7 +72,7 @@ foreach a 0 0.015 0.02 0.03 0.035 0.04 0.045 0.05 0.07 0.1 0.15 0.2
   set preva=$a
   set prevd=$&d
 end
-echo "threshold amplitude (out == thr): $thr_mv_s mV peak differential, $thr_db_s dB against 40 mV"
+echo "threshold amplitude (out == thr): $thr_mv_s mV peak differential at the pins, $thr_db_s dB against 26.1 mV"
 
 * supply current with ten high (the bias reference's 25 uA taken off)
 op

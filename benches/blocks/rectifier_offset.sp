@@ -5,11 +5,12 @@
 * 100 ps edge at its input). Two cases: the offset is there long before ten rises (the
 * input MIMs hold it while ten is low), or it steps in (1 ns) just as ten rises (the
 * high-pass must have removed it 240 ns later). Each with no tone and with the
-* threshold-level tone (40 mV peak differential).
+* threshold-level tone (26.1 mV peak differential).
 * Prints out - thr averaged over 340-440 ns (240 ns after ten rises) and over
-* 540-640 ns, and its shift from the zero-offset run of the same tone (settled, or at
-* 240 ns for the step), in mV and in dB of tone (the law's slope at threshold,
-* measured here from 40 and 44 mV runs).
+* 1140-1240 ns (settled: the divider and the signal gates start up with tau ~150 ns),
+* and its shift from the zero-offset run of the same tone (settled, or at 240 ns for
+* the step), in mV and in dB of tone (the law's slope at threshold, measured here from
+* 26.1 and 28.71 mV runs).
 .include src/rectifier.sp
 .param amp=0 ofs=0 stp=0
 
@@ -34,32 +35,32 @@ Cot thr 0 50f
 .control
 * slope of the law at threshold
 alterparam ofs=0
-alterparam amp=0.04
+alterparam amp=0.0261
 reset
-tran 0.5n 640n 0 0.5n
+tran 0.5n 1240n 0 0.5n
 let dd=v(out)-v(thr)
-meas tran d40 avg dd from=540n to=640n
-set d40s=$&d40
-alterparam amp=0.044
+meas tran d26 avg dd from=1140n to=1240n
+set d26s=$&d26
+alterparam amp=0.02871
 reset
-tran 0.5n 640n 0 0.5n
+tran 0.5n 1240n 0 0.5n
 let dd=v(out)-v(thr)
-meas tran d44 avg dd from=540n to=640n
-let slope=(d44-$d40s)/(20*log10(1.1))
+meas tran d29 avg dd from=1140n to=1240n
+let slope=(d29-$d26s)/(20*log10(1.1))
 set slopes=$&slope
 let slope_mv_per_db=1000*slope
 print slope_mv_per_db
 
-foreach a 0 0.04
+foreach a 0 0.0261
   alterparam amp=$a
   foreach o 0 0.03 -0.03 0.045
     alterparam ofs=$o
     alterparam stp=0
     reset
-    tran 0.5n 640n 0 0.5n
+    tran 0.5n 1240n 0 0.5n
     let dd=v(out)-v(thr)
     meas tran ds avg dd from=340n to=440n
-    meas tran df avg dd from=540n to=640n
+    meas tran df avg dd from=1140n to=1240n
     if $o eq 0
       set base=$&df
       set base240=$&ds
@@ -75,10 +76,10 @@ foreach a 0 0.04
     alterparam ofs=0
     alterparam stp=$o
     reset
-    tran 0.5n 640n 0 0.5n
+    tran 0.5n 1240n 0 0.5n
     let dd=v(out)-v(thr)
     meas tran ds avg dd from=340n to=440n
-    meas tran df avg dd from=540n to=640n
+    meas tran df avg dd from=1140n to=1240n
     let sh=ds-$base240
     let shmv=1000*sh
     let shdb=sh/$slopes
