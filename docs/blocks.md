@@ -1,0 +1,73 @@
+# Block bench records
+
+The block benches (benches/blocks/, run by `make blocks` at tt and `make corners` at
+the four corners, or one by one with tools/spicerun) lie outside signoff's rows. Each
+figure below names the deck and the corner that made it; all are from the schematic.
+Runs not listed were not made.
+
+## gilbert_core, gilbert_cell, tail_mirror (conv_cell.sp)
+
+The mixer chain alone (tail_mirror, gilbert_cell, if_buffer) on the IP's pin drive.
+
+| corner | gain (dB) | supply (mA) | least VDS − VDSAT (V) | IF DC at the pins (V) |
+|---|---|---|---|---|
+| tt | 12.52 | 3.95 | — | 0.706 |
+| ss_hot | 11.53 | 3.88 | — | 0.457 |
+| ss_cold | 13.79 | 3.77 | 0.052 (tail cascode) | 0.373 |
+| ff_cold | 13.10 | 4.09 | — | 0.940 |
+
+IIP3 about −1.5 dBm at tt from the same deck family. The whole-IP figures at every
+corner, which supersede these, are in the README (signoff sim conv, iip3).
+
+## attenuator (attenuator.sp, port_load.sp)
+
+attenuator.sp at tt, a −25 dBm tone into the attenuator on the port's test-mode load:
+port amplitude at 0 dB 16.6 mV peak differential (insertion loss 3.56 dB); step errors
+−0.015, +0.043, −0.089 dB for −3, −6, −9 dB (transient DFT; AC agrees within 0.002 dB);
+with tone low, 58.6 fF on each RF pin (budget 150 fF) and no DC current.
+
+port_load.sp (D7): the RF port's voltage from a fixed 100 Ω source with the test
+hardware present and off, against the mixer chain alone, at 2.405 GHz:
+
+| corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| port with − port without (dB) | −0.050 | −0.056 | −0.054 | −0.044 |
+
+Within the 0.2 dB of the review at every corner.
+
+## rectifier (rectifier_law.sp, rectifier_offset.sp)
+
+rectifier_law.sp (D4): the rectifier on a 20 MHz differential sine through 100 Ω a
+side at 0.7 V DC, the amplitude read at its pins; out and thr averaged over 300–500 ns.
+Runs: tools/spicerun benches/blocks/rectifier_law.sp at each corner (this design:
+pair 256/1, followers 64/1, 8.2 pF input MIMs, Rr 106 Ω).
+
+| corner | threshold at the pins (mV) | against 26.1 mV (dB) | out − thr at 0 / 15 / 26 / 50 / 100 / 200 mV (mV) | supply, ten high / low (µA) | high-pass (MHz) |
+|---|---|---|---|---|---|
+| tt | 26.12 | +0.007 | −20.9 / −13.1 / −0.6 / +32.1 / +93.7 / +160.9 | 236 / 0.001 | 2.86 |
+| ss_hot | 26.15 | +0.016 | −15.9 / −10.3 / −0.5 / +28.1 / +88.6 / +168.3 | 223 / 0.023 | 2.10 |
+| ss_cold | 27.15 | +0.342 | −36.4 / −22.4 / −2.8 / +42.6 / +121.3 / +195.9 | 246 / 0.00004 | 2.01 |
+| ff_cold | 26.69 | +0.195 | −22.8 / −14.4 / −1.4 / +30.8 / +88.2 / +143.8 | 253 / 0.0003 | 3.88 |
+
+The law: out − thr grows by about
+1.3 mV per mV near the threshold at tt (3.5 mV per dB of tone) and is near linear above
+50 mV: a mean detector. Input capacitance each side: 473 fF with ten low at 5 MHz (tt),
+1.47 pF with ten high at 20 MHz. out reaches 1.27 V at 200 mV at ff_cold.
+
+rectifier_offset.sp (D2), tt: a 30 or 45 mV IF offset present before `ten` rises moves
+out − thr by under 0.0001 mV (the MIM blocks it); an offset stepping in with `ten`
+moves the threshold by 0.09–0.22 dB of tone 240 ns after `ten`, and by nothing once
+settled (after about 1 µs). Starting up: at the threshold tone out − thr is 6.3 mV low
+240 ns after `ten` (the divider charges the 2 × 10 pF of the replica's inputs), 0.3 mV
+at 700 ns; this errs towards 0 in the tone-off step and is settled before the −3 and
+−6 dB steps are read.
+
+thr_mm.sp (R1; the row selftest_threshold_mismatch): 20 fixed seeds at tt, worst
+−0.888 dB (seed 13), mean −0.068 dB, σ 0.52 dB; without mismatch +0.024 dB. Of the σ,
+the comparator's offset (σ 1.60 mV through the 30 kΩ / 1 pF sources, worst +3.41 mV)
+takes 0.42 dB: a fit over the seeds gives 1.04 × ΔVt of its input pair plus 0.14 × ΔVt
+of its cross-coupled NMOS. Runs: tools/spicerun benches/thr_mm.sp --seed 1..20 at tt.
+
+## comparator (comparator.sp)
+
+COMPARATOR
