@@ -112,8 +112,11 @@ XCf2 out vss sky130_fd_pr__cap_mim_m3_1 W=22.4 L=22.4
 *        vbn      bias contract: gate of a diode nfet 2/1 carrying 25 uA
 *        vdd vss  supply
 * Currents (tt, ten high): 2 x (78 + 8) uA in the paths and 65 uA in the divider (its
-*   30 uA sink included): 236 uA from VDD (223..253 uA over the corners). With ten
-*   low: leakage only (< 25 nA at ss_hot).
+*   30 uA sink included), and 0.6..1.9 uA in the bias-absent clamp's sensing inverter:
+*   236 uA from VDD (223..253 uA over the corners; the inverter's share was added after
+*   those runs). With ten low: leakage only (< 25 nA at ss_hot).
+*   With no bias (vbn at 0) and ten high, out is clamped to VSS and thr rises to
+*   1.3..1.6 V (op at each corner): every decision reads 0.
 * Inputs with ten low: 0.47 pF each (MIMs in series with the floating gates). With ten
 *   high: 1.47 pF each at 20 MHz, and the bias resistors' share takes 0.11 dB of the IF
 *   from a 100 ohm a side source.
@@ -143,4 +146,18 @@ Xcib gbs inn sky130_fd_pr__cap_mim_m3_1 W=64 L=64
 * signal path (gates AC-coupled, biased at VB) and replica (biased at RP/RN)
 Xsig gas gbs vb vb out vbn ten tenb vdd vss rectifier_path
 Xrep gar gbr rp rn thr vbn ten tenb vdd vss rectifier_path
+* bias-absent clamp (D6): with no bias (IBIAS missing, so vbn near 0) the unbiased
+* detectors hold whatever peak the tone's feedthrough leaves, out a little above thr,
+* and a dead IP read PASS (bist with IBIAS absent, SIG 01111). An inverter on vbn
+* senses the bias: the detector nfet W=1 L=1 at vbn can sink about 12 uA (half the vbn
+* unit's W/L), the long pfet pull-up (on while ten is high) gives about 1.5 uA, so nb
+* sits near VSS whenever the bias is there and rises to VDD when vbn is under the
+* nfet's threshold. nb then pulls out to VSS: every step reads 0 and the part fails.
+* With the bias present the clamp is off (gate at VSS); an identical device with its
+* gate at VSS on thr keeps the two inputs' loads equal. nb is held low while ten is low.
+Xbdn nb vbn vss vss sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xbdp nb tenb vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=10 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xbdo nb tenb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+Xclo out nb vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xclt thr vss vss vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends rectifier

@@ -49,3 +49,46 @@ all are from the schematic (no block is drawn yet).
 10. **Icarus reads `$isunknown` of a concatenation wrongly** in the sequencer's reset
     test (it reported no unknown output while one was X). Fix: the test reduces with
     `^{...} === 1'bx` instead.
+11. **The noise bench read one state twice.** After `reset`, `setplot noise2` selected
+    the first run's integrated-noise plot again (ngspice numbers plots on, noise4,
+    noise6, ...), so the second frozen state was a copy of the first. Found with a
+    small deck that lists the plots. Fix: no setplot; after each .noise the current
+    plot is its own integrated noise, which wrdata writes.
+12. **Noise figure 31 dB from a baseband .noise.** The first noise bench integrated the
+    frozen circuit over 1–10 MHz: the RF source was blocked by the bench's 100 pF
+    couplers (corner 16 MHz) and the Gm and tail devices' flicker noise passed straight
+    to the IF, which the running mixer commutates away. Fix: the RF-side contributors
+    are read in the RF band that converts to 1–10 MHz (2.401–2.410 GHz), and the IF
+    buffer's, after the IF filter, in the IF band, bridged through the loads' noise
+    (meas/noise.py). 16.0 dB at tt (signoff sim noise), against the stretch row's 14.
+13. **The sequencer's image cannot run twice in one deck.** conv ran `op` (for the
+    margins) and then `tran`; d_cosim's Icarus image had already run in the op and
+    printed "This VVP simulation has already run and can not be reused", which voids
+    the run under signoff. Fix: conv takes its margins from saved device VDS and VDSAT
+    in the transient; noise, iip3, iip2 and atten, which run several analyses, use the
+    analog path alone (bielt_analog) with the sequencer's outputs from kit buffers.
+
+## Self-test
+
+14. **Threshold 3.7 dB too high.** The first rectifier flipped at 40 mV at the IF; the
+    whole-IP atten run at tt gives 65.5 mV at the 0 dB step, so 5 dB of tone below the
+    −3 dB step is 26.1 mV. Fix: Rr from 162 Ω to 106 Ω (Vref 13.7 mV).
+15. **Threshold mismatch out of budget.** With the threshold at 26.1 mV the law's slope
+    near it halves (6.3 to 3.5 mV per dB), and thr_mm over 20 seeds at tt gave a worst
+    −1.59 dB (σ 0.73 dB, four seeds out of ±1 dB). Cause: the replica's input pair, the
+    followers, the tails and the comparator's offset. First attempt, the pair,
+    followers, tails and loads 4× at the same current and MIM: worse (predicted
+    1.12 dB), since the gate capacitance ate the input division and the gain. Second:
+    twice the current into half the load (78 µA, 8.25 kΩ), pair 256/1, followers 64/1,
+    tails 72/16, 8.2 pF input MIMs: worst −1.02 dB. Third: the amplitude read at the
+    pins (the new inputs take 0.11 dB from a 100 Ω source) and Rr retuned: worst
+    −0.89 dB, σ 0.52 dB, all 20 seeds within ±1 dB. What limits now is the comparator's
+    offset (σ 1.60 mV, 0.42 dB of the 0.52).
+16. **A dead IP read PASS.** bist with IBIAS absent (make records, tt) gave SIG 01111
+    and PASS: with no bias the unbiased detectors hold the peak of the tone's
+    feedthrough, out sits a little above thr in the tone steps and equal to it in the
+    tone-off step, where the comparator reads 0. Fix: a bias-absent clamp in the
+    rectifier (an inverter on vbn pulls out to VSS when the bias is missing).
+17. **Concurrent `signoff sim` of one bench.** Two `signoff sim` calls of the same bench
+    at two corners share build/signoff/bielt.sim.BENCH: the second stops with
+    "another run is using ...". Fix: one call for all corners, or `--out` per call.

@@ -9,12 +9,12 @@ run that made them.
 | id | finding | what the project has | test or run | status |
 |---|---|---|---|---|
 | D1 | IM2 and IM3 share the 4 MHz bin, IM3 and HD2 the 16 MHz bin | iip3 and iip2 run as a pair, the second with the 2.408 GHz tone inverted; meas/twotone.py separates the bins from the complex pair and checks that the pair is one circuit (12 MHz tone within 0.1 dB) | tests/test_twotone.py (IM2 and IM3 in one bin, known answers; HD2 and IM3 at 16 MHz); benches iip3, iip2 (CI) | done |
-| D2 | a DC-coupled rectifier reads the IF offset as signal | rectifier inputs MIM-coupled, biased from a res_high_po divider only while `ten`; high-pass 2.9 MHz | benches/blocks/rectifier_offset.sp (±30 and ±45 mV IF offset, before and at `ten`'s rise; block bench, recorded); bist with the LO stopped | bench done; the LO-stopped bist not run yet |
+| D2 | a DC-coupled rectifier reads the IF offset as signal | rectifier inputs MIM-coupled (8.2 pF), biased from a res_high_po divider only while `ten`; high-pass 2.0–3.9 MHz over the corners | benches/blocks/rectifier_offset.sp (±30 and ±45 mV IF offset, before and at `ten`'s rise; tt, docs/blocks.md); `make records`: bist with the LO stopped, tt: SIG 00000, flagged | done |
 | D3 | the threshold divider on the filtered `ref`, and kickback on it | threshold from a replica path on a DC divider; both comparator inputs through equal 30 kΩ / 1 pF sources and equal MIM | benches/blocks/comparator.sp through the real RC impedances (offset, hysteresis, kickback; recorded) | see docs/blocks.md |
-| D4 | the self-test window did not hold (detector law) | threshold referred to the tone through the replica; window budgeted in dB of tone | benches/blocks/rectifier_law.sp, 15–200 mV at every corner (recorded); thr_mm mismatch row (R1); docs/selftest.md budget table | law at tt done; corners and budget table in docs/selftest.md |
-| D5 | the RF source left on the RF pins in the loopback benches | atten, bist and bist_low run with RFP/RFN open | benches atten, bist, bist_low (CI); bist_low with the RF pins terminated in 100 Ω | CI benches done; the terminated run not made yet |
-| D6 | a dead mixer passed; an unresolved latch held its last bit | tone-off step first (b_off must be 0); SIG of five bits; the comparator's SR latch is cleared at the start of each evaluation and held 0 while `ten` is low | logic bench cases "stuck detector", "gain loss", tone-off (CI); comparator bench clear case (recorded); bist with the LO stopped and with IBIAS absent | logic and comparator done; the two bist runs not made yet |
-| D7 | the isolation switch had no place; a 0.5 pF coupler cost 6 dB | VSS-referenced pi sections, nfet_01v8 isolation switch, 10 kΩ hold to VSS, 3.2 pF MIM coupler (bottom plate on the switch side) | atten bench at every corner (CI); attenuator block bench: 58.6 fF on each RF pin with tone low at tt (budget 150 fF); the port voltage with the hardware present and off against removed | atten done; the present/removed run not made yet |
+| D4 | the self-test window did not hold (detector law) | threshold referred to the tone through the replica; window budgeted in dB of tone; threshold 5 dB of tone below the typical −3 dB step | benches/blocks/rectifier_law.sp, 10–200 mV at every corner (docs/blocks.md); thr_mm mismatch row (R1, CI); docs/selftest.md: the margins by corner | done |
+| D5 | the RF source left on the RF pins in the loopback benches | atten, bist and bist_low run with RFP/RFN open | benches atten, bist, bist_low (CI); `make records`: bist_low with the RF pins terminated in 100 Ω differential, tt: SIG 00000, flagged | done |
+| D6 | a dead mixer passed; an unresolved latch held its last bit | tone-off step first (b_off must be 0); SIG of five bits; the comparator's SR latch is cleared at the start of each evaluation and held 0 while `ten` is low; a bias-absent clamp in the rectifier pulls `out` to VSS when vbn is missing | logic bench cases "stuck detector", "gain loss", tone-off (CI); comparator bench clear case (recorded, docs/blocks.md); `make records`: bist with the LO stopped (SIG 00000, flagged) and with IBIAS absent (first SIG 01111 and PASS: a failure, docs/failures.md 16; run again with the clamp, see docs/blocks.md) | fixed in the circuit; see the record |
+| D7 | the isolation switch had no place; a 0.5 pF coupler cost 6 dB | VSS-referenced pi sections, nfet_01v8 isolation switch, 10 kΩ hold to VSS, 3.2 pF MIM coupler (bottom plate on the switch side) | atten bench at every corner (CI); attenuator block bench: 58.6 fF on each RF pin with tone low at tt (budget 150 fF); benches/blocks/port_load.sp: port voltage with the hardware present and off against removed, −0.044 to −0.056 dB over the four corners (budget 0.2 dB) | done |
 | D8 | headroom at the ss corners | RL drop budgeted at the worst resistor corner, VRF from a Gm and tail replica, LVT followers in an isolated p-well with body tied to source | conv prints each stacked device's least VDS − VDSAT over the window with the LO and RF running (mt_*; CI at every corner) | done at the corners; the crossings not run yet |
 | D9 | a 70% bleed amplifies current errors into the IF DC | bleed ≈ 68% of the Gm current from a cascoded PMOS mirror of an NMOS tail replica | iip2 prints the IF common mode at the quad drains and at the pins (ifc_cm_v, if_cm_v) on each of its 20 mismatch samples (CI; spread recorded in docs/) | bench done |
 | D10 | the noise budget failed | Rdeg/2 = 50 Ω, RL 1.1 kΩ, degenerated bleed | noise bench (stretch row), every contributor listed by device and block (CI) | see README |
