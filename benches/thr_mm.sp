@@ -53,6 +53,10 @@ XR inp inn out thr ten vbn vdda 0 rectifier
 Xc out thr clk cout ten vdda 0 comparator
 Xbo cout 0 0 vddb vddb coutb sky130_fd_sc_hd__buf_2
 
+* reltol 1e-4: with the default 1e-3 the flip points moved by up to 0.9 dB of tone with
+* the tolerance (seed 13: -0.89 dB at 1e-3, +0.05 dB at 1e-4 and at 1e-5), as much as the
+* mismatch itself; 1e-4 and 1e-5 agree within 0.0001 dB (tools/spicerun, tt, seeds 1, 13)
+.options reltol=1e-4
 .control
 set wr_singlescale
 set wr_vecnames

@@ -70,4 +70,48 @@ of its cross-coupled NMOS. Runs: tools/spicerun benches/thr_mm.sp --seed 1..20 a
 
 ## comparator (comparator.sp)
 
-COMPARATOR
+comparator.sp (D3, D6): the comparator with both inputs through the rectifier's
+output shape (two sections of 15 kΩ and 1 pF each), a second comparator held off on a
+copy of each filter as the undisturbed reference (kickback = the difference), 50 MHz
+CLK through a kit buffer, ten from a kit buffer. At each common mode: offset and
+hysteresis from a coarse ramp and a fine ramp up and down (0.06 mV an evaluation),
+then holds about the offset (±2 mV and exactly at it) for timing, clear and kickback,
+then absolute ±2 mV holds. The clear check: in every evaluation the output as the
+sequencer samples it equals that evaluation's own StrongARM decision, and an
+unresolved decision reads 0. Run: tools/spicerun benches/blocks/comparator.sp at each
+corner and at tt with --seed 1..5 (about 4 minutes a run at tt); reltol 1e-4.
+Figures at 0.6 / 0.9 / 1.2 V common mode:
+
+| figure | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| offset (mV) | 0.02 / 0.02 / 0.00 | 0.00 / 0.01 / 0.02 | −0.02 / 0.00 / 0.04 | −0.02 / −0.01 / 0.02 |
+| hysteresis (mV) | −0.65 / −0.53 / −0.59 | −0.72 / −0.72 / −0.72 | −0.95 / −0.54 / −0.47 | −0.77 / −0.41 / −0.47 |
+| CLK to out valid for a 1 (ns) | 1.64 / 0.99 / 1.00 | 1.94 / 1.48 / 1.50 | 3.22 / 1.47 / 1.56 | 1.49 / 0.69 / 0.68 |
+| CLK to out falling, 0 after 1 (ns) | 0.30 | 0.45 | 0.47 | 0.22 |
+| supply, ten high at 50 MHz (µA) | 28.6 / 42.6 / 57.4 | 30.1 / 43.8 / 58.5 | 23.3 / 37.7 / 52.8 | 28.0 / 42.2 / 57.0 |
+| supply, ten low, DC (nA) | 0.07 | 1.8–1.9 | 0.05 | 0.10 |
+| kickback peak on each input (mV, common mode) | 45 / 93 / 146 | 49 / 94 / 147 | 32 / 78 / 134 | 43 / 94 / 148 |
+| left on each input at the next evaluation (mV) | 37 / 73 / 113 | 42 / 78 / 119 | 27 / 65 / 107 | 35 / 72 / 112 |
+| differential kickback peak, out − thr (mV) | 12.5 / 12.8 / 10.2 | 11.1 / 12.7 / 6.8 | 9.8 / 9.4 / 4.9 | 13.0 / 12.4 / 12.0 |
+| differential left, after a 1 / after a 0 (mV) | ∓0.29 / ∓0.18 / ∓0.19 | ∓0.29 / ∓0.28 / ∓0.23 | ∓0.48 / ∓0.20 / ∓0.15 | ∓0.34 / ∓0.13 / ∓0.14 |
+
+The decisions at ±2 mV, the clear (no mismatch, 2–4 changes from 1 to 0 at each common
+mode, none unresolved) and the ramps pass at every corner. With ten low the output's
+largest glitch is 2.4–5.4 mV and the current averaged over toggling clocks 6–8 nA.
+The hysteresis is negative: the differential charge a decision leaves favours the
+opposite decision. The common-mode kickback is large but equal on both inputs (D3);
+only its differential part (≤ 0.5 mV, about 0.15 dB of tone) enters the budget.
+Clock to out at ss_cold, 0.6 V: 3.2 ns, against about 2 ns planned; the sequencer
+samples at the falling edge, 10 ns after the rise.
+
+Offset over seeds 1..5 at tt (mV at 0.6 / 0.9 / 1.2 V): 1.31 / 1.28 / 1.41;
+0.70 / 0.02 / −1.26; −1.36 / −1.09 / −0.38; 0.95 / 1.91 / 4.10; 0.50 / 0.20 / −0.53;
+rms 1.02 / 1.14 / 2.04. Seed 4 at 1.2 V reads 0 at +2 mV (its offset is 4.1 mV; the
+bench counts it as abs_decision_failures, a listed miss). By a sensitivity run (one
+10 mV threshold shift a device, in a copy of the comparator), the share of each
+device's threshold error that reaches the input is 1.00 for the input pair, 0.048 /
+0.138 / 0.336 for the cross-coupled NMOS M3/M4 (W=4 L=0.3), 0.006–0.018 for the x/y
+precharge switches and about 0 for the rest: at high common mode x and y collapse
+within 0.3 ns and M3/M4 decide. Not yet done: M3/M4 larger (W=16 L=0.6 would bring
+their share at 1.2 V to about 0.5 mV) — the offset is the largest part of the
+threshold's mismatch spread (thr_mm).

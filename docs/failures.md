@@ -92,3 +92,11 @@ all are from the schematic (no block is drawn yet).
 17. **Concurrent `signoff sim` of one bench.** Two `signoff sim` calls of the same bench
     at two corners share build/signoff/bielt.sim.BENCH: the second stops with
     "another run is using ...". Fix: one call for all corners, or `--out` per call.
+18. **The threshold's mismatch figure was numerical.** thr_mm at the default reltol
+    (1e-3) gave flip points that moved by up to 0.9 dB of tone when only the tolerance
+    changed (seed 13: −0.89 dB at 1e-3, +0.05 dB at 1e-4, +0.05 dB at 1e-5; seed 2:
+    +0.77 and +0.26 dB): 1e-3 of a 0.95 V node is 1 mV, a third of a dB of tone at the
+    threshold, and the comparator's decision is a race of a few hundred picoseconds
+    (the comparator bench found the same: an offset of 5.6, 8.0 and 3.8 mV at 100, 50 and
+    20 ps steps by default, 4.10, 4.17 and 4.14 mV at reltol 1e-4). Fix: thr_mm runs at
+    reltol 1e-4, where 1e-4 and 1e-5 agree.
