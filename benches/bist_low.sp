@@ -1,9 +1,12 @@
 * bist_low: the whole IP runs its self-test with a -35 dBm tone, RF pins open (signature_fail_low: the tone 10 dB lower)
-* The IP starts from 0 V (uic) on the IBIAS ramp; TEST_EN rises at 100 ns; the
-* sequencer (RTL by d_cosim) steps the attenuator through tone-off, 0, -3, -6 and -9 dB and reads the comparator; DONE comes about 1.25 us later.
+* The IP starts biased, from its operating point with the test off and RST_N low (as a
+* tester finds it: the bias settles within about 0.7 us of power-up at ss_hot, and the
+* IF followers keep it up in normal mode); RST_N is released at 40 ns and TEST_EN rises
+* at 60 ns; the sequencer (RTL by d_cosim) steps the attenuator through tone-off, 0, -3,
+* -6 and -9 dB and reads the comparator; DONE comes about 1.25 us later.
 * Nothing is connected to RFP/RFN (the tester's self-test condition). Records the
 * result pins from 1.0 us to the end (meas.signature).
-.param ib0=0
+.param ib0=100u
 .include src/bielt.sp
 .include benches/common/pins.sp
 .include benches/common/outputs.sp
@@ -14,14 +17,14 @@ Vtp tps 0 SIN(0 7.953m 2.42G)
 Vtn tns 0 SIN(0 -7.953m 2.42G)
 Rtp tps tstp 50
 Rtn tns tstn 50
-* TEST_EN rises at 100 ns, 100 ps edge, through 50 ohm
-Vte tes 0 PWL(0 0 100n 0 100.1n {vdd})
+* TEST_EN rises at 60 ns, 100 ps edge, through 50 ohm
+Vte tes 0 PWL(0 0 60n 0 60.1n {vdd})
 Rte tes test_en 50
 
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 1.45u 1.0u 10p uic
+tran 10p 1.4u 1.0u 10p
 let vdd = v(vdd)
 wrdata signature.txt vdd v(done) v(pass) v(sig4) v(sig3) v(sig2) v(sig1) v(sig0)
 .endc

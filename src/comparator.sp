@@ -45,17 +45,24 @@ Xclr clkb clkd ten vss vss vdd vdd clr sky130_fd_sc_hd__o21ai_1
 * ---- StrongARM latch -----------------------------------------------------------
 * Tail switch: wide so the common source sits near vss during evaluation.
 Xmt  tail clki vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-* Input pair: low-Vt so a 0.6 V common mode still turns it on; W*L = 72 um^2
-* each gives sigma(dVt) = 5.46 mV*um/sqrt(72 um^2) * sqrt(2) = 0.91 mV (Pelgrom).
-Xm1  x inp tail vss sky130_fd_pr__nfet_01v8_lvt L=1 W=72 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
-Xm2  y inm tail vss sky130_fd_pr__nfet_01v8_lvt L=1 W=72 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
-* Cross-coupled NMOS: L=0.3 for matching (3.4 mV*um/sqrt(1.2) = 3.1 mV each,
-* divided by the input pair's gain before the latch fires).
-Xm3  on op x vss sky130_fd_pr__nfet_01v8 L=0.3 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-Xm4  op on y vss sky130_fd_pr__nfet_01v8 L=0.3 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-* Cross-coupled PMOS: 2x the NMOS width for a mid-rail trip point, L=0.3 for matching.
-Xm5  on op vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-Xm6  op on vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=8 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* Input pair: low-Vt so a 0.6 V common mode still turns it on. W*L = 288 um^2 each
+* gives sigma(dVt) = 5.46 mV*um/sqrt(288 um^2) * sqrt(2) = 0.45 mV (Pelgrom): the pair
+* reaches the input one to one, and at 72 um^2 (0.91 mV) the comparator's offset was
+* the largest part of the self-test threshold's mismatch spread (thr_mm). W/L = 72 as
+* before, so the same current and overdrive; four times the gate capacitance, equal on
+* both inputs.
+Xm1  x inp tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=144 nf=8 ad=20.88 as=26.1 pd=146.32 ps=182.9
+Xm2  y inm tail vss sky130_fd_pr__nfet_01v8_lvt L=2 W=144 nf=8 ad=20.88 as=26.1 pd=146.32 ps=182.9
+* Cross-coupled NMOS: W=16 L=0.6 (9.6 um^2). A share of their threshold error reaches
+* the input: 0.05 / 0.14 / 0.34 at 0.6 / 0.9 / 1.2 V common mode (comparator bench,
+* one 10 mV shift a device), since at high common mode x and y collapse within 0.3 ns
+* and these two decide; at W=4 L=0.3 that was 0.9 mV at 0.9 V, now about 0.3 mV.
+Xm3  on op x vss sky130_fd_pr__nfet_01v8 L=0.6 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xm4  op on y vss sky130_fd_pr__nfet_01v8 L=0.6 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* Cross-coupled PMOS: twice the NMOS W/L for a mid-rail trip point; L=0.3 (their share
+* of the offset is near 0).
+Xm5  on op vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+Xm6  op on vdd vdd sky130_fd_pr__pfet_01v8 L=0.3 W=16 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * Precharge switches on outputs and on the input pair drains (no memory of the
 * last decision at x, y); minimum L for speed, 2 um charges each node in < 1 ns.
 Xs1  on clki vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

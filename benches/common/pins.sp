@@ -5,8 +5,9 @@
 * through a real impedance with real edges.
 Vdd vdd 0 {vdd}
 * IBIAS: 100 uA into the pin through 50 ohm, rising in 1 ns. Each deck sets ib0, the
-* current at t = 0: 0 for a deck that starts the IP up from 0 V (uic), 100u for a deck
-* that starts its transient from the operating point (the ramp is then flat)
+* current at t = 0: 100u for a deck that starts its transient from the operating point
+* (every bench of the rows: the ramp is then flat), 0 for a run that starts the IP up
+* from 0 V (uic; the start-up record of make records)
 Ibias 0 ibs DC 100u PWL(0 {ib0} 1n 100u)
 Ribs ibs ibias 50
 * LO: 2.4 GHz trapezoid, 0.6 V peak-to-peak differential open-circuit, 50 ps edges,

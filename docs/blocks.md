@@ -115,3 +115,27 @@ precharge switches and about 0 for the rest: at high common mode x and y collaps
 within 0.3 ns and M3/M4 decide. Not yet done: M3/M4 larger (W=16 L=0.6 would bring
 their share at 1.2 V to about 0.5 mV) — the offset is the largest part of the
 threshold's mismatch spread (thr_mm).
+
+The figures above are of the first comparator (input pair W=72 L=1, cross-coupled NMOS
+W=4 L=0.3). The comparator now in src/ has a pair of W=144 L=2 and cross-coupled
+devices of W=16 (NMOS L=0.6, PMOS L=0.3), for the threshold's mismatch (docs/failures.md
+20). Its bench at tt (tools/spicerun benches/blocks/comparator.sp, one run, not yet at
+the other corners or seeds), at 0.6 / 0.9 / 1.2 V:
+
+| figure | tt |
+|---|---|
+| offset, nominal (mV) | −1.86 / −0.24 / −0.84 |
+| hysteresis (mV) | −2.92 / −2.73 / −2.43 |
+| decisions at ±2 mV | right at every common mode |
+| clear check | passes (one unresolved evaluation at 0.6 V, read 0) |
+| CLK to out valid for a 1 (ns) | 3.29 / 1.76 / (measure failed) |
+| supply, ten high at 50 MHz (µA) | 65 / 106 / 148 |
+| common-mode kickback peak (mV) | 91 / 211 / 358 |
+| differential kickback peak (mV) | 28.1 / 25.3 / 22.3 |
+| differential left after a 1 / after a 0 (mV) | 0.72, 2.77 / −0.83, 1.51 / −0.86, 1.94 |
+
+Listed misses of this run: the bench's ramp_ok reads 0 at 0.6 and 0.9 V and mrg_ok at
+0.6 and 1.2 V (the fine ramps' flip points lie farther apart than the checks allow, with
+the larger hysteresis), and the clock-to-out measure at 1.2 V fails (8 error lines in
+the log). The threshold's mismatch row (thr_mm) and the bist benches judge the
+comparator in its place.

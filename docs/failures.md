@@ -100,3 +100,21 @@ all are from the schematic (no block is drawn yet).
     (the comparator bench found the same: an offset of 5.6, 8.0 and 3.8 mV at 100, 50 and
     20 ps steps by default, 4.10, 4.17 and 4.14 mV at reltol 1e-4). Fix: thr_mm runs at
     reltol 1e-4, where 1e-4 and 1e-5 agree.
+19. **signature_pass failed at ss_hot in CI** (SIG 00110: the 0 dB step read 0). The
+    bist benches started every node at 0 V with TEST_EN 100 ns later; VBN, which feeds
+    the rectifier's large matched tails (2 × 72/16 and more, some 13 pF of gate), took
+    0.7 µs to settle at ss_hot from its 25 µA, and the 0 dB step was read while out and
+    thr still moved (a run with the nodes recorded, tools/spicerun at ss_hot). Fix: the
+    bist benches start from the operating point, the IP biased and the test off, as a
+    tester finds it, with TEST_EN at 60 ns; the start-up from 0 V is a record (make
+    records: bist from power-up, TEST_EN 1 µs after it).
+20. **Threshold mismatch still out of budget in CI** (selftest_threshold_mismatch:
+    1.15 dB on sample 14 at reltol 1e-3, 1.22 dB at 1e-4). Fourth attempt, in the
+    comparator: input pair 288 µm² each (W=144 L=2, was 72 µm²), cross-coupled NMOS
+    W=16 L=0.6 (was 4/0.3), PMOS W=16 L=0.3: worst 0.745 dB, σ 0.36 dB over the 20
+    samples (signoff sim thr_mm). Its cost, from the comparator bench at tt: a
+    systematic offset of −1.86 / −0.24 / −0.84 mV at 0.6 / 0.9 / 1.2 V common mode (was
+    about 0), hysteresis −2.4 to −2.9 mV (was −0.5 to −0.65), a common-mode kickback of
+    91 / 211 / 358 mV peak on the 30 kΩ sources (was 45 / 93 / 146) and 65–148 µA at
+    50 MHz (was 29–57). The bench's own checks ramp_ok and mrg_ok read 0 at some common
+    modes and one timing measure fails at 1.2 V: listed in docs/blocks.md.
