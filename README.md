@@ -38,7 +38,33 @@ temperature act alike on signal and threshold.
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (no block is drawn yet), simulated in ngspice with
+every analog block as transistors and, in the whole-IP benches, the sequencer's RTL
+acting through d_cosim. Run: `.ci/run` on a clean clone of commit 8aab0f0
+(2026-12-24), which ran `signoff run signoff/bielt.toml`; the worst of the corners
+the row names (tt, ss_hot, ss_cold, ff_cold), or of its 20 fixed-seed mismatch samples.
+
+| row | figure | limit | worst | at | least .. greatest | status |
+|---|---|---|---|---|---|---|
+| function_typical | conv.gain_db | ≥ 8 dB | 12.50 dB | tt | — | met |
+| conversion_gain | conv.gain_db | ≥ 8 dB | 11.50 dB | ss_hot | 11.50 .. 13.76 | met on the schematic; the drawn, extracted core is pending (gilbert_core_layout) |
+| iip3 | iip3.iip3_dbm | ≥ −8 dBm | −1.62 dBm | ss_hot | −1.62 .. −0.82 | met |
+| iip2 | iip2.iip2_dbm | ≥ +20 dBm | +43.3 dBm | tt, sample 13 | 43.3 .. 92.3 | met |
+| supply_current | conv.idd_ma | ≤ 7 mA | 3.95 mA | tt | — | met |
+| attenuator_steps | atten.step_error_db | ≤ 0.75 dB | 0.209 dB | ss_cold | 0.126 .. 0.209 | met |
+| signature_pass | bist.pass | 1 | 1 (SIG 01110; 01111 at ss_cold) | every corner | — | met |
+| signature_fail_low | bist_low.flagged | 1 | 1 (SIG 00000) | every corner | — | met |
+| model_gain | model.gain_error_db | ≤ 1 dB | — | — | — | pending: the model is not built |
+| logic_bench | logic.failures | 0 | 0 (41 checks) | — | — | met (RTL in Icarus) |
+| logic_reset | logic.unknown_outputs | 0 | 0 | — | — | met (RTL in Icarus) |
+| logic_setup_slack, logic_hold_slack, logic_routed | flow.* | ≥ 0 ns, ≥ 0 ns, 0 | — | — | — | pending: the flow is not built |
+| noise_figure (stretch) | noise.nf_dsb_db | ≤ 14 dB | 16.69 dB | tt | — | missed (stretch: gates nothing; an estimate from .noise with the quad frozen) |
+| selftest_threshold_mismatch (the project's own row) | thr_mm.thr_err_abs_db | ≤ 1 dB | 0.745 dB | tt, sample 14 | 0.048 .. 0.745 | met |
+
+The verdict of that run: SIGNOFF OPEN (everything that failed is on the pending list).
+The block benches outside the rows are recorded in docs/blocks.md, the self-test's
+margins by corner in docs/selftest.md, each design failure in docs/failures.md, and the
+design review's findings with their tests in docs/review.md.
 
 ## Commands
 
@@ -65,7 +91,9 @@ on ngspice runs of the transistors. Its last line is the verdict, and only SIGNO
 is signed off; SIGNOFF OPEN means that everything that failed is on the pending list,
 signoff/pending, which CI prints.
 
-CI_TIME
+`.ci/run` took 15 min 5 s on this machine (8 cores) on a clean clone with an empty
+HOME, for commit 8aab0f0: set-up, the tests, and the whole `signoff run` (every bench at
+its corners and samples, one ngspice thread a run, and the two planted faults).
 
 ## Where things are
 

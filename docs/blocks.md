@@ -130,12 +130,33 @@ the other corners or seeds), at 0.6 / 0.9 / 1.2 V:
 | clear check | passes (one unresolved evaluation at 0.6 V, read 0) |
 | CLK to out valid for a 1 (ns) | 3.29 / 1.76 / (measure failed) |
 | supply, ten high at 50 MHz (µA) | 65 / 106 / 148 |
+| at ss_hot: offset / hysteresis / CLK to out (mV, mV, ns) | −1.85, −1.64, −1.18 / −2.5, −2.2, −2.9 / 3.6, 2.5, 2.5 |
+| at ss_cold: offset / unresolved evaluations / CLK to out | −2.16, −0.27, −0.25 mV / 11, 0, 2 / 6.6, 4.3, 4.9 ns |
+| at ff_cold: offset / CLK to out | −2.54, −0.01, −0.14 mV / (failed), 1.21, 1.20 ns |
 | common-mode kickback peak (mV) | 91 / 211 / 358 |
 | differential kickback peak (mV) | 28.1 / 25.3 / 22.3 |
 | differential left after a 1 / after a 0 (mV) | 0.72, 2.77 / −0.83, 1.51 / −0.86, 1.94 |
 
-Listed misses of this run: the bench's ramp_ok reads 0 at 0.6 and 0.9 V and mrg_ok at
+Listed misses: at ss_cold and 0.6 V common mode, 11 evaluations did not resolve (read
+0) and CLK to out is 6.6 ns against the 10 ns to the sampling edge; out and thr sit at
+0.64–0.68 V there, so this is the self-test's weakest point (bist passes there in CI);
+the decisions at ±2 mV miss at ff_cold 0.6 V and ss_hot 1.2 V (offsets over 2 mV). At
+tt, the bench's ramp_ok reads 0 at 0.6 and 0.9 V and mrg_ok at
 0.6 and 1.2 V (the fine ramps' flip points lie farther apart than the checks allow, with
 the larger hysteresis), and the clock-to-out measure at 1.2 V fails (8 error lines in
 the log). The threshold's mismatch row (thr_mm) and the bist benches judge the
 comparator in its place.
+
+## Whole-IP records (make records)
+
+Benches of CI changed by one stated substitution (the Makefile's records target writes
+them to build/records/ and says so in their first line), run with tools/spicerun on
+commit 8aab0f0's circuit; SIG = {b_off, b0, b1, b2, b3}:
+
+| record | corner | SIG | verdict | what it shows |
+|---|---|---|---|---|
+| bist with the LO stopped | tt | 00000 | flagged | D2, D6: no LO, no IF, every step 0 |
+| bist with IBIAS absent | tt | 00000 | flagged | D6: with the bias-absent clamp (before it: 01111 and PASS, docs/failures.md 16) |
+| bist_low with the RF pins terminated in 100 Ω | tt | 00000 | flagged | D5: the other extreme of the port's load |
+| bist from power-up (every node at 0 V, TEST_EN 1 µs later) | tt | 01110 | PASS, DONE at 2.25 µs | start-up from 0 V |
+| bist from power-up | ss_hot | 11110 | FAIL (b_off read 1) | a miss: docs/failures.md 21; on the pending list |

@@ -118,3 +118,18 @@ all are from the schematic (no block is drawn yet).
     91 / 211 / 358 mV peak on the 30 kΩ sources (was 45 / 93 / 146) and 65–148 µA at
     50 MHz (was 29–57). The bench's own checks ramp_ok and mrg_ok read 0 at some common
     modes and one timing measure fails at 1.2 V: listed in docs/blocks.md.
+21. **Self-test from power-up fails at ss_hot** (make records: bist from power-up, every
+    node at 0 V, IBIAS ramping from 0 and TEST_EN 1 µs later): SIG 11110, the tone-off
+    step read 1. From the biased operating point (the CI benches) the same corner reads
+    01110 and PASS, and at tt the power-up record passes. Cause (a run with the
+    rectifier's nodes recorded, tools/spicerun at ss_hot): while `ten` is low the
+    signal path's gates float behind their 8.2 pF couplers and sit at the IF pins' DC
+    (0.44 V at ss_hot), not at VB; when `ten` rises the divider must bring VB and both
+    gates to about 1.2 V through some 8 kΩ into 16 pF (τ about 140 ns; still rising
+    400 ns later), and the replica, whose gates are fed directly, settles first, so out
+    and thr differ by 35–90 mV through the whole tone-off step. The operating point of
+    the CI benches hides it (the floating gates there start near VB). The larger
+    comparator's kickback (about 300 mV common mode on out) is seen on the same run.
+    Not fixed yet; the fixes to weigh: a settle phase in the sequencer between `ten`
+    and the tone-off step (longer than 3τ at ss_hot), or a lower-impedance divider while
+    it starts. Open, on the pending list (selftest_power_up).
