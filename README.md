@@ -40,8 +40,9 @@ temperature act alike on signal and threshold.
 
 Every figure is from the schematic (no block is drawn yet), simulated in ngspice with
 every analog block as transistors and, in the whole-IP benches, the sequencer's RTL
-acting through d_cosim. Run: `.ci/run` on a clean clone of commit 8aab0f0
-(2026-12-24), which ran `signoff run signoff/bielt.toml`; the worst of the corners
+acting through d_cosim. Run: `.ci/run` on a clean clone of commit 63d06ce
+(2026-12-24), which ran `signoff run signoff/bielt.toml` (its figures equal those of
+the run on 8aab0f0, whose circuit and benches it shares); the worst of the corners
 the row names (tt, ss_hot, ss_cold, ff_cold), or of its 20 fixed-seed mismatch samples.
 
 | row | figure | limit | worst | at | least .. greatest | status |
@@ -58,10 +59,13 @@ the row names (tt, ss_hot, ss_cold, ff_cold), or of its 20 fixed-seed mismatch s
 | logic_bench | logic.failures | 0 | 0 (41 checks) | — | — | met (RTL in Icarus) |
 | logic_reset | logic.unknown_outputs | 0 | 0 | — | — | met (RTL in Icarus) |
 | logic_setup_slack, logic_hold_slack, logic_routed | flow.* | ≥ 0 ns, ≥ 0 ns, 0 | — | — | — | pending: the flow is not built |
-| noise_figure (stretch) | noise.nf_dsb_db | ≤ 14 dB | 16.69 dB | tt | — | missed (stretch: gates nothing; an estimate from .noise with the quad frozen) |
+| noise_figure (stretch) | noise.nf_dsb_db | ≤ 14 dB | 16.69 dB | tt | — | missed (stretch: gates nothing; an estimate from .noise with the quad frozen); on the pending list |
 | selftest_threshold_mismatch (the project's own row) | thr_mm.thr_err_abs_db | ≤ 1 dB | 0.745 dB | tt, sample 14 | 0.048 .. 0.745 | met |
 
 The verdict of that run: SIGNOFF OPEN (everything that failed is on the pending list).
+Open beyond the rows: the self-test from a cold power-up fails at ss_hot
+(docs/failures.md 21, pending row selftest_power_up); the CI benches start the IP
+biased.
 The block benches outside the rows are recorded in docs/blocks.md, the self-test's
 margins by corner in docs/selftest.md, each design failure in docs/failures.md, and the
 design review's findings with their tests in docs/review.md.
@@ -91,8 +95,8 @@ on ngspice runs of the transistors. Its last line is the verdict, and only SIGNO
 is signed off; SIGNOFF OPEN means that everything that failed is on the pending list,
 signoff/pending, which CI prints.
 
-`.ci/run` took 15 min 5 s on this machine (8 cores) on a clean clone with an empty
-HOME, for commit 8aab0f0: set-up, the tests, and the whole `signoff run` (every bench at
+`.ci/run` took 14 min 49 s on this machine (8 cores) on a clean clone with an empty
+HOME, for commit 63d06ce (15 min 5 s for 8aab0f0): set-up, the tests, and the whole `signoff run` (every bench at
 its corners and samples, one ngspice thread a run, and the two planted faults).
 
 ## Where things are
