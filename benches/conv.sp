@@ -3,7 +3,8 @@
 * 5 MHz at the loaded outputs. The test tone source sits at 0 V on TSTP/TSTN, TEST_EN is
 * low and the sequencer idles with CLK running. The transient starts from the operating
 * point (IBIAS at its 100 uA from t = 0), so the bench's RF coupling capacitors hold VRF
-* from the start; the IP's own start-up from 0 V is the bist benches' (uic). Records port
+* from the start; the IP's own start-up from 0 V is a record (make records:
+* bist from power-up). Records port
 * (RFP-RFN), vif (IFP-IFN) and idd from 0.05 us; meas.conv takes gain and mean current
 * over 0.05-0.25 us (one IF period, 481 RF periods).
 * Prints each stacked device's VDS - VDSAT (mt_*, D8): its least value over the window,

@@ -9,8 +9,9 @@
 * cleared by a short pulse at the start of the same evaluation, so out = 1 only
 * when this evaluation decided inp > inm, and out = 0 for inp < inm or for a
 * decision that never resolved (it cannot hold a stale 1). The latch holds the
-* bit through the precharge half, so out is valid from about 1 ns after CLK
-* rises until the next rise (the sequencer samples it at CLK's falling edge).
+* bit through the precharge half, so out is valid from 1-2.5 ns after CLK rises
+* (3.3 ns at 0.6 V common mode at tt, 6.6 ns at ss_cold: comparator bench) until the
+* next rise (the sequencer samples it at CLK's falling edge, 10 ns after the rise).
 *
 * Ports:
 *   inp, inm  analog inputs, 0.6..1.2 V common mode (rectifier and its replica,
@@ -22,8 +23,8 @@
 *   vdd, vss  1.8 V supply
 *
 * Currents: no static current in either state. With ten high the StrongARM
-* draws its charge once per cycle (average about 0.1 mA at 50 MHz, see the
-* datasheet); with ten low only leakage (< 1 uA).
+* draws its charge once per cycle (65 / 106 / 148 uA at 50 MHz at 0.6 / 0.9 / 1.2 V
+* common mode, tt: docs/blocks.md); with ten low only leakage (< 1 uA).
 *-------------------------------------------------------------------------------
 .subckt comparator inp inm clk out ten vdd vss
 

@@ -16,8 +16,10 @@ The mixer chain alone (tail_mirror, gilbert_cell, if_buffer) on the IP's pin dri
 | ss_cold | 13.79 | 3.77 | 0.052 (tail cascode) | 0.373 |
 | ff_cold | 13.10 | 4.09 | — | 0.940 |
 
-IIP3 about −1.5 dBm at tt from the same deck family. The whole-IP figures at every
-corner, which supersede these, are in the README (signoff sim conv, iip3).
+These rows come from conv_cell.sp runs (tools/spicerun, each corner) made when the
+mixer chain was first sized, before the self-test blocks were finished; they were not
+run again on the present design. The whole-IP figures at every corner, which supersede
+them, are in the README (the CI run's conv and iip3).
 
 ## attenuator (attenuator.sp, port_load.sp)
 

@@ -117,7 +117,9 @@ all are from the schematic (no block is drawn yet).
     about 0), hysteresis −2.4 to −2.9 mV (was −0.5 to −0.65), a common-mode kickback of
     91 / 211 / 358 mV peak on the 30 kΩ sources (was 45 / 93 / 146) and 65–148 µA at
     50 MHz (was 29–57). The bench's own checks ramp_ok and mrg_ok read 0 at some common
-    modes and one timing measure fails at 1.2 V: listed in docs/blocks.md.
+    modes and one timing measure fails at 1.2 V: listed in docs/blocks.md. At the
+    other corners (the same bench): at ss_cold and 0.6 V, 11 evaluations did not
+    resolve and CLK to out is 6.6 ns against the 10 ns to the sampling edge; not fixed.
 21. **Self-test from power-up fails at ss_hot** (make records: bist from power-up, every
     node at 0 V, IBIAS ramping from 0 and TEST_EN 1 µs later): SIG 11110, the tone-off
     step read 1. From the biased operating point (the CI benches) the same corner reads
