@@ -2,8 +2,10 @@
 #   make conv      the conversion at typical: conversion gain and supply current
 #   make test      the measurements' known-answer tests (pytest)
 #   make logic     the sequencer's self-checking bench and reset test (Icarus)
+#   make layout    draws the Gilbert core in Magic (build/layout/gilbert_core.gds)
 #   make blocks    the block benches outside the rows, at tt (build/blocks/)
-#   make corners   the block benches at the corners
+#   make corners   the block benches at the four corners
+#   make crossings the blocks' shortest benches at the crossings (build/crossings/)
 #   make records   the review's whole-IP runs outside CI (build/records/): bist with the
 #                  LO stopped and with IBIAS absent, bist_low with the RF pins terminated,
 #                  and bist from power-up (every node at 0 V, TEST_EN 1 us later)
@@ -12,8 +14,12 @@
 SHELL := /bin/bash
 PY := build/py/bin/python
 CORNER ?= tt
+J ?= 4
+# the power-up record: TEST_EN 1 us after power-up, so its run is 0.94 us longer
+POWER_UP_STOP := 3.0u
+POWER_UP_FROM := 2.85u
 
-.PHONY: setup rtl conv test logic blocks corners records signoff clean
+.PHONY: setup rtl conv test logic layout blocks corners crossings records signoff clean
 
 setup: build/py/.done
 build/py/.done: requirements.txt
@@ -26,7 +32,7 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ rtl/sequencer.sv
 
-conv: setup rtl
+conv: setup rtl layout
 	signoff sim signoff/bielt.toml conv --corner $(CORNER) | tee build/conv-$(CORNER).log | grep -E '^(gain_db|idd_ma) ='
 
 test: setup
@@ -35,20 +41,52 @@ test: setup
 logic:
 	sh rtl/run_bench.sh
 
+# The drawn Gilbert core: Magic draws it from the kit's device generators and writes
+# build/layout/gilbert_core.gds (never committed); signoff checks and extracts it.
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+layout: build/layout/gilbert_core.gds
+build/layout/gilbert_core.gds: layout/gilbert_core.tcl
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/gilbert_core.tcl < /dev/null
+	test -s $@
+
+# Block benches: [[bench]] entries of signoff/bielt.toml with no row, run by signoff sim on
+# the schematics (--schematic: conv_cell probes the core's devices by name, which the
+# extracted core does not keep); figures on signoff sim's last lines, decks and logs in
+# build/blocks/.
 BLOCKS := rectifier_law rectifier_offset comparator attenuator port_load conv_cell if_buffer sequencer_cosim
 blocks: setup rtl
-	@for b in $(BLOCKS); do echo "== $$b ($(CORNER))"; \
-	  tools/spicerun benches/blocks/$$b.sp --corner $(CORNER) -o build/blocks/$$b-$(CORNER) || exit 1; \
-	  grep -E '^[a-z_0-9]+ += ' build/blocks/$$b-$(CORNER)/run.log; done
+	signoff sim signoff/bielt.toml $(BLOCKS) --schematic --corner $(CORNER) -j $(J) --out build/blocks/$(CORNER)
 
-corners:
-	@for c in tt ss_hot ss_cold ff_cold; do $(MAKE) --no-print-directory blocks CORNER=$$c || exit 1; done
+corners: setup rtl
+	signoff sim signoff/bielt.toml $(BLOCKS) --schematic --corner tt,ss_hot,ss_cold,ff_cold -j $(J) --out build/blocks/corners
+
+# The crossings (outside CI): each block's shortest bench at the points that the
+# specification's ranges allow beyond the corner table: slow and cold at both supply
+# ends, fast and hot at low supply, and passives against transistors (fast devices with
+# high resistors and capacitors, slow devices with low ones) at both ends.
+# benches/crossings.toml adds the two passive-skewed corners; each point is
+# NAME:CORNER:VDD:TEMP. The block benches run on the schematics, then conv (the whole IP
+# with the drawn core extracted) at the same point. Figures in build/crossings/NAME/ and
+# build/crossings/NAME-conv/, recorded in docs/blocks.md.
+XBLOCKS := conv_cell if_buffer attenuator rectifier_law comparator sequencer_cosim
+CROSSINGS := slow_cold_lo:ss_cold:1.62:-40 slow_cold_hi:ss_cold:1.98:-40 \
+  fast_hot_lo:ff_cold:1.62:125 ffrh_hot_lo:ff_rhigh:1.62:125 ffrh_cold_hi:ff_rhigh:1.98:-40 \
+  ssrl_hot_lo:ss_rlow:1.62:125 ssrl_cold_hi:ss_rlow:1.98:-40
+crossings: setup rtl layout
+	@for x in $(CROSSINGS); do IFS=: read n c v t <<< "$$x"; echo "== crossing $$n: $$c at $$v V, $$t C"; \
+	  signoff sim benches/crossings.toml $(XBLOCKS) --schematic --corner $$c --at vdd=$$v --at temp=$$t -j $(J) \
+	    --out build/crossings/$$n || exit 1; \
+	  signoff sim benches/crossings.toml conv --corner $$c --at vdd=$$v --at temp=$$t \
+	    --out build/crossings/$$n-conv || exit 1; done
 
 # Each record is a bench of CI changed by one stated substitution (sed), written to
-# build/records/ with a first line that says so, and run at tt with its signature read
-# by meas.signature.
+# build/records/ with a first line that says so, listed in a configuration there that
+# includes signoff/bielt.toml, and run through signoff sim at $(CORNER); meas.signature
+# reads its signature.
 REC := build/records
-records: setup rtl
+RECORDS := bist_no_lo bist_no_ibias bist_low_rf_terminated bist_power_up
+records: setup rtl layout
 	mkdir -p $(REC)
 	sed 's/^Vlop lops 0 PULSE.*/Vlop lops 0 0/; s/^Vlon lons 0 PULSE.*/Vlon lons 0 0/' benches/common/pins.sp > $(REC)/pins_no_lo.sp
 	sed 's/^Ibias 0 ibs .*/Ibias 0 ibs 0/' benches/common/pins.sp > $(REC)/pins_no_ibias.sp
@@ -59,13 +97,13 @@ records: setup rtl
 	{ echo '* bist_low with the RF pins terminated in 100 ohm differential (generated by make records from benches/bist_low.sp)'; \
 	  sed '1d; s#^Rte tes test_en 50#Rte tes test_en 50\nRrfterm rfp rfn 100#' benches/bist_low.sp; } > $(REC)/bist_low_rf_terminated.sp
 	{ echo '* bist from power-up: every node at 0 V, IBIAS ramping from 0, TEST_EN at 1 us (generated by make records from benches/bist.sp)'; \
-	  sed '1d; s#^\.param ib0=100u#.param ib0=0#; s#PWL(0 0 60n 0 60.1n {vdd})#PWL(0 0 1u 0 1.0001u {vdd})#; s#^tran 10p 1.4u 1.0u 10p$$#tran 10p 2.35u 1.9u 10p uic#' benches/bist.sp; } > $(REC)/bist_power_up.sp
-	@for r in bist_no_lo bist_no_ibias bist_low_rf_terminated bist_power_up; do \
-	  tools/spicerun $(REC)/$$r.sp --corner $(CORNER) -o $(REC)/$$r-$(CORNER) > /dev/null & done; wait
-	@for r in bist_no_lo bist_no_ibias bist_low_rf_terminated bist_power_up; do echo "== $$r ($(CORNER))"; \
-	  (cd $(REC)/$$r-$(CORNER) && SIGNOFF_DIR=. $(CURDIR)/$(PY) -c 'import sys; sys.path.insert(0, "$(CURDIR)"); from meas import signature; from meas.spectrum import main; main(signature.measure)') || exit 1; done
+	  sed '1d; /^\.ic /d; /floating gates at VSS at the start/d; s#^\.param ib0=100u#.param ib0=0#; s#PWL(0 0 60n 0 60.1n {vdd})#PWL(0 0 1u 0 1.0001u {vdd})#; s#^tran 10p \([0-9.]*\)u \([0-9.]*\)u 10p$$#tran 10p $(POWER_UP_STOP) $(POWER_UP_FROM) 10p uic#' benches/bist.sp; } > $(REC)/bist_power_up.sp
+	grep -q ' uic$$' $(REC)/bist_power_up.sp
+	{ echo 'include = "signoff/bielt.toml"'; for r in $(RECORDS); do \
+	  printf '[[bench]]\nname = "%s"\ndeck = "$(REC)/%s.sp"\npost = "$(PY) -m meas.signature"\n' $$r $$r; done; } > $(REC)/records.toml
+	signoff sim $(REC)/records.toml $(RECORDS) --corner $(CORNER) -j $(J) --out $(REC)/$(CORNER)
 
-signoff: setup rtl
+signoff: setup rtl layout
 	@for f in signoff/*.toml; do case $$f in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$f"; signoff run $$f || exit 1; done
 

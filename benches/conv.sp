@@ -8,7 +8,10 @@
 * (RFP-RFN), vif (IFP-IFN) and idd from 0.05 us; meas.conv takes gain and mean current
 * over 0.05-0.25 us (one IF period, 481 RF periods).
 * Prints each stacked device's VDS - VDSAT (mt_*, D8): its least value over the window,
-* from the device's own VDS and VDSAT at each time point, LO and RF running.
+* from the device's own VDS and VDSAT at each time point, LO and RF running. The drawn
+* core's devices are extracted finger by finger under other names, so its Gm and quad
+* margins come from sense devices: one finger of each, driven through ideal sources by
+* the core's own terminal voltages (bench instruments: they take no current from the IP).
 .param ib0=100u
 .include src/bielt.sp
 .include benches/common/pins.sp
@@ -29,6 +32,17 @@ Rtstn tstn 0 50
 Vte tes 0 0
 Rte tes test_en 50
 
+* sense devices: a Gm finger (drain csp, gate rfp, source sp) and a quad finger of M3
+* (drain ifp, gate lop's line glp, source csp), on the core's node voltages
+Egd gd 0 xip.xan.xgc.csp 0 1
+Egg gg 0 rfp 0 1
+Egs gs 0 xip.xan.sp 0 1
+XMsg gd gg gs 0 sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Eqd qd 0 xip.xan.ifcp 0 1
+Eqg qg 0 xip.xan.xgc.glp 0 1
+Eqs qs 0 xip.xan.xgc.csp 0 1
+XMsq qd qg qs 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -36,8 +50,8 @@ set wr_vecnames
 save v(rfp) v(rfn) v(ifp) v(ifn) i(vdd) v(xip.xan.vrf) v(xip.xan.vlo) v(xip.xan.ifcp)
 save @m.xip.xan.xtm.xmtbp.msky130_fd_pr__nfet_01v8[vds] @m.xip.xan.xtm.xmtbp.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xip.xan.xtm.xmtcp.msky130_fd_pr__nfet_01v8[vds] @m.xip.xan.xtm.xmtcp.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xip.xan.xgc.xcore.xm1a.msky130_fd_pr__nfet_01v8[vds] @m.xip.xan.xgc.xcore.xm1a.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xip.xan.xgc.xcore.xm3a.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xip.xan.xgc.xcore.xm3a.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xmsg.msky130_fd_pr__nfet_01v8[vds] @m.xmsg.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xmsq.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmsq.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xip.xan.xgc.xmbp.msky130_fd_pr__pfet_01v8[vds] @m.xip.xan.xgc.xmbp.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xip.xan.xib.xmfp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xip.xan.xib.xmfp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xip.xan.xib.xmsp.msky130_fd_pr__nfet_01v8[vds] @m.xip.xan.xib.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
@@ -54,8 +68,8 @@ meas tran ifc_dc_v avg v(xip.xan.ifcp) from=0.05u to=0.25u
 * running (PMOS by magnitude), in volts
 let mt_tail_bot = vecmin(@m.xip.xan.xtm.xmtbp.msky130_fd_pr__nfet_01v8[vds] - @m.xip.xan.xtm.xmtbp.msky130_fd_pr__nfet_01v8[vdsat])
 let mt_tail_cas = vecmin(@m.xip.xan.xtm.xmtcp.msky130_fd_pr__nfet_01v8[vds] - @m.xip.xan.xtm.xmtcp.msky130_fd_pr__nfet_01v8[vdsat])
-let mt_gm = vecmin(@m.xip.xan.xgc.xcore.xm1a.msky130_fd_pr__nfet_01v8[vds] - @m.xip.xan.xgc.xcore.xm1a.msky130_fd_pr__nfet_01v8[vdsat])
-let mt_quad = vecmin(@m.xip.xan.xgc.xcore.xm3a.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xip.xan.xgc.xcore.xm3a.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let mt_gm = vecmin(@m.xmsg.msky130_fd_pr__nfet_01v8[vds] - @m.xmsg.msky130_fd_pr__nfet_01v8[vdsat])
+let mt_quad = vecmin(@m.xmsq.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xmsq.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let mt_bleed = vecmin(abs(@m.xip.xan.xgc.xmbp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xip.xan.xgc.xmbp.msky130_fd_pr__pfet_01v8[vdsat]))
 let mt_follower = vecmin(@m.xip.xan.xib.xmfp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xip.xan.xib.xmfp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let mt_sink = vecmin(@m.xip.xan.xib.xmsp.msky130_fd_pr__nfet_01v8[vds] - @m.xip.xan.xib.xmsp.msky130_fd_pr__nfet_01v8[vdsat])

@@ -55,7 +55,8 @@ Xbo cout 0 0 vddb vddb coutb sky130_fd_sc_hd__buf_2
 
 * reltol 1e-4: with the default 1e-3 the flip points moved by up to 0.9 dB of tone with
 * the tolerance (seed 13: -0.89 dB at 1e-3, +0.05 dB at 1e-4 and at 1e-5), as much as the
-* mismatch itself; 1e-4 and 1e-5 agree within 0.0001 dB (tools/spicerun, tt, seeds 1, 13)
+* mismatch itself; 1e-4 and 1e-5 agree within 0.0001 dB (runs at tt, seeds 1 and 13, with
+* the project's former hand runner, since retired)
 .options reltol=1e-4
 .control
 set wr_singlescale

@@ -1,55 +1,152 @@
-Design review: cases of the second reading of the plan
-=======================================================
+Design review table
+===================
 
-A second reading of the plan and the specification found the cases below. Each that
-held for the plan is written here in the project's words, with what the project now
-does about it. The project's review table (docs/review.md, rows R1 to R3) names the
-test or run for each.
+The project's one review table: every finding of the review of the plan (D1-D11),
+of the second reading of the plan (R1-R3) and of the review of the first whole circuit
+(W1-W8), each with its failing case, severity, fix (or the reason for none), the test or
+run that shows it, and its status. "CI" means the test or bench runs in ``.ci/run``;
+"recorded" means a run made outside CI whose figures are in docs/. Circuit figures name
+the run that made them and whether they come from the schematic or the extracted core.
 
-R1. The self-test threshold was never run with mismatch
---------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 20 6 24 24
 
-The threshold is a DC reference of a few tens of millivolts through a replica of the
-rectifier path, and the budget leaves replica, reference and comparator ±1 dB of tone:
-a few millivolts of offset in the replica's gain stage, the detector followers or the
-comparator use it up. The bist benches run at corners only, where matched devices
-have no offset, so both signature rows pass whatever the offset is. With the tone
-10 dB low, an offset of the wrong sign near a tenth of the threshold lets a bad part
-read PASS.
-
-What the project does: a fixed-seed mismatch run of rectifier, replica and comparator
-together at the typical corner (benches/thr_mm.sp), which sweeps the IF amplitude
-around the threshold and reads the comparator's decisions; every sample's flip point
-is held, in dB of tone, to the ±1 dB budget (the row selftest_threshold_mismatch of
-the project's configuration, 20 samples).
-
-R2. The model's second-order term cannot make IM2 at the IF
------------------------------------------------------------
-
-In a model that multiplies the RF transconductor's output i = a1·v + a2·v² + a3·v³ by
-a balanced commutation tanh(v_LO/v_sw), the 4 MHz product of a2 with two tones at
-2.408 and 2.412 GHz is moved to 2.396 and 2.404 GHz and removed by the IF pole: the
-model shows an almost unbounded IIP2 whatever a2 is. And a2 and the IF offset fitted
-from block runs at corners, where the two halves match, come out near zero. The only
-model row compares gain, so it would ship with every row met.
-
-What the project does: the model is not built yet. Its description (model/README.md)
-carries the rule: an uncommutated second-order term at the IF, sized from IIP2, with
-IIP2 and offset taken from the mismatch run, and a two-tone run of the model that
-must return the IIP2 it was given. It stands on the pending list (model_iip2_term).
-
-R3. A clock stopped as TEST_EN falls left the old PASS standing
-----------------------------------------------------------------
-
-TEST_EN was synchronised to CLK and the results cleared through it, so clearing at
-TEST_EN's fall needed clock edges. CLK serves only the self-test, and a user may stop
-it for normal reception: DONE and PASS then stay high, and when TEST_EN rises again
-with CLK the synchroniser has seen it high throughout, so no new run starts and the old
-PASS reads as a fresh one. A clock stopped during a run leaves `ten` and `tone` on,
-and the attenuator loading the RF port.
-
-What the project does: TEST_EN low asserts the sequencer's asynchronous reset (with
-RST_N), released synchronously, so the results and the test hardware's enables clear
-with no clock. The logic bench runs the stopped-clock order: a passing run, TEST_EN
-low with CLK stopped, a failing mixer, TEST_EN and CLK back; and a clock stopped in
-mid-run.
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or reason for none
+     - test or run, and status
+   * - D1
+     - IM2 and IM3 share the 4 MHz bin, IM3 and HD2 the 16 MHz bin
+     - at -25 dBm tones and IIP3 = -3 dBm, IM3 alone reads as IIP2 = +19 dBm: iip2 fails with no mismatch
+     - high
+     - each two-tone bench runs twice, the second time with the 2.408 GHz tone inverted; meas/twotone.py separates the bins from the complex pair
+     - tests/test_twotone.py (IM2 and IM3 in one bin; HD2 and IM3 at 16 MHz), benches iip3 and iip2 (CI). Done
+   * - D2
+     - a DC-coupled rectifier reads the IF offset as signal
+     - a -35 dBm tone, or a mixer with no LO, reads PASS
+     - high
+     - rectifier inputs MIM-coupled (8.2 pF), biased from a res_high_po divider only while ``ten``; high-pass 2.0-3.9 MHz over the corners
+     - rectifier_offset block bench (docs/blocks.md); make records: bist with the LO stopped, flagged. Done
+   * - D3
+     - the threshold divider hung on the filtered ``ref``, and kickback moved it
+     - the threshold moves 30-80 mV during a decision
+     - medium
+     - threshold from a replica path on a DC divider; both comparator inputs through equal 30 kohm sources and equal MIM
+     - comparator block bench through the real RC sources (kickback, offset); thr_mm (CI). Done
+   * - D4
+     - the self-test window did not hold (detector law)
+     - signature_pass fails at ss_hot, signature_fail_low marginal at ff_cold
+     - high
+     - threshold referred to the tone through the replica; window budgeted in dB of tone
+     - rectifier_law block bench at every corner and at the crossings (docs/blocks.md); docs/selftest.md margins by corner; bist, bist_low (CI). Done
+   * - D5
+     - the RF source left on the RF pins in the loopback benches
+     - with the pins open (a tester's case) the port gets +3.5 dB, and a 10 dB weaker part reads PASS at ff_cold
+     - high
+     - atten, bist and bist_low run with the RF pins open; the datasheet states the condition
+     - benches atten, bist, bist_low (CI); make records: bist_low with the RF pins terminated in 100 ohm, flagged. Done
+   * - D6
+     - a dead mixer passed; an unresolved latch held its last bit
+     - no LO, no IBIAS or a stuck detector reads SIG 1111 and PASS
+     - high
+     - tone-off step first (b_off must be 0); five-bit SIG; the comparator's latch cleared before each decision; a bias-absent clamp in the rectifier
+     - logic bench cases (CI); comparator block bench clear check; make records: LO stopped and IBIAS absent, flagged. Done
+   * - D7
+     - the isolation switch had no place; a 0.5 pF coupler cost 6 dB
+     - at ss_cold the switch at VRF is barely on; -6 dB and +-1 dB over cap corners
+     - medium
+     - VSS-referenced sections, nfet isolation switch, 10 kohm hold to VSS, 3.2 pF MIM coupler
+     - atten (CI); attenuator block bench (59 fF a pin, tone low, tt); port_load block bench (-0.044 to -0.056 dB over the corners). Done
+   * - D8
+     - headroom did not close at the ss corners
+     - tails at 0.1-0.2 V at ss_cold; followers' outputs under 0.4 V
+     - high
+     - RL drop budgeted at the worst resistor corner; VRF from a Gm replica; LVT followers in isolated p-wells
+     - conv prints each stacked device's least VDS - VDSAT with the LO and RF running, the core's from sense devices on the extracted core (CI, every corner); conv_cell at the crossings (W3). See W3 for what is left
+   * - D9
+     - a 70% bleed amplifies current errors into the IF DC
+     - about 90 mV (3 sigma) at the IF against 50 mV of margin
+     - medium
+     - bleed about 68% from a cascoded PMOS mirror of an NMOS tail replica
+     - iip2 prints the IF common mode on its 20 mismatch samples (CI); conv_cell at the crossings (docs/blocks.md). Done
+   * - D10
+     - the noise budget failed
+     - NF 15-16 dB against the 14 dB stretch row
+     - medium
+     - Rdeg/2 = 50 ohm, RL 1.1 kohm, degenerated bleed
+     - noise (stretch row, CI): 16.69 dB at tt in the last recorded CI run. Missed, on the pending list (noise_figure_stretch)
+   * - D11
+     - asynchronous inputs and stale state in the sequencer
+     - TEST_EN near a CLK edge, power-up without reset, stale DONE and PASS, the comparator firing on the sampled edge
+     - medium
+     - two-flop synchroniser; asynchronous assert, synchronous release; results cleared at TEST_EN's fall; comparator on CLK's rise, sampled on its fall
+     - logic bench cases for each input order (CI). Done
+   * - R1
+     - the self-test threshold was never run with mismatch
+     - an offset of a tenth of the threshold lets a 10 dB weaker part read PASS
+     - high
+     - a fixed-seed mismatch run of rectifier, replica and comparator at tt against +-1 dB of tone
+     - thr_mm, row selftest_threshold_mismatch (20 samples, CI). Done
+   * - R2
+     - the model's second-order term is commutated and gives no IM2 at the IF
+     - the model shows an unbounded IIP2 whatever a2 is, and ships with every row met
+     - medium
+     - an uncommutated second-order term at the IF, sized from IIP2, with IIP2 and offset from the mismatch run, and a two-tone model run that returns them
+     - the model is not built: pending (model, model_iip2_term)
+   * - R3
+     - CLK stopped as TEST_EN falls leaves the old PASS, and the next test never runs
+     - a stale PASS reads as a fresh one
+     - medium
+     - TEST_EN low asserts the sequencer's asynchronous reset, released synchronously
+     - logic bench "stopped clock" and "stopped mid-run" cases (CI). Done
+   * - W1
+     - the self-test depends on a start that a part cannot promise
+     - from power-up, or with the rectifier's floating gates at VSS, the tone-off step reads 1 at ss_hot (SIG 11110, FAIL)
+     - high
+     - the sequencer holds ``ten`` high with the tone off for 32 cycles (640 ns) before the tone-off step, sized from the slowest start (from VSS, out - thr is back under 0 by 600 ns after ``ten`` at ss_hot and ss_cold and within 1.5 mV of settled by 800 ns); the logic bench has a settling detector case and an unsettled one (docs/failures.md 22)
+     - bist and bist_low start with the four floating gates at VSS, the worse rail (CI, every corner; before the fix, from VSS at ss_hot: SIG 11110, FAIL); make records: bist from power-up (every node at 0 V, TEST_EN 1 us later) SIG 01110 / 01110 / 01111 / 01110 and PASS at tt / ss_hot / ss_cold / ff_cold (signoff sim of the record, schematic with the extracted core). Done
+   * - W2
+     - the comparator does not always resolve at low common mode
+     - at ss_cold and 0.6 V, 11 evaluations unresolved and CLK to out 6.6 ns
+     - high
+     - in the StrongARM: low-threshold cross-coupled devices, the input pair at the same area and four times the W/L, 1.2 pF MIM on each input, a faster output-latch sensing inverter (docs/failures.md 29; two other attempts recorded there)
+     - comparator block bench at the four corners and 0.6 / 0.9 / 1.2 V through the real 30 kohm sources: no evaluation unresolved, worst CLK to out 7.32 ns (ss_cold, 0.6 V) against 9 ns; thr_mm 0.768 dB worst of 20 (CI); bist at ss_cold passes (signoff sim). Left open: the bench's ramp and margin checks at ss_cold, 0.6 V (hysteresis -2.8 mV; docs/failures.md 31), on the pending list (comparator_low_cm)
+   * - W3
+     - the crossings had not run
+     - fast devices with low supply and high temperature, or with high-value resistors, set other gain, headroom and bias than any corner
+     - medium
+     - W3_FIX
+     - W3_RUN
+   * - W4
+     - a second way to set a corner (tools/spicerun) beside signoff sim
+     - a block bench's figure can mean another corner than the row's
+     - medium
+     - the block benches are ``[[bench]]`` entries of signoff/bielt.toml with no row; the Makefile's blocks, corners, crossings and records targets run them with ``signoff sim --corner --at``; tools/spicerun is retired
+     - make blocks, corners, crossings, records (recorded in docs/blocks.md). Done
+   * - W5
+     - netlists opened with headers restating ports and currents, with paragraphs above devices
+     - the reason for a size is not beside the device
+     - low
+     - no file headers; section labels in capitals; a short reason beside each device; ports and currents moved to doc/datasheet.md
+     - read when each file was touched. Done for every file in src/
+   * - W6
+     - the review table was split in two files with no severity
+     - a reader could not see one status per finding
+     - low
+     - this one table; docs/review.md is gone
+     - this file. Done
+   * - W7
+     - the followers' p-well to deep n-well junction was left out of the schematic
+     - about 80 fF an output missing from every IF figure
+     - low
+     - put back as its estimated capacitance, 85 fF from each output to VDD (the kit's pw2dn diode of the well's size is 59-98 fF over the corners; the diode itself made the solution noisy)
+     - conv and atten at every corner (CI). Done
+   * - W8
+     - the IF output's common mode moves from about 0.35 V to 0.90 V over the corners
+     - the baseband that follows does not know it
+     - low
+     - stated in doc/datasheet.md over the corners and the crossings; the followers' sinks' margin kept in the crossing runs
+     - doc/datasheet.md table; if_buffer and conv_cell at the crossings (docs/blocks.md). Done

@@ -1,9 +1,11 @@
 // Bielt self-test sequencer.
 //
-// One test, started by TEST_EN rising: `ten` powers the rectifier and comparator,
-// then five steps of STEP_CYCLES clock cycles each -- the tone-off step (isolation
-// switches open) and the four attenuation steps 0, -3, -6 and -9 dB (a0 puts in the
-// 3 dB section, a1 the 6 dB section). The comparator decides on CLK's rising edge and
+// One test, started by TEST_EN rising: `ten` powers the rectifier and comparator, which
+// settle for SETTLE_CYCLES clock cycles with the tone off and no decision read (the
+// rectifier's AC-coupled gates may start anywhere between the rails and reach their
+// bias through the divider), then five steps of STEP_CYCLES clock cycles each -- the
+// tone-off step (isolation switches open) and the four attenuation steps 0, -3, -6 and
+// -9 dB (a0 puts in the 3 dB section, a1 the 6 dB section). The comparator decides on CLK's rising edge and
 // its verdict is sampled here on the falling edge, so its output has half a period to
 // settle. Each step's bit is the majority of its last three decisions. After the last
 // step the test hardware is turned off and DONE, PASS and SIG hold the result while
@@ -19,7 +21,8 @@
 `timescale 1ns / 10ps
 
 module sequencer #(
-    parameter int STEP_CYCLES = 12
+    parameter int STEP_CYCLES = 12,
+    parameter int SETTLE_CYCLES = 32
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -55,14 +58,17 @@ module sequencer #(
     else v_q <= verdict;
 
   typedef enum logic [1:0] {
-    IDLE = 2'd0,
-    RUN  = 2'd1,
-    HOLD = 2'd2
+    IDLE   = 2'd0,
+    SETTLE = 2'd3,
+    RUN    = 2'd1,
+    HOLD   = 2'd2
   } state_t;
+
+  localparam int CW = $clog2(SETTLE_CYCLES > STEP_CYCLES ? SETTLE_CYCLES : STEP_CYCLES);
 
   state_t state;
   logic [2:0] step;  // 0 tone off, 1..4 the attenuation steps
-  logic [3:0] cnt;  // cycle within the step
+  logic [CW-1:0] cnt;  // cycle within the settling or the step
   logic [1:0] hist;  // the two decisions before the newest
   logic [4:0] bits;  // {b_off, b0, b1, b2, b3} as they are decided
 
@@ -78,7 +84,7 @@ module sequencer #(
     if (!run_n) begin
       state <= IDLE;
       step  <= 3'd0;
-      cnt   <= 4'd0;
+      cnt   <= '0;
       hist  <= 2'b00;
       bits  <= 5'b00000;
       ten   <= 1'b0;
@@ -91,19 +97,25 @@ module sequencer #(
     end else begin
       hist <= {hist[0], v_q};
       case (state)
-        IDLE: begin  // first clock after the reset's release: start the test
-          state <= RUN;
+        IDLE: begin  // first clock after the reset's release: power the test hardware
+          state <= SETTLE;
           step  <= 3'd0;
-          cnt   <= 4'd0;
+          cnt   <= '0;
           ten   <= 1'b1;
           tone  <= 1'b0;
           {a1, a0} <= 2'b00;
         end
+        SETTLE:  // tone off, decisions ignored, while the rectifier reaches its bias
+        if (cnt != CW'(SETTLE_CYCLES - 1)) cnt <= cnt + 1'b1;
+        else begin
+          state <= RUN;
+          cnt   <= '0;
+        end
         RUN:
-        if (cnt != 4'(STEP_CYCLES - 1)) cnt <= cnt + 4'd1;
+        if (cnt != CW'(STEP_CYCLES - 1)) cnt <= cnt + 1'b1;
         else begin
           bits <= {bits[3:0], maj};
-          cnt  <= 4'd0;
+          cnt  <= '0;
           if (step == 3'(NSTEPS - 1)) begin
             state <= HOLD;
             ten   <= 1'b0;

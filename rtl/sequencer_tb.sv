@@ -4,7 +4,9 @@
 // comparator's verdict: the level at the rectifier is the tone (dB, relative to the
 // screen level that puts the 0 dB step 8 dB above the threshold) less the step's
 // attenuation plus a gain error; the verdict is 1 when it clears the threshold, and 0
-// in the tone-off step unless the detector is stuck. The verdict changes just after
+// in the tone-off step unless the detector is stuck, or still settling (it then reads 1
+// for a set number of cycles after `ten` rises, as a rectifier whose gates start at a
+// rail does). The verdict changes just after
 // CLK's rising edge, as the comparator's does. Each case checks SIG, PASS and DONE
 // against the pass rule, and the input orders of the design review (TEST_EN and RST_N
 // near a CLK edge, power-up with RST_N high, TEST_EN low in mid-run, the clock stopped
@@ -29,11 +31,20 @@ module sequencer_tb;
   real tone_db = 0.0;  // tone relative to the screen level
   real gain_db = 0.0;  // gain error of the mixer
   bit stuck_hi = 1'b0, dead = 1'b0;
+  int unsettled = 0;  // cycles after `ten` rises during which the detector reads 1
+  int since_ten = 0;
   real level;
   always @(posedge clk) begin
     level = tone_db + gain_db - 3.0 * (2 * a1 + a0) + 8.0;  // dB above the threshold
-    verdict <= #0.5 stuck_hi ? 1'b1 : (dead || !tone || !ten) ? 1'b0 : (level > 0.0);
+    verdict <= #0.5 stuck_hi ? 1'b1 : (ten && since_ten < unsettled) ? 1'b1 :
+        (dead || !tone || !ten) ? 1'b0 : (level > 0.0);
+    since_ten <= ten ? since_ten + 1 : 0;
   end
+
+  // Cycles from TEST_EN's rise to DONE, with a margin: the synchroniser and the first
+  // clock (3), the settling and the five steps, and 6 more.
+  int run_cycles;
+  initial run_cycles = 3 + dut.SETTLE_CYCLES + 5 * dut.STEP_CYCLES + 6;
 
   // Any X or Z on an output after the reset was first asserted.
   always @(clk or a0 or a1 or tone or ten or pass or done or sig)
@@ -55,7 +66,7 @@ module sequencer_tb;
   task automatic run_test(input string what, input logic [4:0] want_sig, input logic want_pass);
     @(negedge clk);
     test_en = 1'b1;
-    repeat (70) @(posedge clk);
+    repeat (run_cycles) @(posedge clk);
     #1;
     check({what, ": done"}, done === 1'b1);
     check({what, ": sig"}, sig === want_sig);
@@ -91,23 +102,30 @@ module sequencer_tb;
     dead = 1'b1;
     run_test("no IF", 5'b00000, 1'b0);
     dead = 1'b0;
+    // the detector reads 1 through all but the last cycle of the settling: not read
+    unsettled = dut.SETTLE_CYCLES;
+    run_test("detector settling", 5'b01110, 1'b1);
+    // still reading 1 through the tone-off step's decisions: flagged
+    unsettled = dut.SETTLE_CYCLES + dut.STEP_CYCLES + 1;
+    run_test("detector unsettled into the tone-off step", 5'b11110, 1'b0);
+    unsettled = 0;
 
     // TEST_EN rising 0.2 ns before a CLK edge, then 0.2 ns after one
     @(posedge clk);
     #19.8 test_en = 1'b1;
-    repeat (70) @(posedge clk);
+    repeat (run_cycles) @(posedge clk);
     #1 check("TEST_EN just before an edge", done === 1'b1 && pass === 1'b1);
     test_en = 1'b0;
     @(posedge clk);
     #0.2 test_en = 1'b1;
-    repeat (70) @(posedge clk);
+    repeat (run_cycles) @(posedge clk);
     #1 check("TEST_EN just after an edge", done === 1'b1 && pass === 1'b1);
     test_en = 1'b0;
     repeat (3) @(posedge clk);
 
     // TEST_EN low in mid-run aborts to idle at once
     test_en = 1'b1;
-    repeat (30) @(posedge clk);
+    repeat (run_cycles / 2) @(posedge clk);
     #3 check("mid-run: running", ten === 1'b1);
     test_en = 1'b0;
     #0.5 check("mid-run abort", ten === 1'b0 && tone === 1'b0 && done === 1'b0);
@@ -116,11 +134,11 @@ module sequencer_tb;
     // RST_N low in mid-run, released before TEST_EN falls: no second run starts
     // until the release is synchronised, and it then runs to the end.
     test_en = 1'b1;
-    repeat (30) @(posedge clk);
+    repeat (run_cycles / 2) @(posedge clk);
     rst_n = 1'b0;
     #0.5 check("RST_N abort", ten === 1'b0 && done === 1'b0);
     #40 rst_n = 1'b1;
-    repeat (70) @(posedge clk);
+    repeat (run_cycles) @(posedge clk);
     #1 check("run after RST_N release", done === 1'b1 && pass === 1'b1);
     test_en = 1'b0;
     repeat (3) @(posedge clk);
@@ -128,7 +146,7 @@ module sequencer_tb;
     // The clock stops as TEST_EN falls after a passing test, the mixer then fails, and
     // TEST_EN rises with the clock restarted: the old result must not be read.
     test_en = 1'b1;
-    repeat (70) @(posedge clk);
+    repeat (run_cycles) @(posedge clk);
     #1 check("stopped clock: first run passes", done === 1'b1 && pass === 1'b1);
     @(negedge clk);
     clk_on = 1'b0;
@@ -138,7 +156,7 @@ module sequencer_tb;
     test_en = 1'b1;
     #1 check("stopped clock: nothing stale at TEST_EN rise", done === 1'b0 && pass === 1'b0);
     clk_on = 1'b1;
-    repeat (70) @(posedge clk);
+    repeat (run_cycles) @(posedge clk);
     #1 check("stopped clock: the new run reads the failure", done === 1'b1 && pass === 1'b0);
     test_en = 1'b0;
     dead = 1'b0;
@@ -146,7 +164,7 @@ module sequencer_tb;
     // The clock stops in mid-run: the test hardware turns off when TEST_EN falls.
     repeat (3) @(posedge clk);
     test_en = 1'b1;
-    repeat (30) @(posedge clk);
+    repeat (run_cycles / 2) @(posedge clk);
     clk_on = 1'b0;
     #15 test_en = 1'b0;
     #1 check("stopped mid-run: test hardware off", ten === 1'b0 && tone === 1'b0);

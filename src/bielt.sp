@@ -1,30 +1,8 @@
-* bielt -- the whole IP: 2.4 GHz double-balanced active down-conversion mixer with its
-* loopback self-test.
-*
-* Ports:
-*   rfp rfn        RF input, 100 ohm differential on chip; DC = VRF from inside; open in
-*                  test mode
-*   lop lon        LO input, AC-coupled on chip
-*   ifp ifn        buffered IF outputs (drive 2 pF each and 10 kohm between)
-*   ibias          100 uA bias current in
-*   tstp tstn      test tone input (100 ohm differential, referenced to VSS)
-*   test_en clk rst_n   self-test enable, its clock (50 MHz), reset (low from power-up)
-*   pass done sig0..sig4  self-test result; SIG = {b_off, b0, b1, b2, b3} = sig4..sig0
-*   vdd vss        1.8 V supply (1.62..1.98 V), ground
-*
-* Blocks: tail_mirror biases the Gilbert cell (split tails, VRF, VLO, VBP) and gives VBN
-* to the followers and the self-test; gilbert_cell down-converts; if_buffer drives the
-* pins. Self-test: the attenuator steps the tone into the RF port through its isolation
-* switches and couplers; the rectifier turns the IF amplitude into `rout` and its replica
-* gives the threshold `rthr`; the comparator, clocked by CLK through a kit buffer,
-* decides on each rising edge; the sequencer (RTL by d_cosim) steps the attenuator and
-* reads the verdict on the falling edge. Wire loads between blocks are estimates from
-* the floorplan's distances (about 0.1 fF/um of metal 2/3 route). Hand-written.
-*
-* bielt_analog holds every analog block and the wires between them, with the
-* sequencer's four controls (a0 a1 tone ten), the comparator's clock (clkc) and its
-* verdict as ports; bielt adds the clock buffer and the sequencer. Benches of the
-* analog path alone (atten, iip3, iip2) drive the controls from kit buffers.
+* bielt: the whole IP. bielt_analog holds every analog block and the wires between them,
+* with the sequencer's controls (a0 a1 tone ten), the comparator's clock (clkc) and its
+* verdict as ports, for the benches of the analog path alone (atten, iip3, iip2, noise);
+* bielt adds the clock buffer and the sequencer. Wire loads between blocks are estimates
+* from the floorplan's distances (about 0.1 fF/um of metal 2/3 route). Hand-written.
 .include src/tail_mirror.sp
 .include src/gilbert_cell.sp
 .include src/if_buffer.sp
@@ -35,17 +13,17 @@
 
 .subckt bielt_analog rfp rfn lop lon ifp ifn ibias tstp tstn a0 a1 tone ten clkc verdict vdd vss
 
-* mixer
+* MIXER
 Xtm ibias sp sn vrf vlo vbp vbn vdd vss tail_mirror
 Xgc rfp rfn lop lon ifcp ifcn sp sn vrf vlo vbp vdd vss gilbert_cell
 Xib ifcp ifcn ifp ifn vbn vdd vss if_buffer
 
-* self-test analog blocks
+* SELF-TEST
 Xat tstp tstn rfp rfn a0 a1 tone vdd vss attenuator
 Xre ifp ifn rout rthr ten vbn vdd vss rectifier
 Xcmp rout rthr clkc verdict ten vdd vss comparator
 
-* wire-load estimates between blocks
+* WIRE LOADS (estimates between blocks)
 Cw_rfp rfp vss 15f ; wire-load estimate: RF pin to the cell and the coupler, ~150 um
 Cw_rfn rfn vss 15f ; wire-load estimate: as rfp
 Cw_ifp ifp vss 20f ; wire-load estimate: follower to the pin and the rectifier, ~200 um

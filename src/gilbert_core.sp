@@ -1,23 +1,9 @@
-* gilbert_core -- transconductor and switching quad of the Bielt double-balanced mixer
-*
-* What it does: M1/M2 turn the RF port voltage into a differential current (split-tail
-*   degeneration: each Gm device has its own tail at sp/sn, Rdeg joins the two sources and
-*   carries no DC); the LVT quad M3..M6 commutates that current at the LO rate into the IF
-*   nodes. Drawn later as two mirrored single-balanced halves on a common centroid, so
-*   every device is two equal units (suffix a/b), one per half, with dummies at the ends.
-* Ports:
-*   rfp rfn   RF gates of M1/M2 (DC = VRF from the parent's termination centre tap)
-*   lop lon   LO gates of the quad (DC = VLO through the parent's bias resistors)
-*   ifp ifn   quad drains (the parent's RL loads and IF filter)
-*   csp csn   quad common sources = Gm drains (the parent's PMOS bleed enters here)
-*   sp  sn    Gm sources (the split tails in tail_mirror sink here)
-*   vss       ground, body of every device
-* Currents at tt: 1.29 mA per Gm device (set by its tail); 0.88 mA of it is supplied by
-*   the bleed into csp/csn, so the quad carries 0.41 mA per side (0.21 mA a device at the
-*   LO crossing, 0.41 mA in the on device at the LO peaks).
+* gilbert_core (drawn: layout/gilbert_core.tcl; every device two equal units, a and b,
+* one in each mirrored half of the common centroid)
 .subckt gilbert_core rfp rfn lop lon ifp ifn csp csn sp sn vss
 
-* Gm pair: W=2x104 (4 um fingers) L=0.15 at 1.29 mA = 6.2 uA/um, gm/Id ~16, gm ~20.6 mS,
+* GM PAIR
+* W=2x104 (4 um fingers) L=0.15 at 1.29 mA = 6.2 uA/um, gm/Id ~16, gm ~20.6 mS,
 * Vgs ~0.79 V with the source at 0.35 V: wide enough that VRF ~1.14 V leaves the tails
 * 0.3 V and more; narrower would raise VRF, wider would load csp (its drain already
 * brings ~0.11 pF of the ~0.23 pF there).
@@ -26,13 +12,15 @@ XM1b csp rfp sp vss sky130_fd_pr__nfet_01v8 W=104 L=0.15 nf=26 ad=15.08 as=16.24
 XM2a csn rfn sn vss sky130_fd_pr__nfet_01v8 W=104 L=0.15 nf=26 ad=15.08 as=16.24 pd=111.54 ps=120.12
 XM2b csn rfn sn vss sky130_fd_pr__nfet_01v8 W=104 L=0.15 nf=26 ad=15.08 as=16.24 pd=111.54 ps=120.12
 
-* Degeneration Rdeg = 2 x 50 ohm between sp and sn (Rdeg/2 = 50 ohm a side, so
+* DEGENERATION
+* Rdeg = 2 x 50 ohm between sp and sn (Rdeg/2 = 50 ohm a side, so
 * Gm = 1/(1/gm + Rdeg/2) ~ 10 mS); W=20 L=1.75 res_high_po ~50 ohm each, the mid point rdm
 * is the differential virtual ground. No DC flows (each side has its own tail).
 XRdega sp rdm vss sky130_fd_pr__res_high_po W=20 L=1.75
 XRdegb rdm sn vss sky130_fd_pr__res_high_po W=20 L=1.75
 
-* Switching quad, LVT: each device W=2x20 (5 um fingers) L=0.15; at the LO crossing
+* SWITCHING QUAD
+* LVT: each device W=2x20 (5 um fingers) L=0.15; at the LO crossing
 * 0.21 mA a device = 5.2 uA/um, Vgs ~0.71 V against Vth ~0.68 V (source at 0.86 V):
 * moderate inversion near threshold, so the +-0.15 V a side LO commutates (0.89 of a hard
 * switch); short L keeps its gate and source caps small. 2x12 and 2x30 gave the same gain.
@@ -45,7 +33,8 @@ XM5b ifn lop csn vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35
 XM6a ifp lon csn vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XM6b ifp lon csn vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* Dummies, all terminals on vss: one finger at each end of the Gm row and of the quad row
+* DUMMIES
+* All terminals on vss: one finger at each end of the Gm row and of the quad row
 * in each half (edge fingers etched like the inner ones).
 XMDg1 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMDg2 vss vss vss vss sky130_fd_pr__nfet_01v8 W=4 L=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -43,6 +43,8 @@ define dftamp(v,t) 2*sqrt(mean(v*cos(2*pi*2.42e9*t))^2+mean(v*sin(2*pi*2.42e9*t)
 
 * no DC path from the RF port: current into the attenuator's port pins, tone high
 op
+let vdd_v=@vdd[dc]
+set vddv = "$&vdd_v"
 let idc_port_tone_high=abs(i(vprp))+abs(i(vprn))
 print idc_port_tone_high
 
@@ -59,7 +61,7 @@ let ac=abs(v(rfp)-v(rfn))
 set c00=$&ac
 
 * ---- -3 dB (a0=1, a1=0)
-alter va0 dc=1.8
+alter va0 dc=$vddv
 tran 4.1322314p 6.2n 0 2p
 linearize v(rfp) v(rfn)
 let n=length(time)
@@ -73,7 +75,7 @@ set c10=$&ac
 
 * ---- -6 dB (a0=0, a1=1)
 alter va0 dc=0
-alter va1 dc=1.8
+alter va1 dc=$vddv
 tran 4.1322314p 6.2n 0 2p
 linearize v(rfp) v(rfn)
 let n=length(time)
@@ -86,7 +88,7 @@ let ac=abs(v(rfp)-v(rfn))
 set c01=$&ac
 
 * ---- -9 dB (a0=1, a1=1)
-alter va0 dc=1.8
+alter va0 dc=$vddv
 tran 4.1322314p 6.2n 0 2p
 linearize v(rfp) v(rfn)
 let n=length(time)
@@ -98,11 +100,15 @@ ac lin 1 2.42e9 2.42e9
 let ac=abs(v(rfp)-v(rfn))
 set c11=$&ac
 
-echo "port differential amplitude, peak (V): tran DFT / AC"
-echo "  0 dB : $a00 / $c00"
-echo " -3 dB : $a10 / $c10"
-echo " -6 dB : $a01 / $c01"
-echo " -9 dB : $a11 / $c11"
+* port differential amplitude, peak (V), by the transient's DFT and by AC
+echo "port_0db_v = $a00"
+echo "port_3db_v = $a10"
+echo "port_6db_v = $a01"
+echo "port_9db_v = $a11"
+echo "port_0db_ac_v = $c00"
+echo "port_3db_ac_v = $c10"
+echo "port_6db_ac_v = $c01"
+echo "port_9db_ac_v = $c11"
 let err3=20*log10($a10/$a00)+3
 let err6=20*log10($a01/$a00)+6
 let err9=20*log10($a11/$a00)+9

@@ -1,5 +1,5 @@
 comparator bench: decisions, offset and hysteresis, kickback, timing, current, clear
-* Run: tools/spicerun benches/blocks/comparator.sp --corner tt -o RUNFOLDER
+* Run: signoff sim signoff/bielt.toml comparator --corner tt --out RUNFOLDER
 *      (add --seed N for one fixed-seed mismatch sample)
 *
 * The comparator under test (xc) is driven as in the IP: each input from an ideal
@@ -23,14 +23,16 @@ comparator bench: decisions, offset and hysteresis, kickback, timing, current, c
 *
 * Parts, each at input common mode 0.6, 0.9 and 1.2 V, all through the filters:
 *  A. offset and hysteresis: ten high from 2 ns. A coarse ramp of the source
-*     differential, -12 .. +12 mV over 32 evaluations after 4 held, finds the flip
-*     point (ctr); then a fine ramp up and down across it (ctr -1.5 .. ctr +1.5 mV,
+*     differential, -12 .. +12 mV over 32 evaluations after 4 held and back down
+*     over 32, finds the flip point (ctr, the mean of the flip up and the flip down,
+*     so that the lag of the loaded inputs on this fast ramp cancels); then a fine
+*     ramp up and down across it (ctr -1.5 .. ctr +1.5 mV,
 *     0.06 mV an evaluation, after 4 held) finds the flip up (first evaluation read
 *     1) and the flip down (first read 0), each the mean of rp - rm at that
 *     evaluation and the one before. Offset = mean of the two, hysteresis = up minus
 *     down (negative: the kickback a decision leaves favours the other decision next
 *     time, so near the threshold the decisions alternate; positive: they stick).
-*     ramp_ok: q read 0 before the ramp up and 1 before the ramp down.
+*     ramp_ok: q read 0 before each ramp up and 1 before each ramp down.
 *  B. function: 3 cycles with ten low, then ten high (from 62 ns). The source
 *     differential is held about the offset found in A: offset +2, -2, +2, -2 mV
 *     and the offset itself (6, 8, 8, 8 and 5 evaluations), so that whatever the
@@ -39,17 +41,26 @@ comparator bench: decisions, offset and hysteresis, kickback, timing, current, c
 *     - dec_p2mv/dec_m2mv: q (the sequencer's read) at the last evaluation of the
 *       absolute +2 and -2 mV holds; mrg_ok: q right at the last evaluation of each
 *       offset +-2 mV hold;
-*     - clear: each evaluation's own decision is read off the StrongARM outputs just
+*     - clear: each evaluation's own decision is read off the latch outputs just
 *       before the precharge (op - on > vdd/2: 1, < -vdd/2: 0, between: unresolved,
 *       which must read 0); q must equal it in every evaluation with ten high, so a 1
 *       is never held into an evaluation that resolves 0 or not at all, while a 1
 *       that an evaluation at the threshold resolves by itself is legitimate.
 *       clr_err counts the evaluations where q differs, clr_n10 the 1 -> 0 changes
 *       seen (at least 2), clr_unresolved the evaluations left unresolved;
-*     - t_sa1/t_sa0: CLK (0.9 V) to the StrongARM outputs 0.9 V apart, in a steady
-*       1 and a steady 0 evaluation; t_co1: CLK to out rising through 0.9 V in a 1
-*       after a 1 (the clear drops out first, so this is when a 1 is valid); t_co0:
-*       CLK to out falling through 0.9 V in the first 0 after a 1;
+*     - t_sa1/t_sa0: CLK (0.9 V) to the latch outputs 0.9 V apart, in a steady
+*       1 and a steady 0 evaluation; t_co1: CLK to the last instant out is below
+*       0.9 V in a 1 after a 1 (the clear may drop out first; 0 if it never dips
+*       below 0.9 V), so this is when a 1 is valid; t_co0: CLK to out falling
+*       through 0.9 V in the first 0 after a 1;
+*     - every evaluation, of the fine ramps in A (0..105) and of B with ten high:
+*       unresolved, the count of those left unresolved 9.6 ns after CLK's source
+*       edge (as in clear); t_co_worst_ns, the latest that out settles after CLK,
+*       as the last instant (to within a time step) out is on the other side of
+*       0.9 V from the value it holds at the end of that evaluation's cycle (0 for
+*       an out that does not move); t_co_ok: t_co_worst below 9 ns, since the
+*       sequencer reads out at CLK's falling edge, 10 ns after the rise, through a
+*       kit buffer into a flip-flop with its setup;
 *     - out_off: max of out with ten low; i_off: supply current with ten low, at the
 *       operating point (DC) and averaged over 3 CLK cycles; i_on: averaged over 16
 *       cycles with ten high at 50 MHz (8 decisions of each sign);
@@ -61,7 +72,8 @@ comparator bench: decisions, offset and hysteresis, kickback, timing, current, c
 *       each input and differentially, after 1s (kres_*1) and after 0s (kres_*0).
 *
 * Closing lines: functional_failures counts the ramps, the decisions about the
-* offset and the clears that went wrong over the three common modes;
+* offset, the clears, the unresolved evaluations and the late outs (t_co_ok) that
+* went wrong over the three common modes;
 * abs_decision_failures the absolute +-2 mV decisions that went wrong (a mismatch
 * sample's offset can exceed 2 mV, so these are figures, not bench faults).
 *
@@ -136,6 +148,9 @@ let cms[2] = 1.2
 * made here (the constant plot), so that they outlive each analysis's plot
 let nfail = 0
 let nabs = 0
+let tclk = 0
+let unres_a = 0
+let tcow_a = 0
 let ctr = 0
 let cst = 0
 let ofsv = 0
@@ -156,21 +171,31 @@ repeat 3
 
   * ------------------------------------------------------------ A. offset
   alter @Vtens[pwl] = [ 0 0 2n 0 2.1n $&vd 1u $&vd ]
-  * coarse: -12 mV held for evaluations 0..3, then +0.75 mV an evaluation to +12 mV
+  * coarse: -12 mV held for evaluations 0..3, then +0.75 mV an evaluation to +12 mV,
+  * held 2, and back to -12 mV. The centre is the mean of the flip up and the flip
+  * down: the comparator's inputs lag the replica's on a ramp (the evaluating input
+  * pair loads its RC source more than the idle one), by 1-2 mV at 0.75 mV an
+  * evaluation, which a one-way ramp took for offset (the fine ramps then started
+  * on the wrong side of the flip, ramp_ok 0); up and down, the lag cancels.
   let a0 = -12m
   let a1 = 12m
   let ts = 80n
   let te = ts + 32*T
+  let ts2 = te + 2*T
+  let te2 = ts2 + 32*T
   let pa = cm + a0/2
   let pb = cm + a1/2
   let ma = cm - a0/2
   let mb = cm - a1/2
-  alter @Vsp[pwl] = [ 0 $&pa $&ts $&pa $&te $&pb 2u $&pb ]
-  alter @Vsm[pwl] = [ 0 $&ma $&ts $&ma $&te $&mb 2u $&mb ]
-  save v(q) v(rp) v(rm)
-  let tend = te + 20n
+  alter @Vsp[pwl] = [ 0 $&pa $&ts $&pa $&te $&pb $&ts2 $&pb $&te2 $&pa 3u $&pa ]
+  alter @Vsm[pwl] = [ 0 $&ma $&ts $&ma $&te $&mb $&ts2 $&mb $&te2 $&ma 3u $&ma ]
+  save v(q) v(rp) v(rm) v(clk)
+  let tend = te2 + 20n
   tran $tstep $&tend
   let dr = v(rp) - v(rm)
+  * the CLK buffer's delay: CLK through 0.9 V after its source's edge
+  meas tran m.tclk when v(clk)=0.9 rise=1 from=4n to=10n
+  let tclk = m.tclk - 5n
   meas tran m.qs find v(q) at=$&ts
   meas tran m.tq when v(q)=0.9 rise=1 from=$&ts
   let k = floor((m.tq - 5n)/T)
@@ -178,9 +203,16 @@ repeat 3
   let tk0 = tk - T
   meas tran m.dk find dr at=$&tk
   meas tran m.dk0 find dr at=$&tk0
-  let ctr = (m.dk + m.dk0)/2
+  meas tran m.qs2 find v(q) at=$&ts2
+  meas tran m.tq2 when v(q)=0.9 fall=1 from=$&ts2
+  let k = floor((m.tq2 - 5n)/T)
+  let tk = 5n + k*T + 0.2n
+  let tk0 = tk - T
+  meas tran m.dk2 find dr at=$&tk
+  meas tran m.dk20 find dr at=$&tk0
+  let ctr = (m.dk + m.dk0 + m.dk2 + m.dk20)/4
   let ctr_mv = ctr*1e3
-  let cst = m.qs lt hv
+  let cst = (m.qs lt hv) & (m.qs2 gt hv)
   echo {$cn}_coarse_mv = $&ctr_mv
   destroy all
 
@@ -198,10 +230,33 @@ repeat 3
   let mb = cm - a1/2
   alter @Vsp[pwl] = [ 0 $&pa $&ts $&pa $&te $&pb $&ts2 $&pb $&te2 $&pa 3u $&pa ]
   alter @Vsm[pwl] = [ 0 $&ma $&ts $&ma $&te $&mb $&ts2 $&mb $&te2 $&ma 3u $&ma ]
-  save v(q) v(rp) v(rm)
+  save v(q) v(rp) v(rm) v(out) v(xc.op) v(xc.on)
   let tend = te2 + 20n
   tran $tstep $&tend
   let dr = v(rp) - v(rm)
+  * every evaluation of the fine ramps (0..105): resolved, and when out settled
+  let dsa = v(xc.op) - v(xc.on)
+  let ofin = v(out) gt hv
+  let nunres = 0
+  let tcow = 0
+  let k = 0
+  repeat 106
+    let tsa = 5n + k*T + 9.6n
+    let tfin = 5n + k*T + 19.4n
+    let tc = 5n + k*T + tclk
+    meas tran m.sak find dsa at=$&tsa
+    meas tran m.ofk find v(out) at=$&tfin
+    let nunres = nunres + (abs(m.sak) lt hv)
+    let wr = time * (ofin ne (m.ofk gt hv))
+    meas tran m.twk max wr from=$&tc to=$&tfin
+    let tco = m.twk - tc
+    if tco gt tcow
+      let tcow = tco
+    end
+    let k = k + 1
+  end
+  let unres_a = nunres
+  let tcow_a = tcow
   * the ramps must start on the far side of the flip: q 0 before the ramp up, 1
   * before the ramp down
   meas tran m.qs1 find v(q) at=$&ts
@@ -309,18 +364,29 @@ repeat 3
   echo {$cn}_dec_m2mv = $&bm
   echo {$cn}_dec_ok = $&dok
 
-  * clear: every evaluation with ten high (3..49), q against the StrongARM's decision
+  * clear: every evaluation with ten high (3..49), q against the latch's decision
   let nerr = 0
   let n10 = 0
   let nunres = 0
   let prev = 0
   let k1st0 = -1
+  let ofin = v(out) gt hv
+  let tcow = 0
   let k = 3
   repeat 47
     let tsa = 5n + k*T + 9.6n
     let tqr = 5n + k*T + 15n
+    let tfin = 5n + k*T + 19.4n
+    let tc = 5n + k*T + tclk
     meas tran m.sak find dsa at=$&tsa
     meas tran m.qk find v(q) at=$&tqr
+    meas tran m.ofk find v(out) at=$&tfin
+    let wr = time * (ofin ne (m.ofk gt hv))
+    meas tran m.twk max wr from=$&tc to=$&tfin
+    let tco = m.twk - tc
+    if tco gt tcow
+      let tcow = tco
+    end
     let bq = m.qk gt hv
     let bs = m.sak gt hv
     let unres = abs(m.sak) lt hv
@@ -340,12 +406,25 @@ repeat 3
   echo {$cn}_clr_n10 = $&n10
   echo {$cn}_clr_unresolved = $&nunres
   echo {$cn}_clr_ok = $&cok
+  * every evaluation of the fine ramps and of part B: unresolved ones, and the latest
+  * that out settled after CLK (ns); the sequencer reads out at CLK's fall, 10 ns
+  * after the rise, through a kit buffer into a flip-flop: out must settle by 9 ns
+  let unres = unres_a + nunres
+  let tcow = tcow*1e9
+  let tcow_a = tcow_a*1e9
+  let tco_worst = (tcow + tcow_a + abs(tcow - tcow_a))/2
+  let tok = tco_worst lt 9
+  echo {$cn}_unresolved = $&unres
+  echo {$cn}_t_co_worst_ns = $&tco_worst
+  echo {$cn}_t_co_ok = $&tok
+  let nfail = nfail + (unres gt 0) + (tok eq 0)
 
   * timing. Steady 1: evaluation 24 (485 ns); steady 0: evaluation 32 (645 ns);
   * first 0 after a 1: k1st0
   meas tran m.tc1 when v(clk)=0.9 rise=1 from=484n to=490n
   meas tran m.ts1 when dsa=0.9 rise=1 from=484n to=495n
-  meas tran m.to1 when v(out)=0.9 rise=1 from=484n to=495n
+  let wlo = time * (v(out) lt hv)
+  meas tran m.to1 max wlo from=484n to=504.4n
   meas tran m.tc0 when v(clk)=0.9 rise=1 from=644n to=650n
   meas tran m.ts0 when dsa=-0.9 fall=1 from=644n to=655n
   let tk0 = 5n + k1st0*T - 1n
@@ -356,6 +435,9 @@ repeat 3
   let t_sa1 = (m.ts1 - m.tc1)*1e9
   let t_sa0 = (m.ts0 - m.tc0)*1e9
   let t_co1 = (m.to1 - m.tc1)*1e9
+  if t_co1 lt 0
+    let t_co1 = 0
+  end
   let t_co0 = (m.tof - m.tcf)*1e9
   echo {$cn}_t_sa1_ns = $&t_sa1
   echo {$cn}_t_sa0_ns = $&t_sa0
@@ -414,7 +496,8 @@ repeat 3
   let idx = idx + 1
 end
 
-* functional failures: ramps, decisions about the offset, clear; the absolute +-2 mV
+* functional failures: ramps, decisions about the offset, clear, unresolved evaluations,
+* late outs; the absolute +-2 mV
 * decisions are counted apart (a mismatch sample's offset may exceed 2 mV)
 echo
 echo functional_failures = $&nfail

@@ -47,16 +47,29 @@ Crcn outn 0 0.2p
 .control
 * ---- operating point (LO and RF at their DC, 0 V) ----
 op
-echo "OP: vrf=$&v(vrf) vlo=$&v(vlo) vbp=$&v(vbp) vbn=$&v(vbn) vibias=$&v(ibias)"
-echo "OP: sp=$&v(sp) csp=$&v(xmx.csp) ifp=$&v(ifp) ifn=$&v(ifn) outp=$&v(outp) outn=$&v(outn)"
+echo "op_vrf = $&v(vrf)"
+echo "op_vlo = $&v(vlo)"
+echo "op_vbp = $&v(vbp)"
+echo "op_vbn = $&v(vbn)"
+echo "op_vibias = $&v(ibias)"
+echo "op_sp = $&v(sp)"
+echo "op_csp = $&v(xmx.csp)"
+echo "op_ifp = $&v(ifp)"
+echo "op_ifn = $&v(ifn)"
+echo "op_outp = $&v(outp)"
+echo "op_outn = $&v(outn)"
 let idd_op = -1000*i(vdd)
-echo "OP: idd_ma=$&idd_op"
+echo "op_idd_ma = $&idd_op"
 let itail = 1000*@m.xtm.xmtcp.msky130_fd_pr__nfet_01v8[id]
 let ibleed = 1000*abs(@m.xmx.xmbp.msky130_fd_pr__pfet_01v8[id])
 let iquad = 1000*(@m.xmx.xcore.xm3a.msky130_fd_pr__nfet_01v8_lvt[id]+@m.xmx.xcore.xm3b.msky130_fd_pr__nfet_01v8_lvt[id]+@m.xmx.xcore.xm4a.msky130_fd_pr__nfet_01v8_lvt[id]+@m.xmx.xcore.xm4b.msky130_fd_pr__nfet_01v8_lvt[id])
 let ifol = 1000*@m.xbuf.xmfp.msky130_fd_pr__nfet_01v8_lvt[id]
 let gm1 = 2000*@m.xmx.xcore.xm1a.msky130_fd_pr__nfet_01v8[gm]
-echo "OP: itail_ma=$&itail ibleed_ma=$&ibleed iquad_ma=$&iquad ifollower_ma=$&ifol gm1_ms=$&gm1"
+echo "op_itail_ma = $&itail"
+echo "op_ibleed_ma = $&ibleed"
+echo "op_iquad_ma = $&iquad"
+echo "op_ifollower_ma = $&ifol"
+echo "op_gm1_ms = $&gm1"
 * VDS - VDSAT of each stacked device (volts; PMOS by magnitude)
 let mtb = @m.xtm.xmtbp.msky130_fd_pr__nfet_01v8[vds] - @m.xtm.xmtbp.msky130_fd_pr__nfet_01v8[vdsat]
 let mtc = @m.xtm.xmtcp.msky130_fd_pr__nfet_01v8[vds] - @m.xtm.xmtcp.msky130_fd_pr__nfet_01v8[vdsat]
@@ -68,8 +81,16 @@ let ms = @m.xbuf.xmsp.msky130_fd_pr__nfet_01v8[vds] - @m.xbuf.xmsp.msky130_fd_pr
 let mbr = @m.xtm.xmbrc.msky130_fd_pr__nfet_01v8[vds] - @m.xtm.xmbrc.msky130_fd_pr__nfet_01v8[vdsat]
 let mbrb = @m.xtm.xmbrb.msky130_fd_pr__nfet_01v8[vds] - @m.xtm.xmbrb.msky130_fd_pr__nfet_01v8[vdsat]
 let mpv = abs(@m.xtm.xmpv.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xtm.xmpv.msky130_fd_pr__pfet_01v8[vdsat])
-echo "MARGIN_OP: tail_bot=$&mtb tail_cas=$&mtc gm=$&m1 quad=$&mq bleed=$&mb follower=$&mf sink=$&ms"
-echo "MARGIN_OP: vbp_rep_cas=$&mbr vbp_rep_bot=$&mbrb vrf_pmos=$&mpv"
+echo "mop_tail_bot = $&mtb"
+echo "mop_tail_cas = $&mtc"
+echo "mop_gm = $&m1"
+echo "mop_quad = $&mq"
+echo "mop_bleed = $&mb"
+echo "mop_follower = $&mf"
+echo "mop_sink = $&ms"
+echo "mop_vbp_rep_cas = $&mbr"
+echo "mop_vbp_rep_bot = $&mbrb"
+echo "mop_vrf_pmos = $&mpv"
 let vsat_tc = @m.xtm.xmtcp.msky130_fd_pr__nfet_01v8[vdsat]
 let vsat_tb = @m.xtm.xmtbp.msky130_fd_pr__nfet_01v8[vdsat]
 let vsat_1 = @m.xmx.xcore.xm1a.msky130_fd_pr__nfet_01v8[vdsat]
@@ -109,20 +130,31 @@ let idd_ma = -1000*mean(vdd#branch[0,n-1])
 let prf_dbm = 10*log10(arf^2/2/100/1m)
 let arfmv = 1000*arf
 let aifmv = 1000*aif
-echo "CONV: rf_port_amp_mv=$&arfmv prf_dbm=$&prf_dbm if_amp_mv=$&aifmv"
-echo "CONV: conv_gain_db=$&conv_gain_db core_gain_db=$&core_gain_db follower_db=$&asf_db idd_ma=$&idd_ma"
+echo "rf_port_amp_mv = $&arfmv"
+echo "prf_dbm = $&prf_dbm"
+echo "if_amp_mv = $&aifmv"
+echo "conv_gain_db = $&conv_gain_db"
+echo "core_gain_db = $&core_gain_db"
+echo "follower_db = $&asf_db"
+echo "idd_ma = $&idd_ma"
 * least VDS over the window (LO and RF running) less the op VDSAT
 let qw = vecmin(v(ifp) - v(xmx.csn)) - $vsat_q
 let qw2 = vecmin(v(ifp) - v(xmx.csp)) - $vsat_q
 let m1w = vecmin(v(xmx.csp) - v(sp)) - $vsat_1
 let tcw = vecmin(v(sp) - v(xtm.tp)) - $vsat_tc
 let tbw = vecmin(v(xtm.tp)) - $vsat_tb
-echo "MARGIN_TRAN: quad=$&qw quad2=$&qw2 gm=$&m1w tail_cas=$&tcw tail_bot=$&tbw"
+echo "mtran_quad = $&qw"
+echo "mtran_quad2 = $&qw2"
+echo "mtran_gm = $&m1w"
+echo "mtran_tail_cas = $&tcw"
+echo "mtran_tail_bot = $&tbw"
 let csavg = mean(v(xmx.csp))
 let glpmax = vecmax(v(xmx.glp))
 let glpmin = vecmin(v(xmx.glp))
-echo "TRAN: csp_mean=$&csavg glp_max=$&glpmax glp_min=$&glpmin"
+echo "tran_csp_mean = $&csavg"
+echo "tran_glp_max = $&glpmax"
+echo "tran_glp_min = $&glpmin"
 let vrfdc = mean(v(rfp))
-echo "TRAN: vrf_mean=$&vrfdc"
+echo "tran_vrf_mean = $&vrfdc"
 wrdata conv_wave.txt vif vrf vifi
 .endc

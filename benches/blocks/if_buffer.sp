@@ -31,10 +31,15 @@ let ifol = @m.xbuf.xmfp.msky130_fd_pr__nfet_01v8_lvt[id]*1000
 let msink = @m.xbuf.xmsp.msky130_fd_pr__nfet_01v8[vds] - @m.xbuf.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
 let mfol = @m.xbuf.xmfp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xbuf.xmfp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 let idd = -i(vdd)*1000
-echo "BUF: out_dc_v=$&v(outp) i_follower_ma=$&ifol idd_ma=$&idd sink_margin_v=$&msink follower_margin_v=$&mfol"
+echo "out_dc_v = $&v(outp)"
+echo "i_follower_ma = $&ifol"
+echo "idd_ma = $&idd"
+echo "sink_margin_v = $&msink"
+echo "follower_margin_v = $&mfol"
 ac lin 4 5e6 20e6
 let g = db(v(outp) - v(outn))
 let g5 = g[0]
 let g20 = g[3]
-echo "BUF: gain_5mhz_db=$&g5 gain_20mhz_db=$&g20"
+echo "gain_5mhz_db = $&g5"
+echo "gain_20mhz_db = $&g20"
 .endc

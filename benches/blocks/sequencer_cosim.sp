@@ -7,8 +7,8 @@ Vrst rstp 0 PWL(0 0 95n 0 95.1n {vdd})
 Rrst rstp rst_n 50
 Vten tep 0 PWL(0 0 150n 0 150.1n {vdd})
 Rten tep test_en 50
-* verdict: 0 during the tone-off step, then 1
-Vv vv 0 PWL(0 0 500n 0 500.1n {vdd})
+* verdict: 0 through the settling and the tone-off step, then 1
+Vv vv 0 PWL(0 0 1.1u 0 1.1001u {vdd})
 Rv vv verdict 1k
 Xs clk rst_n test_en verdict a0 a1 tone ten pass done sig0 sig1 sig2 sig3 sig4 vdd 0 sequencer_cosim
 Cl1 pass 0 10f
@@ -23,12 +23,12 @@ Cl9 a1 0 10f
 Cl10 tone 0 10f
 Cl11 ten 0 10f
 .control
-tran 100p 1.8u
+tran 100p 2.6u
 meas tran t_done when v(done)=0.9 rise=1
-meas tran v_pass find v(pass) at=1.75u
-meas tran v_s4 find v(sig4) at=1.75u
-meas tran v_s3 find v(sig3) at=1.75u
-meas tran v_s0 find v(sig0) at=1.75u
+meas tran v_pass find v(pass) at=2.55u
+meas tran v_s4 find v(sig4) at=2.55u
+meas tran v_s3 find v(sig3) at=2.55u
+meas tran v_s0 find v(sig0) at=2.55u
 meas tran v_ten_mid find v(ten) at=300n
-meas tran v_ten_end find v(ten) at=1.75u
+meas tran v_ten_end find v(ten) at=2.55u
 .endc

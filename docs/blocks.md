@@ -1,164 +1,200 @@
 # Block bench records
 
-The block benches (benches/blocks/, run by `make blocks` at tt and `make corners` at
-the four corners, or one by one with tools/spicerun) lie outside signoff's rows. Each
-figure below names the deck and the corner that made it; all are from the schematic.
-Runs not listed were not made.
+The block benches (benches/blocks/) are `[[bench]]` entries of signoff/bielt.toml with no
+row. They run through `signoff sim` on the schematics (`--schematic`): `make blocks` at
+tt, `make corners` at the four corners, `make crossings` at the crossings. Each figure
+below names the bench and the point that made it; all are from the schematic unless a
+line says the drawn core was extracted. Runs not listed were not made. The figures are of
+the circuit now in src/ (the tail mirror of docs/failures.md 25, the comparator of
+docs/failures.md 29, the followers' well junction of W7), from runs made on 2026-12-24.
 
-## gilbert_core, gilbert_cell, tail_mirror (conv_cell.sp)
+## The corners (make corners)
 
-The mixer chain alone (tail_mirror, gilbert_cell, if_buffer) on the IP's pin drive.
+### Mixer chain: tail_mirror, gilbert_cell, if_buffer (conv_cell)
 
-| corner | gain (dB) | supply (mA) | least VDS − VDSAT (V) | IF DC at the pins (V) |
-|---|---|---|---|---|
-| tt | 12.52 | 3.95 | — | 0.706 |
-| ss_hot | 11.53 | 3.88 | — | 0.457 |
-| ss_cold | 13.79 | 3.77 | 0.052 (tail cascode) | 0.373 |
-| ff_cold | 13.10 | 4.09 | — | 0.940 |
+conv_cell: the mixer chain alone on the IP's pin drive, RF 2.405 GHz at −30 dBm from
+100 Ω differential, LO 0.6 V peak-to-peak from 50 Ω a side, IF loaded with 2 pF each,
+10 kΩ between and the rectifier's 0.2 pF (estimate). Margins are each stacked device's
+least VDS − VDSAT over the window with LO and RF running (tails, Gm, quad) or at the
+operating point (bleed, follower, sink, VRF's PMOS), in volts.
 
-These rows come from conv_cell.sp runs (tools/spicerun, each corner) made when the
-mixer chain was first sized, before the self-test blocks were finished; they were not
-run again on the present design. The whole-IP figures at every corner, which supersede
-them, are in the README (the CI run's conv and iip3).
+| corner | gain (dB) | core only (dB) | supply (mA) | VRF (V) | IF DC at the pins (V) | tail bottom | tail cascode | Gm | quad | bleed | follower | sink | VRF PMOS |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 12.76 | 13.13 | 3.96 | 1.162 | 0.703 | 0.112 | 0.090 | 0.455 | 0.248 | 0.618 | 1.004 | 0.435 | 0.343 |
+| ss_hot | 11.84 | 12.42 | 3.88 | 1.227 | 0.454 | 0.123 | 0.080 | 0.159 | 0.180 | 0.579 | 1.044 | 0.114 | **0.036** |
+| ss_cold | 14.19 | 14.63 | 3.78 | 1.214 | 0.371 | 0.143 | 0.057 | 0.221 | 0.241 | 0.727 | 1.180 | 0.162 | 0.139 |
+| ff_cold | 13.23 | 13.57 | 4.10 | 1.109 | 0.936 | 0.100 | 0.121 | 0.718 | 0.276 | 0.632 | 0.970 | 0.715 | 0.609 |
 
-## attenuator (attenuator.sp, port_load.sp)
+The whole IP with the drawn core extracted (conv, a row bench) gives its own figures in
+the sign-off run (README). VRF's PMOS, a bias source into a diode, keeps 0.036 V at
+ss_hot: its margin is about VBP + |Vtp| − VRF whatever its size (docs/failures.md 25);
+on the pending list (crossings_margins).
 
-attenuator.sp at tt, a −25 dBm tone into the attenuator on the port's test-mode load:
-port amplitude at 0 dB 16.6 mV peak differential (insertion loss 3.56 dB); step errors
-−0.015, +0.043, −0.089 dB for −3, −6, −9 dB (transient DFT; AC agrees within 0.002 dB);
-with tone low, 58.6 fF on each RF pin (budget 150 fF) and no DC current.
+### if_buffer (if_buffer)
 
-port_load.sp (D7): the RF port's voltage from a fixed 100 Ω source with the test
-hardware present and off, against the mixer chain alone, at 2.405 GHz:
+The followers on their load (2 pF each, 10 kΩ between, 0.2 pF of rectifier), gates from
+VDD − 0.45 V through 1.1 kΩ a side, VBN from the bias contract.
 
-| corner | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| port with − port without (dB) | −0.050 | −0.056 | −0.054 | −0.044 |
-
-Within the 0.2 dB of the review at every corner.
-
-## rectifier (rectifier_law.sp, rectifier_offset.sp)
-
-rectifier_law.sp (D4): the rectifier on a 20 MHz differential sine through 100 Ω a
-side at 0.7 V DC, the amplitude read at its pins; out and thr averaged over 300–500 ns.
-Runs: tools/spicerun benches/blocks/rectifier_law.sp at each corner (this design:
-pair 256/1, followers 64/1, 8.2 pF input MIMs, Rr 106 Ω).
-
-| corner | threshold at the pins (mV) | against 26.1 mV (dB) | out − thr at 0 / 15 / 26 / 50 / 100 / 200 mV (mV) | supply, ten high / low (µA) | high-pass (MHz) |
+| corner | out DC (V) | follower current (mA) | sink margin (V) | follower margin (V) | gain at 5 / 20 MHz (dB) |
 |---|---|---|---|---|---|
-| tt | 26.12 | +0.007 | −20.9 / −13.1 / −0.6 / +32.1 / +93.7 / +160.9 | 236 / 0.001 | 2.86 |
-| ss_hot | 26.15 | +0.016 | −15.9 / −10.3 / −0.5 / +28.1 / +88.6 / +168.3 | 223 / 0.023 | 2.10 |
-| ss_cold | 27.15 | +0.342 | −36.4 / −22.4 / −2.8 / +42.6 / +121.3 / +195.9 | 246 / 0.00004 | 2.01 |
-| ff_cold | 26.69 | +0.195 | −22.8 / −14.4 / −1.4 / +30.8 / +88.2 / +143.8 | 253 / 0.0003 | 3.88 |
+| tt | 0.710 | 0.590 | 0.444 | 0.997 | −0.369 / −0.369 |
+| ss_hot | 0.538 | 0.582 | 0.196 | 0.957 | −0.476 / −0.477 |
+| ss_cold | 0.475 | 0.583 | 0.255 | 1.072 | −0.368 / −0.367 |
+| ff_cold | 0.889 | 0.590 | 0.680 | 1.021 | −0.335 / −0.334 |
 
-The law: out − thr grows by about
-1.3 mV per mV near the threshold at tt (3.5 mV per dB of tone) and is near linear above
-50 mV: a mean detector. Input capacitance each side: 473 fF with ten low at 5 MHz (tt),
-1.47 pF with ten high at 20 MHz. out reaches 1.27 V at 200 mV at ff_cold.
+### attenuator (attenuator, port_load)
 
-rectifier_offset.sp (D2), tt: a 30 or 45 mV IF offset present before `ten` rises moves
-out − thr by under 0.0001 mV (the MIM blocks it); an offset stepping in with `ten`
-moves the threshold by 0.09–0.22 dB of tone 240 ns after `ten`, and by nothing once
-settled (after about 1 µs). Starting up: at the threshold tone out − thr is 6.3 mV low
-240 ns after `ten` (the divider charges the 2 × 10 pF of the replica's inputs), 0.3 mV
-at 700 ns; this errs towards 0 in the tone-off step and is settled before the −3 and
-−6 dB steps are read.
+attenuator: a −25 dBm tone into the attenuator on the port's test-mode load; step errors
+from the transient's DFT (AC agrees within 0.01 dB); with tone low, the capacitance it
+adds to each RF pin and the DC current from the port (0 at every corner).
 
-thr_mm.sp (R1; the row selftest_threshold_mismatch): 20 fixed seeds at tt, worst
-−0.888 dB (seed 13), mean −0.068 dB, σ 0.52 dB; without mismatch +0.024 dB. Of the σ,
-the comparator's offset (σ 1.60 mV through the 30 kΩ / 1 pF sources, worst +3.41 mV)
-takes 0.42 dB: a fit over the seeds gives 1.04 × ΔVt of its input pair plus 0.14 × ΔVt
-of its cross-coupled NMOS. Runs: tools/spicerun benches/thr_mm.sp --seed 1..20 at tt.
+| corner | −3 / −6 / −9 dB step error (dB) | insertion loss (dB) | off load a pin (fF) | port with − without the hardware, off (dB) |
+|---|---|---|---|---|
+| tt | −0.015 / +0.043 / −0.089 | −3.56 | 58.6 | −0.049 |
+| ss_hot | −0.144 / +0.108 / −0.126 | −4.66 | 63.5 | −0.055 |
+| ss_cold | +0.074 / +0.126 / +0.091 | −3.52 | 62.3 | −0.054 |
+| ff_cold | +0.122 / −0.050 / −0.024 | −2.59 | 51.6 | −0.044 |
 
-## comparator (comparator.sp)
+### rectifier (rectifier_law, rectifier_offset)
 
-comparator.sp (D3, D6): the comparator with both inputs through the rectifier's
-output shape (two sections of 15 kΩ and 1 pF each), a second comparator held off on a
-copy of each filter as the undisturbed reference (kickback = the difference), 50 MHz
-CLK through a kit buffer, ten from a kit buffer. At each common mode: offset and
-hysteresis from a coarse ramp and a fine ramp up and down (0.06 mV an evaluation),
-then holds about the offset (±2 mV and exactly at it) for timing, clear and kickback,
-then absolute ±2 mV holds. The clear check: in every evaluation the output as the
-sequencer samples it equals that evaluation's own StrongARM decision, and an
-unresolved decision reads 0. Run: tools/spicerun benches/blocks/comparator.sp at each
-corner and at tt with --seed 1..5 (about 4 minutes a run at tt); reltol 1e-4.
-Figures at 0.6 / 0.9 / 1.2 V common mode:
+rectifier_law: the rectifier on a 20 MHz differential sine through 100 Ω a side at 0.7 V
+DC, out and thr loaded by the comparator in precharge (on its own supply), the amplitude
+read at the rectifier's pins; out − thr averaged over 300–500 ns. The threshold is the
+amplitude at which out = thr; the target is 26.1 mV (5 dB of tone below the −3 dB step).
+
+| corner | threshold (mV) | against 26.1 mV (dB) | out − thr at 0 / 15 / 26 / 50 / 100 / 200 mV (mV) | ripple at 26 mV (mV pp) | supply, ten high / low (µA) | high-pass (MHz) |
+|---|---|---|---|---|---|---|
+| tt | 26.55 | +0.15 | −20.9 / −13.4 / −1.1 / +30.6 / +90.4 / +155.7 | 1.6 | 237.5 / 0.001 | 2.86 |
+| ss_hot | 27.22 | +0.37 | −15.9 / −10.7 / −1.5 / +25.1 / +81.4 / +155.4 | 1.6 | 224.1 / 0.023 | 2.10 |
+| ss_cold | 28.04 | +0.62 | −36.4 / −23.0 / −4.3 / +39.0 / +113.9 / +184.8 | 3.0 | 246.8 / 0.00004 | 2.01 |
+| ff_cold | 26.84 | +0.24 | −22.8 / −14.5 / −1.6 / +30.3 / +87.1 / +142.1 | 1.6 | 254.7 / 0.0003 | 3.88 |
+
+With the comparator's 1.2 pF input capacitors as its load (docs/failures.md 29) the
+threshold reads 0.15 dB higher at tt than with the 50 fF load this bench had before
+(26.12 mV); the threshold's mismatch row (thr_mm) runs with the real comparator and holds
+it. Input capacitance with ten low: 473 fF a pin at tt (425–490 fF over the corners).
+
+rectifier_offset (D2): a 30 or 45 mV IF offset between the inputs, either there before
+`ten` rises (the MIMs hold it) or stepping in as `ten` rises. Read at the tone-off step's
+decisions (840–880 ns after `ten`, after the sequencer's 32 settling cycles) and settled
+(1.6–1.7 µs after), as a shift of out − thr in dB of tone against the run with no offset.
+An offset there before `ten`: under 10⁻⁶ dB at every corner. An offset stepping in with
+`ten`, at the read: 0.001–0.009 dB at tt, 0.013–0.050 dB at ss_hot, 0.09–0.42 dB at
+ss_cold, under 0.001 dB at ff_cold, tone off and at the threshold tone; settled: nothing.
+With no offset and the tone off, out − thr at the read is within 0.04 mV (ss_hot) to
+1.3 mV (ss_cold) of its settled value.
+
+### comparator (comparator)
+
+The comparator with both inputs through the rectifier's output shape (two sections of
+15 kΩ and 1 pF), an idle replica as the undisturbed reference, CLK 50 MHz from a kit
+buffer, read by a flip-flop on CLK's falling edge; offset and hysteresis from ramps,
+decisions at ±2 mV about the offset and absolute, the clear check, the count of
+unresolved evaluations and the latest CLK to out over every evaluation (reltol 1e-4).
+signoff sim at each corner, this comparator (docs/failures.md 29); 0.6 / 0.9 / 1.2 V
+common mode:
 
 | figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| offset (mV) | 0.02 / 0.02 / 0.00 | 0.00 / 0.01 / 0.02 | −0.02 / 0.00 / 0.04 | −0.02 / −0.01 / 0.02 |
-| hysteresis (mV) | −0.65 / −0.53 / −0.59 | −0.72 / −0.72 / −0.72 | −0.95 / −0.54 / −0.47 | −0.77 / −0.41 / −0.47 |
-| CLK to out valid for a 1 (ns) | 1.64 / 0.99 / 1.00 | 1.94 / 1.48 / 1.50 | 3.22 / 1.47 / 1.56 | 1.49 / 0.69 / 0.68 |
-| CLK to out falling, 0 after 1 (ns) | 0.30 | 0.45 | 0.47 | 0.22 |
-| supply, ten high at 50 MHz (µA) | 28.6 / 42.6 / 57.4 | 30.1 / 43.8 / 58.5 | 23.3 / 37.7 / 52.8 | 28.0 / 42.2 / 57.0 |
-| supply, ten low, DC (nA) | 0.07 | 1.8–1.9 | 0.05 | 0.10 |
-| kickback peak on each input (mV, common mode) | 45 / 93 / 146 | 49 / 94 / 147 | 32 / 78 / 134 | 43 / 94 / 148 |
-| left on each input at the next evaluation (mV) | 37 / 73 / 113 | 42 / 78 / 119 | 27 / 65 / 107 | 35 / 72 / 112 |
-| differential kickback peak, out − thr (mV) | 12.5 / 12.8 / 10.2 | 11.1 / 12.7 / 6.8 | 9.8 / 9.4 / 4.9 | 13.0 / 12.4 / 12.0 |
-| differential left, after a 1 / after a 0 (mV) | ∓0.29 / ∓0.18 / ∓0.19 | ∓0.29 / ∓0.28 / ∓0.23 | ∓0.48 / ∓0.20 / ∓0.15 | ∓0.34 / ∓0.13 / ∓0.14 |
+| offset (mV) | −0.09 / 0.04 / 0.02 | −0.09 / 0.19 / 0.00 | −0.11 / 0.03 / 0.00 | −0.09 / 0.02 / 0.00 |
+| hysteresis (mV) | −2.86 / −1.88 / −2.05 | −2.83 / −2.62 / −2.59 | −2.76 / −2.01 / −1.84 | −2.80 / −1.34 / −1.52 |
+| unresolved evaluations | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| worst CLK to out (ns) | 3.83 / 1.26 / 1.20 | 3.49 / 1.95 / 1.89 | 7.32 / 1.75 / 1.82 | 4.45 / 0.89 / 0.88 |
+| supply, ten high at 50 MHz (µA) | 86 / 137 / 190 | 95 / 145 / 198 | 69 / 119 / 174 | 82 / 134 / 185 |
+| supply, ten low, DC (nA) | 0.5 | 13 | 0.05 | 0.19 |
+| common-mode kickback peak (mV) | 75 / 159 / 261 | 83 / 165 / 269 | 54 / 140 / 251 | 74 / 160 / 264 |
+| differential kickback peak (mV) | 19.3 / 14.5 / 14.1 | 19.3 / 15.6 / 8.9 | 14.8 / 11.0 / 9.7 | 19.3 / 18.4 / 14.4 |
+| functional_failures | 0 | 0 | 2 | 0 |
 
-The decisions at ±2 mV, the clear (no mismatch, 2–4 changes from 1 to 0 at each common
-mode, none unresolved) and the ramps pass at every corner. With ten low the output's
-largest glitch is 2.4–5.4 mV and the current averaged over toggling clocks 6–8 nA.
-The hysteresis is negative: the differential charge a decision leaves favours the
-opposite decision. The common-mode kickback is large but equal on both inputs (D3);
-only its differential part (≤ 0.5 mV, about 0.15 dB of tone) enters the budget.
-Clock to out at ss_cold, 0.6 V: 3.2 ns, against about 2 ns planned; the sequencer
-samples at the falling edge, 10 ns after the rise.
+The two failures at ss_cold are the ramp and margin checks at 0.6 V (docs/failures.md
+31; pending: comparator_low_cm). thr_mm over its 20 samples at tt: worst 0.768 dB, σ
+0.38 dB (signoff sim thr_mm; the row's figure in CI is in the README).
 
-Offset over seeds 1..5 at tt (mV at 0.6 / 0.9 / 1.2 V): 1.31 / 1.28 / 1.41;
-0.70 / 0.02 / −1.26; −1.36 / −1.09 / −0.38; 0.95 / 1.91 / 4.10; 0.50 / 0.20 / −0.53;
-rms 1.02 / 1.14 / 2.04. Seed 4 at 1.2 V reads 0 at +2 mV (its offset is 4.1 mV; the
-bench counts it as abs_decision_failures, a listed miss). By a sensitivity run (one
-10 mV threshold shift a device, in a copy of the comparator), the share of each
-device's threshold error that reaches the input is 1.00 for the input pair, 0.048 /
-0.138 / 0.336 for the cross-coupled NMOS M3/M4 (W=4 L=0.3), 0.006–0.018 for the x/y
-precharge switches and about 0 for the rest: at high common mode x and y collapse
-within 0.3 ns and M3/M4 decide. Not yet done: M3/M4 larger (W=16 L=0.6 would bring
-their share at 1.2 V to about 0.5 mV) — the offset is the largest part of the
-threshold's mismatch spread (thr_mm).
+### sequencer_cosim (sequencer_cosim)
 
-The figures above are of the first comparator (input pair W=72 L=1, cross-coupled NMOS
-W=4 L=0.3). The comparator now in src/ has a pair of W=144 L=2 and cross-coupled
-devices of W=16 (NMOS L=0.6, PMOS L=0.3), for the threshold's mismatch (docs/failures.md
-20). Its bench at tt (tools/spicerun benches/blocks/comparator.sp, one run, not yet at
-the other corners or seeds), at 0.6 / 0.9 / 1.2 V:
+The RTL through its bridges and kit buffers, the verdict 0 through the settling and the
+tone-off step and 1 after: DONE at 2.031 µs (TEST_EN at 150 ns), SIG 01111 and PASS,
+`ten` off at the end, at every corner.
 
-| figure | tt |
-|---|---|
-| offset, nominal (mV) | −1.86 / −0.24 / −0.84 |
-| hysteresis (mV) | −2.92 / −2.73 / −2.43 |
-| decisions at ±2 mV | right at every common mode |
-| clear check | passes (one unresolved evaluation at 0.6 V, read 0) |
-| CLK to out valid for a 1 (ns) | 3.29 / 1.76 / (measure failed) |
-| supply, ten high at 50 MHz (µA) | 65 / 106 / 148 |
-| at ss_hot: offset / hysteresis / CLK to out (mV, mV, ns) | −1.85, −1.64, −1.18 / −2.5, −2.2, −2.9 / 3.6, 2.5, 2.5 |
-| at ss_cold: offset / unresolved evaluations / CLK to out | −2.16, −0.27, −0.25 mV / 11, 0, 2 / 6.6, 4.3, 4.9 ns |
-| at ff_cold: offset / CLK to out | −2.54, −0.01, −0.14 mV / (failed), 1.21, 1.20 ns |
-| common-mode kickback peak (mV) | 91 / 211 / 358 |
-| differential kickback peak (mV) | 28.1 / 25.3 / 22.3 |
-| differential left after a 1 / after a 0 (mV) | 0.72, 2.77 / −0.83, 1.51 / −0.86, 1.94 |
+## The crossings (make crossings)
 
-Listed misses: at ss_cold and 0.6 V common mode, 11 evaluations did not resolve (read
-0) and CLK to out is 6.6 ns against the 10 ns to the sampling edge; out and thr sit at
-0.64–0.68 V there, so this is the self-test's weakest point (bist passes there in CI);
-the decisions at ±2 mV miss at ff_cold 0.6 V and ss_hot 1.2 V (offsets over 2 mV). At
-tt, the bench's ramp_ok reads 0 at 0.6 and 0.9 V and mrg_ok at
-0.6 and 1.2 V (the fine ramps' flip points lie farther apart than the checks allow, with
-the larger hysteresis), and the clock-to-out measure at 1.2 V fails (8 error lines in
-the log). The threshold's mismatch row (thr_mm) and the bist benches judge the
-comparator in its place.
+The points: slow and cold at both supply ends (ss_cold's devices and passives at 1.62
+and 1.98 V, −40 °C); fast and hot at low supply (ff_cold's devices and passives, 1.62 V,
+125 °C); and passives against transistors: ff devices with high resistors and
+capacitors (ff_rhigh) and ss devices with low ones (ss_rlow), each at 1.62 V and 125 °C
+and at 1.98 V and −40 °C. benches/crossings.toml adds ff_rhigh and ss_rlow to the
+corner table for these runs only.
+
+### The whole IP's conversion, the drawn core extracted (conv)
+
+| point | gain (dB) | supply (mA) | tail bottom | tail cascode | Gm | quad | bleed | follower | sink |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, −40 °C | 13.82 | 3.78 | 0.143 | 0.058 | 0.219 | 0.240 | 0.645 | 1.155 | 0.105 |
+| ss, 1.98 V, −40 °C | 13.97 | 3.97 | 0.146 | 0.119 | 0.498 | 0.269 | 0.663 | 1.151 | 0.454 |
+| ff, 1.62 V, 125 °C | **9.38** | 4.02 | 0.075 | 0.083 | 0.400 | 0.227 | 0.371 | 0.793 | 0.319 |
+| ff, R/C high, 1.62 V, 125 °C | 10.02 | 3.99 | 0.132 | 0.106 | 0.252 | 0.179 | 0.380 | 0.893 | 0.215 |
+| ff, R/C high, 1.98 V, −40 °C | 13.40 | 4.07 | 0.153 | 0.152 | 0.576 | 0.222 | 0.564 | 1.069 | 0.543 |
+| ss, R/C low, 1.62 V, 125 °C | 10.65 | 3.91 | 0.066 | **0.047** | 0.313 | 0.248 | 0.495 | 0.896 | 0.207 |
+| ss, R/C low, 1.98 V, −40 °C | 13.11 | 3.97 | 0.093 | 0.083 | 0.646 | 0.351 | 0.652 | 1.029 | 0.589 |
+
+Margins in volts, as conv prints them (least over the window, LO and RF running). The
+least gain, 9.38 dB at fast devices, 1.62 V and 125 °C, meets the specification's 8 dB
+and misses the plan's 10 dB budget; that point is kept as two rows of the project's
+configuration (crossing_gain_fast_hot, crossing_tail_margin_fast_hot). Before the tail
+mirror was mended (docs/failures.md 25) the tail's bottom device kept 0.027 V (ss, R/C
+low, hot) and 0.036 V (ff, hot) there; the cascode's 0.047 V is on the pending list.
+
+### The blocks (schematic)
+
+conv_cell (mixer chain alone):
+
+| point | gain (dB) | tail bottom | tail cascode | Gm | quad | sink | VRF PMOS | IF DC (V) |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, −40 °C | 14.19 | 0.143 | 0.057 | 0.221 | 0.241 | 0.162 | 0.139 | 0.371 |
+| ss, 1.98 V, −40 °C | 14.34 | 0.146 | 0.117 | 0.502 | 0.269 | 0.512 | 0.423 | 0.731 |
+| ff, 1.62 V, 125 °C | 9.91 | 0.075 | 0.080 | 0.402 | 0.239 | 0.368 | 0.218 | 0.708 |
+| ff, R/C high, 1.62 V, 125 °C | 10.57 | 0.132 | 0.100 | 0.256 | 0.192 | 0.272 | 0.083 | 0.610 |
+| ff, R/C high, 1.98 V, −40 °C | 13.80 | 0.153 | 0.144 | 0.581 | 0.223 | 0.621 | 0.484 | 0.840 |
+| ss, R/C low, 1.62 V, 125 °C | 11.18 | 0.066 | 0.049 | 0.314 | 0.260 | 0.244 | 0.185 | 0.584 |
+| ss, R/C low, 1.98 V, −40 °C | 13.45 | 0.093 | 0.084 | 0.648 | 0.351 | 0.637 | 0.565 | 0.856 |
+
+if_buffer: out DC 0.475–0.889 V, sink margin 0.196 V (ss, 1.62 V, 125 °C) to 0.680 V,
+gain at 5 MHz −0.476 to −0.325 dB over the points (its bench has no kit passives, so the
+passive-skewed points repeat the plain ones).
+
+attenuator (step errors −3 / −6 / −9 dB, insertion loss, off load):
+
+| point | step errors (dB) | insertion loss (dB) | off load (fF) |
+|---|---|---|---|
+| ss, 1.62 V, −40 °C | +0.074 / +0.126 / +0.091 | −3.52 | 62.3 |
+| ss, 1.98 V, −40 °C | +0.164 / +0.158 / +0.210 | −3.21 | 62.6 |
+| ff, 1.62 V, 125 °C | −0.331 / −0.163 / **−0.604** | −4.26 | 55.5 |
+| ff, R/C high, 1.62 V, 125 °C | −0.106 / +0.047 / −0.145 | −4.13 | 53.1 |
+| ff, R/C high, 1.98 V, −40 °C | +0.304 / +0.147 / +0.345 | −2.44 | 52.4 |
+| ss, R/C low, 1.62 V, 125 °C | −0.368 / −0.091 / **−0.587** | −4.79 | 69.1 |
+| ss, R/C low, 1.98 V, −40 °C | −0.035 / −0.042 / −0.200 | −3.36 | 61.6 |
+
+The −9 dB step errs by up to 0.60 dB at 1.62 V and 125 °C with low resistors: within the
+row's 0.75 dB, over the plan's 0.4 dB (the switches' on-resistance at low gate drive and
+high temperature against low-value sections); listed with crossings_margins.
+
+sequencer_cosim: DONE at 2.031 µs, SIG 01111, PASS at every point.
+
+RECT_CMP_CROSSINGS
+
+### The self-test at the crossings (bist, bist_low; whole IP, the drawn core extracted)
+
+BIST_CROSSINGS
 
 ## Whole-IP records (make records)
 
 Benches of CI changed by one stated substitution (the Makefile's records target writes
-them to build/records/ and says so in their first line), run with tools/spicerun on
-commit 8aab0f0's circuit; SIG = {b_off, b0, b1, b2, b3}:
+them to build/records/ and says so in their first line), run through signoff sim with
+the drawn core extracted; SIG = {b_off, b0, b1, b2, b3}.
 
 | record | corner | SIG | verdict | what it shows |
 |---|---|---|---|---|
 | bist with the LO stopped | tt | 00000 | flagged | D2, D6: no LO, no IF, every step 0 |
-| bist with IBIAS absent | tt | 00000 | flagged | D6: with the bias-absent clamp (before it: 01111 and PASS, docs/failures.md 16) |
+| bist with IBIAS absent | tt | 00000 | flagged | D6: the bias-absent clamp |
 | bist_low with the RF pins terminated in 100 Ω | tt | 00000 | flagged | D5: the other extreme of the port's load |
-| bist from power-up (every node at 0 V, TEST_EN 1 µs later) | tt | 01110 | PASS, DONE at 2.25 µs | start-up from 0 V |
-| bist from power-up | ss_hot | 11110 | FAIL (b_off read 1) | a miss: docs/failures.md 21; on the pending list |
+| bist from power-up (every node at 0 V, TEST_EN 1 µs later) | POWER_UP_ROWS |

@@ -1,7 +1,7 @@
 # Design failures met
 
 Each entry: what failed, its cause, its fix. Figures name the run that showed them;
-all are from the schematic (no block is drawn yet).
+entries 1-21 are from the schematic (nothing was drawn yet); later ones say which.
 
 ## Mixer core, tail mirror, IF buffer
 
@@ -135,3 +135,98 @@ all are from the schematic (no block is drawn yet).
     Not fixed yet; the fixes to weigh: a settle phase in the sequencer between `ten`
     and the tone-off step (longer than 3τ at ss_hot), or a lower-impedance divider while
     it starts. Open, on the pending list (selftest_power_up).
+
+## Self-test from any start, crossings, drawn core
+
+22. **The self-test from a rail** (W1; fixes 21). The rows' bist benches, started with the
+    rectifier's floating gates at VSS (signal path and replica), read SIG 11110 and FAIL
+    at ss_hot with the old sequence; from VDD they passed (signoff sim of a copy of bist
+    with `.ic` on the four gates, ss_hot, the old sequencer). Cause: from VSS the gates
+    pull VB down through the bias resistors and the whole divider recharges 16 pF; the
+    gain stage's tail leaves saturation and out sits 70-150 mV above thr for about
+    500 ns. A run with the tone-off state held 2 us (a copy of the sequencer with 100
+    settling cycles, four corners, schematic) put out - thr back below zero 560-600 ns
+    after ten at ss_hot and ss_cold (300 ns at tt, 200 ns at ff_cold), and within
+    1.5 mV of its settled value (-15.4 mV at ss_hot, -31 mV at ss_cold) by 800 ns. Fix:
+    the sequencer holds `ten` high with the tone off for 32 cycles (640 ns) before the
+    tone-off step, whose decisions then fall 840-880 ns after ten; the bist benches start
+    from VSS on those gates, the worse rail, and run 0.65 us longer.
+23. **The core's margins could not be read on the extracted core.** conv probed the Gm
+    and quad devices by name (@m.xip.xan.xgc.xcore.xm1a...); the extraction is flat,
+    finger by finger, under other names, and the run stopped on the missing vectors
+    (signoff sim conv at tt with the layout). Fix: sense devices in the bench, one finger
+    of each, driven by the core's own terminal voltages through ideal sources, whose VDS
+    and VDSAT give the margins on the schematic and on the extraction alike.
+24. **Block benches drove their controls at 1.8 V whatever the supply.** The attenuator
+    and rectifier_law benches altered their control sources to `dc=1.8`, so at 1.62 or
+    1.98 V the switches saw another gate drive than the IP gives them (found while moving
+    the benches to signoff sim --at, W4). Fix: the benches read the supply's value
+    (@vdd[dc]) and drive the controls from it.
+25. **Tail margins lost at the crossings.** conv_cell at the crossings (signoff sim
+    --schematic, make crossings) gave the tails' least VDS - VDSAT 0.027 V (bottom) and
+    0.046 V (cascode) with slow devices, low resistors, 1.62 V and 125 C, and 0.036 V
+    (bottom) with fast devices, low resistors, 1.62 V and 125 C, against the 50 mV
+    budget. Cause: VRF = Vgs + I*Rx falls with the resistor corner while the tails need a
+    fixed headroom. Attempts (conv_cell at the crossing points, schematic):
+    (1) Rx +11 % and the reference's Rb +13 %: tails 0.046 / 0.055 V there, but VRF's
+    PMOS kept only 0.022 V at ss_hot (VRF 1.24 V), since its margin is about
+    VBP + |Vtp| - VRF whatever its size; (2) the tail cascodes doubled (W=520, with the
+    reference and replica cascodes alike) with Rb +13 %: the cascodes fell to 0.017 V;
+    (3) cascodes doubled, Rb +3 %, Rx +4 %: 0.070 / 0.039 V; (4) cascodes doubled, Rb as
+    before, Rx +6.5 %: least tail margin 0.049 V (cascode, slow devices, low resistors,
+    hot, 1.62 V), every other tail margin >= 0.057 V, VRF's PMOS 0.036 V at ss_hot. (4)
+    is in src/tail_mirror.sp; the two figures under 50 mV are on the pending list
+    (crossings_margins).
+26. **Layout: metal-1 minimum area** (76 errors in KLayout's deck, 228 in Magic's). The
+    kit's generator puts the gate contacts alternately top and bottom at L = 0.15; the
+    small metal-1 pads on the side tied only by poly, and the dummies' far gate pads,
+    were left isolated. Fix: metal-1 straps on both sides of every unit and a metal-1
+    block at each end of each dummy.
+27. **Layout: a changed generator parameter had no effect.** The script's `load` picked
+    up device .mag files left in build/layout by the previous run and painted over
+    them. Fix: the script deletes each device cell's .mag before drawing it and saves
+    none.
+28. **Layout: the routes cost 0.57 dB of gain** (11.93 dB extracted against 12.50 dB
+    schematic, core bench at tt). Cause: csp-sp and csn-sn at 46 fF each, from
+    full-height drain and source metal-1 strips facing each other on a 0.48 um pitch.
+    Fix: contacts and metal-1 on the lower 40 % of the source strips and the upper 40 %
+    of the drain strips (45 % in the quad): csp-sp 23 fF, csp-ifp/ifn 3.6 fF, 12.09 dB
+    extracted (core bench at tt).
+29. **The comparator left evaluations unresolved at low common mode** (W2; entry 20's
+    ss_cold finding). Comparator block bench, signoff sim at ss_cold, 0.6 V common mode:
+    11 evaluations unresolved, CLK to out 6.6 ns. Cause, found over three attempts: at
+    ss, 1.62 V and -40 C the NMOS and PMOS thresholds of standard devices add up to nearly
+    the supply, so the standard-threshold latch barely regenerates; and the input pair,
+    near its threshold at 0.6 V, is pulled about 65 mV lower by its own drain kickback in
+    the first evaluations after `ten` rises, the only path by which the latch's falling
+    side discharges. Attempt 1, a same-area wider pair (W=288 L=1 or W=576 L=0.5) alone:
+    4-5 of 24 decisions still unresolved. Attempt 2, a double-tail comparator with a
+    low-threshold latch: every evaluation resolved (worst 5.1 ns at 0.6 V), but thr_mm
+    read one-sided errors of -0.86 to -1.82 dB on samples 2-5 and no flip at all on
+    sample 1 (a larger latch inverted every decision); not kept (thought to be the
+    output latch set from one latch output while both rise together; not shown by a
+    waveform). Attempt 3, in the StrongARM: low-threshold cross-coupled devices
+    (nfet_01v8_lvt W=16 L=0.6, pfet_01v8_lvt W=16 L=0.35), the input pair at the same
+    area and four times the W/L (W=288 L=1), a 1.2 pF MIM on each input (the common-mode
+    dip during evaluation from 65 to 51 mV) and the output latch's sensing PMOS at
+    L=0.15 (its trip from 0.61 to 0.70 V at ss_cold, still under the latch's metastable
+    level, 0.76 V there): every evaluation resolved at every corner and common mode,
+    worst CLK to out 7.32 ns (ss_cold, 0.6 V), thr_mm worst 0.768 dB over 20 samples
+    (sigma 0.38 dB). Each step of attempt 3 alone: the low-threshold latch left 1-2
+    unresolved; with the pair and the 1 pF loads CLK to out was 9.79 ns, since the
+    falling output reached the 0.61 V sensing trip 3.5 ns after the latch resolved.
+30. **The comparator bench's coarse ramp was biased by 1.1-1.8 mV.** The evaluating
+    comparator loads its RC sources more than the idle replica does, so on the fast
+    one-way coarse ramp its inputs lagged; the fine ramps then started on the wrong side
+    of the flip (ramp_ok 0 at ss_cold with zero hysteresis). Fix: the coarse ramp runs up
+    and back down and takes the mean of the two flips. The clock-to-out measure t_co1
+    needed a rising crossing that a 1 after a 1 need not make; it is now the last
+    instant out is below 0.9 V.
+31. **The comparator's ramp and margin checks at ss_cold, 0.6 V** (open). With attempt 3
+    of entry 29 the hysteresis is -2.8 mV at 0.6 V (the original's was -0.5 mV at
+    ss_cold): each decision leaves a differential charge on the 30 kohm sources and
+    repeated decisions add up, so at offset +2 mV one evaluation after five 1s decides
+    0 and at -2 mV two decide 1; ramp_ok and mrg_ok read 0 there (functional_failures 2),
+    as they did with the original comparator. A 0.53 pF input capacitor gave -2.87 mV
+    and a 9.99 ns CLK to out. The threshold's mismatch row holds this effect (thr_mm met);
+    on the pending list (comparator_low_cm).
