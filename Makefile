@@ -100,7 +100,7 @@ records: setup rtl layout
 	  sed '1d; /^\.ic /d; /floating gates at VSS at the start/d; s#^\.param ib0=100u#.param ib0=0#; s#PWL(0 0 60n 0 60.1n {vdd})#PWL(0 0 1u 0 1.0001u {vdd})#; s#^tran 10p \([0-9.]*\)u \([0-9.]*\)u 10p$$#tran 10p $(POWER_UP_STOP) $(POWER_UP_FROM) 10p uic#' benches/bist.sp; } > $(REC)/bist_power_up.sp
 	grep -q ' uic$$' $(REC)/bist_power_up.sp
 	{ echo 'include = "signoff/bielt.toml"'; for r in $(RECORDS); do \
-	  printf '[[bench]]\nname = "%s"\ndeck = "$(REC)/%s.sp"\npost = "$(PY) -m meas.signature"\n' $$r $$r; done; } > $(REC)/records.toml
+	  printf '[[bench]]\nname = "%s"\ndeck = "$(REC)/%s.sp"\npost = "$(PY) -m meas.signature"\nminutes = 60\n' $$r $$r; done; } > $(REC)/records.toml
 	signoff sim $(REC)/records.toml $(RECORDS) --corner $(CORNER) -j $(J) --out $(REC)/$(CORNER)
 
 signoff: setup rtl layout

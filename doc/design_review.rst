@@ -118,8 +118,8 @@ the run that made them and whether they come from the schematic or the extracted
      - the crossings had not run
      - fast devices with low supply and high temperature, or with high-value resistors, set other gain, headroom and bias than any corner
      - medium
-     - W3_FIX
-     - W3_RUN
+     - each block's shortest bench and conv (the drawn core extracted) run at seven points (make crossings); the tails lost their margin with low resistors at 125 C and 1.62 V, and were mended (cascodes as wide as the bottoms, VRF's Rx +6.5 %; four attempts, docs/failures.md 25); the point of least gain is kept as two rows of the project's configuration
+     - docs/blocks.md records every figure and margin at the crossings, with bist and bist_low at the four points of least margin (all pass or are flagged as they should); rows crossing_gain_fast_hot and crossing_tail_margin_fast_hot (CI). Left: the tail cascode at 0.047 V and VRF's bias PMOS at 0.036 V (ss_hot) against the 50 mV budget, the gain's 10 dB and the attenuator's 0.4 dB budgets at 1.62 V and 125 C (rows met), on the pending list (crossings_margins)
    * - W4
      - a second way to set a corner (tools/spicerun) beside signoff sim
      - a block bench's figure can mean another corner than the row's

@@ -37,8 +37,8 @@ Takes the 100 µA IBIAS reference in a low-voltage cascode and makes:
   degenerated PMOS replica whose drain is level-shifted so that its VSD matches the
   bleed's; the bleed (17×) is then about 0.88 mA, a fixed 17/26 of each tail;
 - VRF: a 50 µA PMOS copy into a diode replica of the Gm device (its current density) on a
-  res_high_po drop of 0.365 V: VRF = Vgs(M1) + 0.365 V (1.14 V at tt), so the tails keep
-  about 0.345 V;
+  res_high_po drop of about 0.39 V: VRF = Vgs(M1) + 0.39 V (1.16 V at tt), so the tails
+  keep about 0.36 V;
 - VLO: a res_high_po from VDD carrying a 50 µA tail replica, VDD − 0.22 V; the quad's
   source node then follows VDD as the loads do;
 - VBN: a 25 µA PMOS copy into the bias contract's diode nfet W=2 L=1.
@@ -106,7 +106,7 @@ high, raise TEST_EN. The sequencer synchronises it, powers the rectifier and com
 (`ten`), lets them settle for 32 cycles with the tone off and no decision read (the
 rectifier's AC-coupled gates may start anywhere between the rails), then runs five steps
 of 12 cycles: tone off, then the tone at 0, −3, −6 and −9 dB. Each step's bit is the
-majority of its last three decisions. DONE rises about 2 µs after TEST_EN, with
+majority of its last three decisions. DONE rises about 1.9 µs after TEST_EN, with
 PASS = (b_off = 0) and (b1 = 1) and (b0 ≥ b1 ≥ b2 ≥ b3). TEST_EN low clears DONE, PASS
 and SIG at once, with or without CLK.
 

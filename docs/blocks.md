@@ -180,11 +180,57 @@ high temperature against low-value sections); listed with crossings_margins.
 
 sequencer_cosim: DONE at 2.031 µs, SIG 01111, PASS at every point.
 
-RECT_CMP_CROSSINGS
+rectifier_law (the comparator in precharge as the load; threshold against 26.1 mV):
+
+| point | threshold (mV) | against 26.1 mV (dB) | out − thr, tone off (mV) | supply, ten high (µA) | high-pass (MHz) |
+|---|---|---|---|---|---|
+| ss, 1.62 V, −40 °C | 28.04 | +0.62 | −36.4 | 246.8 | 2.01 |
+| ss, 1.98 V, −40 °C | 31.80 | +1.72 | −45.4 | 256.8 | 2.41 |
+| ff, 1.62 V, 125 °C | 22.35 | −1.35 | −6.8 | 222.7 | 3.43 |
+| ff, R/C high, 1.62 V, 125 °C | 26.55 | +0.15 | −14.1 | 213.1 | 2.16 |
+| ff, R/C high, 1.98 V, −40 °C | 30.90 | +1.47 | −40.4 | 242.0 | 2.45 |
+| ss, R/C low, 1.62 V, 125 °C | 22.81 | −1.17 | −7.7 | 233.8 | 3.30 |
+| ss, R/C low, 1.98 V, −40 °C | 27.62 | +0.49 | −25.9 | 269.8 | 3.80 |
+
+The threshold follows the supply (its reference is 60 % a VDD ratio): −1.35 to +1.72 dB
+over the points, against ±0.34 dB over the corners. It moves the way the IF does (more
+gain at high supply and cold), and the self-test runs below hold at the points of least
+margin.
+
+comparator (0.6 / 0.9 / 1.2 V common mode):
+
+| point | offset (mV) | hysteresis (mV) | unresolved | worst CLK to out (ns) | checks that read 0 |
+|---|---|---|---|---|---|
+| ss, 1.62 V, −40 °C | −0.11 / 0.03 / 0.00 | −2.76 / −2.01 / −1.84 | 0 / 0 / 0 | 7.32 / 1.75 / 1.82 | ramp_ok, mrg_ok at 0.6 V |
+| ss, 1.98 V, −40 °C | −0.09 / −0.02 / 0.01 | −2.84 / −1.49 / −1.50 | 0 / 0 / 0 | 7.35 / 1.13 / 1.10 | ramp_ok at 0.6 V |
+| ff, 1.62 V, 125 °C | −0.08 / −0.03 / −0.04 | −2.87 / −2.59 / −2.36 | 0 / 0 / 0 | 2.55 / 1.54 / 1.44 | ramp_ok at 0.9 V |
+| ff, R/C high, 1.62 V, 125 °C | −0.08 / 0.05 / −0.01 | −2.81 / −2.58 / −2.28 | 0 / 0 / 0 | 2.38 / 1.39 / 1.46 | none |
+| ff, R/C high, 1.98 V, −40 °C | −0.04 / 0.02 / 0.01 | −2.76 / −1.27 / −1.38 | 0 / 0 / 0 | 3.92 / 0.86 / 0.82 | ramp_ok at 0.6 V |
+| ss, R/C low, 1.62 V, 125 °C | −0.11 / −0.04 / −0.04 | −2.81 / −2.67 / −2.64 | 0 / 0 / 0 | 3.74 / 1.83 / 1.98 | none |
+| ss, R/C low, 1.98 V, −40 °C | −0.08 / 0.02 / 0.00 | −2.84 / −1.69 / −1.63 | 0 / 0 / 0 | 8.29 / 1.16 / 1.07 | ramp_ok at 0.6 V |
+
+Every evaluation resolves in time at every point (worst 8.29 ns against the 9 ns the
+falling-edge read allows). The ramp check reads 0 at five points, the margin check at
+one: the large negative hysteresis of docs/failures.md 31 (pending: comparator_low_cm).
+At ss, 1.62 V, −40 °C the bench's t_sa1 measure finds nothing (that evaluation decided
+0), so signoff sim voids the run's figures; the ones above are read from its log.
 
 ### The self-test at the crossings (bist, bist_low; whole IP, the drawn core extracted)
 
-BIST_CROSSINGS
+Run at the points where the pass margin (least IF against the threshold) and the fail
+margin (most IF against it) are smallest by the block runs above; bist with the −25 dBm
+tone, bist_low with −35 dBm, RF pins open, the rectifier's floating gates starting at
+VSS, as in CI (signoff sim benches/crossings.toml):
+
+| bench | point | SIG {b_off b0 b1 b2 b3} | verdict |
+|---|---|---|---|
+| bist | ff, 1.62 V, 125 °C | 01100 | PASS |
+| bist | ss, R/C low, 1.62 V, 125 °C | 01100 | PASS |
+| bist_low | ss, 1.98 V, −40 °C | 00000 | flagged |
+| bist_low | ff, R/C high, 1.98 V, −40 °C | 00000 | flagged |
+
+At the two hot, low-supply points the −6 dB step reads 0 (at the corners it reads 1):
+the pass margin is smaller there, and b1, which PASS needs, still reads 1.
 
 ## Whole-IP records (make records)
 
@@ -197,4 +243,7 @@ the drawn core extracted; SIG = {b_off, b0, b1, b2, b3}.
 | bist with the LO stopped | tt | 00000 | flagged | D2, D6: no LO, no IF, every step 0 |
 | bist with IBIAS absent | tt | 00000 | flagged | D6: the bias-absent clamp |
 | bist_low with the RF pins terminated in 100 Ω | tt | 00000 | flagged | D5: the other extreme of the port's load |
-| bist from power-up (every node at 0 V, TEST_EN 1 µs later) | POWER_UP_ROWS |
+| bist from power-up (every node at 0 V, TEST_EN 1 µs later) | tt | 01110 | PASS, DONE at 2.89 µs | W1: the start a part can have |
+| bist from power-up | ss_hot | 01110 | PASS | W1 (before the settling cycles: 11110, FAIL; docs/failures.md 21, 22) |
+| bist from power-up | ss_cold | 01111 | PASS | W1 |
+| bist from power-up | ff_cold | 01110 | PASS | W1 |

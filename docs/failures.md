@@ -230,3 +230,21 @@ entries 1-21 are from the schematic (nothing was drawn yet); later ones say whic
     as they did with the original comparator. A 0.53 pF input capacitor gave -2.87 mV
     and a 9.99 ns CLK to out. The threshold's mismatch row holds this effect (thr_mm met);
     on the pending list (comparator_low_cm).
+32. **The circuit's planted fault no longer reached the simulation.** lo_gates_swapped
+    exchanged the LO gates of one switching pair in src/gilbert_core.sp; with the core
+    drawn, the rows simulate its extraction, so a slip in the core's schematic shows only
+    as an LVS mismatch, not in the conversion gain that the fault is there to move (and
+    the restyled netlist no longer took the patch). Fix: the circuit fault is now a slip
+    in the Gilbert cell, which stays a schematic: the lon coupler tied to the lop pin
+    (tests/faults/lo_couplers_one_pin.patch), so that both quad gate lines swing in phase
+    and the conversion is lost; it must fail function_typical. A slip in the drawn core
+    is the layout fault (a missing drain via on a quad device, caught by lvs).
+33. **A rectifier bench read 18 uA that the circuit does not draw.** With the comparator
+    as the rectifier benches' load (its 1.2 pF inputs, entry 29) rectifier_law's supply
+    current with ten high rose from 237.5 to 255.4 uA at tt (signoff sim at the corners).
+    Cause: the bench's operating point, CLK low and ten high, left the comparator's NOR
+    output latch at its metastable point (both outputs at 0.79 V), a crowbar through
+    both gates; the comparator alone at the same inputs draws 0.6 nA. Fix: the load
+    comparator has a supply of its own in both rectifier benches, whose currents are the
+    rectifier's. The rows' benches take currents from transients that start with ten low,
+    where the clear holds the latch.
