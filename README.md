@@ -38,42 +38,56 @@ temperature act alike on signal and threshold.
 
 ## Results
 
-Every figure is from the schematic (no block is drawn yet), simulated in ngspice with
-every analog block as transistors and, in the whole-IP benches, the sequencer's RTL
-acting through d_cosim. Run: `.ci/run` on a clean clone of commit 63d06ce
-(2026-12-24), which ran `signoff run signoff/bielt.toml` (its figures equal those of
-the run on 8aab0f0, whose circuit and benches it shares); the worst of the corners
-the row names (tt, ss_hot, ss_cold, ff_cold), or of its 20 fixed-seed mismatch samples.
+Figures from ngspice runs of the transistors: every analog block as a hand-written
+schematic, except the Gilbert core, which is drawn (layout/gilbert_core.tcl) and
+simulated as its extraction (Magic, capacitance only); in the whole-IP benches the
+sequencer's RTL acts through d_cosim. Run: `.ci/run` on a clean clone of commit a7806d9
+(2026-12-24) with an empty HOME, which ran `signoff run` on signoff/bielt.toml and
+signoff/gilbert_core.toml; the worst of the corners the row names (tt, ss_hot, ss_cold,
+ff_cold), or of its 20 fixed-seed mismatch samples. signoff's tables call the rows of
+kind models "schematic"; their decks took the extracted core (its netlist,
+gilbert_core.spice, in place of the schematic's).
 
 | row | figure | limit | worst | at | least .. greatest | status |
 |---|---|---|---|---|---|---|
-| function_typical | conv.gain_db | ≥ 8 dB | 12.50 dB | tt | — | met |
-| conversion_gain | conv.gain_db | ≥ 8 dB | 11.50 dB | ss_hot | 11.50 .. 13.76 | met on the schematic; the drawn, extracted core is pending (gilbert_core_layout) |
-| iip3 | iip3.iip3_dbm | ≥ −8 dBm | −1.62 dBm | ss_hot | −1.62 .. −0.82 | met |
-| iip2 | iip2.iip2_dbm | ≥ +20 dBm | +43.3 dBm | tt, sample 13 | 43.3 .. 92.3 | met |
-| supply_current | conv.idd_ma | ≤ 7 mA | 3.95 mA | tt | — | met |
-| attenuator_steps | atten.step_error_db | ≤ 0.75 dB | 0.209 dB | ss_cold | 0.126 .. 0.209 | met |
-| signature_pass | bist.pass | 1 | 1 (SIG 01110; 01111 at ss_cold) | every corner | — | met |
-| signature_fail_low | bist_low.flagged | 1 | 1 (SIG 00000) | every corner | — | met |
+| function_typical | conv.gain_db | ≥ 8 dB | 12.33 dB | tt | — | met, extracted core |
+| conversion_gain | conv.gain_db | ≥ 8 dB | 11.30 dB | ss_hot | 11.30 .. 13.82 | met, extracted core |
+| core_conversion_gain (gilbert_core) | core.gain_db | ≥ 8 dB | 11.29 dB | ss_hot | 11.29 .. 13.82 | met, extracted core |
+| gilbert_core DRC, LVS | KLayout and Magic DRC, netgen LVS | 0 errors, match | 0, 0; match | — | — | met (1894 µm², 221 fF of wiring) |
+| iip3 | iip3.iip3_dbm | ≥ −8 dBm | −1.85 dBm | ss_hot | −1.85 .. −1.09 | met, extracted core |
+| iip2 | iip2.iip2_dbm | ≥ +20 dBm | +43.7 dBm | tt, worst of 20 samples | 43.7 .. 70.0 | met, extracted core |
+| supply_current | conv.idd_ma | ≤ 7 mA | 3.96 mA | tt | — | met |
+| attenuator_steps | atten.step_error_db | ≤ 0.75 dB | 0.219 dB | ss_cold | 0.133 .. 0.219 | met |
+| signature_pass | bist.pass | 1 | 1 (SIG 01110; 01111 at ss_cold) | every corner | — | met, from the worse start (floating gates at VSS) |
+| signature_fail_low | bist_low.flagged | 1 | 1 (SIG 00000) | every corner | — | met, from the worse start |
 | model_gain | model.gain_error_db | ≤ 1 dB | — | — | — | pending: the model is not built |
-| logic_bench | logic.failures | 0 | 0 (41 checks) | — | — | met (RTL in Icarus) |
+| logic_bench | logic.failures | 0 | 0 (51 checks) | — | — | met (RTL in Icarus) |
 | logic_reset | logic.unknown_outputs | 0 | 0 | — | — | met (RTL in Icarus) |
 | logic_setup_slack, logic_hold_slack, logic_routed | flow.* | ≥ 0 ns, ≥ 0 ns, 0 | — | — | — | pending: the flow is not built |
-| noise_figure (stretch) | noise.nf_dsb_db | ≤ 14 dB | 16.69 dB | tt | — | missed (stretch: gates nothing; an estimate from .noise with the quad frozen); on the pending list |
-| selftest_threshold_mismatch (the project's own row) | thr_mm.thr_err_abs_db | ≤ 1 dB | 0.745 dB | tt, sample 14 | 0.048 .. 0.745 | met |
+| noise_figure (stretch) | noise.nf_dsb_db | ≤ 14 dB | 16.79 dB | tt | — | missed (stretch: gates nothing; an estimate from .noise with the quad frozen); on the pending list |
+| selftest_threshold_mismatch (project) | thr_mm.thr_err_abs_db | ≤ 1 dB | 0.768 dB | tt, worst of 20 samples | 0.024 .. 0.768 | met |
+| crossing_gain_fast_hot (project) | conv.gain_db | ≥ 8 dB | 9.38 dB | ff, 1.62 V, 125 °C | — | met, extracted core |
+| crossing_tail_margin_fast_hot (project) | conv.mt_tail_bot | ≥ 0.05 V | 0.075 V | ff, 1.62 V, 125 °C | — | met |
 
-The verdict of that run: SIGNOFF OPEN (everything that failed is on the pending list).
-Open beyond the rows: the self-test from a cold power-up fails at ss_hot
-(docs/failures.md 21, pending row selftest_power_up); the CI benches start the IP
-biased.
-The block benches outside the rows are recorded in docs/blocks.md, the self-test's
-margins by corner in docs/selftest.md, each design failure in docs/failures.md, and the
-design review's findings with their tests in docs/review.md.
+Planted faults, each caught in that run: the lon coupler tied to the lop pin (fails
+function_typical), the pass rule reading b0 (fails logic_bench), and a missing via on a
+quad device's drain in the layout (fails lvs). The verdicts: SIGNOFF OPEN for bielt
+(everything that failed is on the pending list) and SIGNOFF PASS for gilbert_core.
+
+Beyond the rows: the self-test from power-up (every node at 0 V, TEST_EN 1 µs later)
+passes at every corner (make records); the blocks' benches at the corners and at the
+crossings are recorded in docs/blocks.md, the self-test's margins in docs/selftest.md,
+each design failure in docs/failures.md, the design review's findings with their tests
+in doc/design_review.rst, and the pins, blocks and IF output common mode in the draft
+datasheet, doc/datasheet.md. Open beyond the rows (signoff/pending): the comparator's
+ramp and margin checks at ss_cold and 0.6 V, and the stacked devices under the 50 mV
+budget at the crossings.
 
 ## Commands
 
 The main job, the conversion at the typical corner (prints conversion gain and supply
-current; sets up its own Python environment in build/ on a fresh machine):
+current; sets up its own Python environment in build/ and draws the core on a fresh
+machine):
 
     make conv
 
@@ -81,11 +95,13 @@ The tests (the measurements' known-answer tests, pytest):
 
     make test
 
-Other verbs: `make logic` (the sequencer's self-checking bench in Icarus), `make blocks`
-and `make corners` (the block benches outside the rows, recorded in docs/blocks.md),
-`make signoff` (the whole sign-off), `make clean`. `.ci/run` is CI: it installs what it
-uses, builds from source, runs `make test`, runs `signoff run` on each configuration in
-signoff/ and prints signoff/pending.
+Other verbs: `make logic` (the sequencer's self-checking bench in Icarus), `make layout`
+(draws the Gilbert core in Magic into build/layout/), `make blocks` and `make corners`
+(the block benches, through `signoff sim`), `make crossings` (the blocks' shortest benches
+and conv at the crossings), `make records` (the review's whole-IP runs: no LO, no IBIAS,
+RF pins terminated, power-up), `make signoff` (the whole sign-off), `make clean`.
+`.ci/run` is CI: it installs what it uses, builds from source, runs `make test`, runs
+`signoff run` on each configuration in signoff/ and prints signoff/pending.
 
 ## Sign-off
 
@@ -95,22 +111,31 @@ on ngspice runs of the transistors. Its last line is the verdict, and only SIGNO
 is signed off; SIGNOFF OPEN means that everything that failed is on the pending list,
 signoff/pending, which CI prints.
 
-`.ci/run` took 14 min 49 s on this machine (8 cores) on a clean clone with an empty
-HOME, for commit 63d06ce (15 min 5 s for 8aab0f0): set-up, the tests, and the whole `signoff run` (every bench at
-its corners and samples, one ngspice thread a run, and the two planted faults).
+The project needs the layout tools that the sign-off calls (Magic, netgen, KLayout), which
+`.ci/run` checks for.
+
+`.ci/run` took 36 min 4 s on this machine (8 cores) on a clean clone with an empty HOME,
+for commit a7806d9: set-up, drawing the core, the tests, and both `signoff run`s (every
+bench at its corners and samples, one ngspice thread a run, and the three planted
+faults). That is over the 30 minutes CI aims at: the self-test benches now run 0.65 µs
+longer (the settling cycles) and the threshold's mismatch run holds 20 samples at
+reltol 1e-4; shortening them is open.
 
 ## Where things are
 
 - `src/`: the blocks (gilbert_core, gilbert_cell, tail_mirror, if_buffer, attenuator,
   rectifier, comparator, sequencer_cosim, bielt), hand-written.
+- `layout/`: the Gilbert core's Magic script (kit generators) and the script that draws
+  its PNG (doc/gilbert_core_layout.png).
 - `rtl/`: the sequencer, its self-checking bench and the bench's runner.
 - `benches/`: the decks of the rows (conv, iip3, iip2, atten, bist, bist_low, noise,
-  thr_mm), their common pin drive (benches/common), and the block benches
-  (benches/blocks).
+  thr_mm, core), their common pin drive (benches/common), the block benches
+  (benches/blocks) and the crossings' configuration (benches/crossings.toml).
 - `meas/`: the measurements (post steps of the benches); `tests/`: their tests and the
   planted faults (tests/faults).
-- `docs/`: review table (review.md), design failures (failures.md), block bench records
-  (blocks.md), the self-test budget (selftest.md); `doc/design_review.rst`: the cases of
-  the second review of the plan.
+- `signoff/`: the configurations (bielt, gilbert_core), the project's copies of the locked
+  limits, and the pending list.
+- `doc/`: the review table (design_review.rst), the draft datasheet, the core's picture;
+  `docs/`: design failures (failures.md), block bench records (blocks.md), the self-test
+  budget (selftest.md).
 - `model/`: the behavioural model's description (not built yet).
-- `tools/spicerun`: runs one deck by hand at one corner, outside signoff.

@@ -115,6 +115,18 @@ and SIG at once, with or without CLK.
 The IF pins' DC (one follower Vgs below the RL nodes) moves with process, supply and
 temperature; the baseband that follows must take it:
 
-| corner | IF pins' DC (V) | run |
+| point | IF pins' DC (V) | run |
 |---|---|---|
-| (filled from the sign-off run) | | |
+| tt (1.8 V, 27 °C) | 0.678 | CI, conv (commit a7806d9), drawn core extracted |
+| ss_hot (1.62 V, 125 °C) | 0.438 | same |
+| ss_cold (1.62 V, −40 °C) | 0.352 | same |
+| ff_cold (1.98 V, −40 °C) | 0.899 | same |
+| ff, R/C high, 1.62 V, 125 °C | 0.578 | make crossings, conv |
+| ff, R/C high, 1.98 V, −40 °C | 0.797 | same |
+| ss, 1.98 V, −40 °C | 0.711 | same |
+| ff, 1.62 V, 125 °C | 0.679 | same |
+| ss, R/C low, 1.62 V, 125 °C | 0.570 | same |
+| ss, R/C low, 1.98 V, −40 °C | 0.839 | same |
+
+From 0.35 V (slow, cold, low supply) to 0.90 V (fast, cold, high supply). The followers'
+sinks keep 0.070 V of VDS − VDSAT at ss_hot (conv, CI) and at least 0.105 V elsewhere.
