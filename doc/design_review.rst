@@ -77,7 +77,7 @@ the run that made them and whether they come from the schematic or the extracted
      - NF 15-16 dB against the 14 dB stretch row
      - medium
      - Rdeg/2 = 50 ohm, RL 1.1 kohm, degenerated bleed
-     - noise (stretch row, CI): 16.69 dB at tt in the last recorded CI run. Missed, on the pending list (noise_figure_stretch)
+     - noise (stretch row, CI): 16.79 dB at tt in the CI run of a7806d9, the drawn core extracted. Missed, on the pending list (noise_figure_stretch)
    * - D11
      - asynchronous inputs and stale state in the sequencer
      - TEST_EN near a CLK edge, power-up without reset, stale DONE and PASS, the comparator firing on the sampled edge

@@ -5,7 +5,8 @@
 // rectifier's AC-coupled gates may start anywhere between the rails and reach their
 // bias through the divider), then five steps of STEP_CYCLES clock cycles each -- the
 // tone-off step (isolation switches open) and the four attenuation steps 0, -3, -6 and
-// -9 dB (a0 puts in the 3 dB section, a1 the 6 dB section). The comparator decides on CLK's rising edge and
+// -9 dB (a0 puts in the 3 dB section, a1 the 6 dB section). The comparator decides on
+// CLK's rising edge and
 // its verdict is sampled here on the falling edge, so its output has half a period to
 // settle. Each step's bit is the majority of its last three decisions. After the last
 // step the test hardware is turned off and DONE, PASS and SIG hold the result while
