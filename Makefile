@@ -9,7 +9,13 @@
 #   make records   the review's whole-IP runs outside CI (build/records/): bist with the
 #                  LO stopped and with IBIAS absent, bist_low with the RF pins terminated,
 #                  and bist from power-up (every node at 0 V, TEST_EN 1 us later)
+#   make faults    the spot-defect campaign on the Gilbert core outside CI (build/faults/):
+#                  shorts, 1 kohm bridges and opens, each run through bist at tt, and a DC test
 #   make signoff   the whole sign-off (signoff run), every configuration in signoff/
+#   make model     the behavioural model compiled by OpenVAF (build/model/bielt_mixer.osdi)
+#   make model-sweep  the model's two-tone over input power at tt, outside CI
+#                  (build/model-sweep/model_sweep_tt.csv)
+#   make plots     the datasheet's plots (doc/*.png) from the run records
 #   make clean
 SHELL := /bin/bash
 PY := build/py/bin/python
@@ -19,7 +25,7 @@ J ?= 4
 POWER_UP_STOP := 3.0u
 POWER_UP_FROM := 2.85u
 
-.PHONY: setup rtl conv test logic layout blocks corners crossings records signoff clean
+.PHONY: setup rtl conv test logic layout blocks corners crossings records faults signoff model model-sweep plots clean
 
 setup: build/py/.done
 build/py/.done: requirements.txt
@@ -44,11 +50,19 @@ logic:
 # The drawn Gilbert core: Magic draws it from the kit's device generators and writes
 # build/layout/gilbert_core.gds (never committed); signoff checks and extracts it.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-layout: build/layout/gilbert_core.gds
+# Its extraction for the rows (capacitance only) has each device's fingers joined
+# (layout/merge_fingers.py): Magic writes one device a finger, 146 in all, and the
+# whole-IP benches ran 1.56 times longer on them (conv at tt, 134 s against 86 s).
+layout: build/layout/gilbert_core.gds build/layout/gilbert_core.pex.spice
 build/layout/gilbert_core.gds: layout/gilbert_core.tcl
 	mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/gilbert_core.tcl < /dev/null
 	test -s $@
+build/layout/gilbert_core.pex.spice: build/layout/gilbert_core.gds layout/extract.tcl layout/merge_fingers.py src/gilbert_core.sp
+	rm -f build/layout/gilbert_core.magic.spice
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/extract.tcl < /dev/null > extract.log 2>&1
+	test -s build/layout/gilbert_core.magic.spice
+	python3 layout/merge_fingers.py build/layout/gilbert_core.magic.spice src/gilbert_core.sp $@
 
 # Block benches: [[bench]] entries of signoff/bielt.toml with no row, run by signoff sim on
 # the schematics (--schematic: conv_cell probes the core's devices by name, which the
@@ -103,9 +117,52 @@ records: setup rtl layout
 	  printf '[[bench]]\nname = "%s"\ndeck = "$(REC)/%s.sp"\npost = "$(PY) -m meas.signature"\nminutes = 60\n' $$r $$r; done; } > $(REC)/records.toml
 	signoff sim $(REC)/records.toml $(RECORDS) --corner $(CORNER) -j $(J) --out $(REC)/$(CORNER)
 
+# The spot-defect campaign (tools/faults.py): from src/gilbert_core.sp, a 1 ohm short and a
+# 1 kohm bridge across each terminal pair of each core device and an open (1 Gohm in series)
+# at each terminal, collapsed into classes of identical faulted netlists; each class on
+# copies in build/faults/CLASS/ through signoff sim at tt (--schematic): the analog IP's
+# operating point (test mode off), bist, and conv where the signature misses. J classes at
+# a time, one ngspice thread each; a finished class is not run again. FAULTS_LIMIT=N runs
+# N classes beyond the fault-free and named ones, FAULTS_ONLY=A,B those classes. Writes
+# build/faults/summary.md and table.csv; exits non-zero if a run gave no result.
+FAULTS_LIMIT ?=
+FAULTS_ONLY ?=
+faults: setup rtl
+	$(PY) tools/faults.py run -j $(J) $(if $(FAULTS_LIMIT),--limit $(FAULTS_LIMIT)) $(if $(FAULTS_ONLY),--only $(FAULTS_ONLY))
+
 signoff: setup rtl layout
 	@for f in signoff/*.toml; do case $$f in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$f"; signoff run $$f || exit 1; done
+
+# The behavioural model: OpenVAF compiles model/bielt_mixer.va for ngspice (never
+# committed). The model bench runs this target itself; the rename keeps benches at several
+# corners from reading a half-written file.
+model: build/model/bielt_mixer.osdi
+build/model/bielt_mixer.osdi: model/bielt_mixer.va
+	mkdir -p build/model
+	openvaf model/bielt_mixer.va -o $@.$$$$.tmp >&2 && mv $@.$$$$.tmp $@
+
+# The model's two-tone over input power (outside CI): the model bench fits the model at tt
+# from its block runs, then runs pairs of two-tone runs of the model alone (2.408 and
+# 2.412 GHz, the second pair member with 2.408 GHz inverted) from -40 to 0 dBm a tone. The
+# CSV holds the model's input, IF tone, IM3, IM2 and intercepts (dBm in 100 ohm), not the
+# transistors', for a plot of output against input.
+MSWEEP := build/model-sweep
+model-sweep: setup layout model
+	mkdir -p $(MSWEEP)
+	printf 'include = "signoff/bielt.toml"\n[[bench]]\nname = "model_sweep"\ncommand = "$(PY) -m model.bench --sweep $(CURDIR)/$(MSWEEP)/model_sweep_tt.csv"\ncell = ["gilbert_core", "tail_mirror", "if_buffer"]\n' > $(MSWEEP)/sweep.toml
+	signoff sim $(MSWEEP)/sweep.toml model_sweep --corner tt --out $(MSWEEP)/tt
+	test -s $(MSWEEP)/model_sweep_tt.csv
+
+# The datasheet's plots (doc/*.png) from the run records: a whole `signoff run` of
+# signoff/bielt.toml (RUNS: its build folder), make crossings, make corners (the
+# rectifier_law thresholds), make model-sweep; and the drawn core from its GDS (KLayout's
+# Python, $(PYTHON_EXE)).
+RUNS ?= build/signoff/bielt
+plots: setup layout
+	$(PY) doc/plots.py --runs $(RUNS) --crossings build/crossings --blocks build/blocks/corners \
+	  --sweep $(MSWEEP)/model_sweep_tt.csv --out doc
+	$(PYTHON_EXE) layout/plot_core.py build/layout/gilbert_core.gds doc/gilbert_core_layout.png
 
 clean:
 	rm -rf build

@@ -34,6 +34,8 @@ let ifc_cm = (v(xan.ifcp) + v(xan.ifcn)) / 2
 let if_cm = (v(ifp) + v(ifn)) / 2
 meas tran ifc_cm_v avg ifc_cm from=0.05u to=0.3u
 meas tran if_cm_v avg if_cm from=0.05u to=0.3u
+* IF offset at the pins (the differential DC of this sample; the model's v_if_os)
+meas tran if_os_v avg vif from=0.05u to=0.3u
 alterparam s1=-1
 reset
 tran 10p 0.3u 0.05u 10p

@@ -22,17 +22,18 @@ class MeasureError(Exception):
     """A record or a request that gives no trustworthy figure."""
 
 
-def read_record(path):
-    """The columns of a wrdata record by name (time under 'time')."""
+def read_table(path, first):
+    """The columns of a wrdata record (wr_vecnames) by lower-case name; the first must be
+    `first` (time for a transient, v-sweep for a DC sweep)."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"no record {path}")
     lines = [line for line in path.read_text(errors="replace").split("\n") if line.strip()]
     if len(lines) < 3:
         raise MeasureError(f"{path}: no data")
-    names = lines[0].split()
-    if names[0].lower() != "time":
-        raise MeasureError(f"{path}: the first column is {names[0]!r}, not time")
+    names = [name.lower() for name in lines[0].split()]
+    if names[0] != first.lower():
+        raise MeasureError(f"{path}: the first column is {names[0]!r}, not {first}")
     try:
         data = np.array([[float(word) for word in line.split()] for line in lines[1:]])
     except ValueError as error:
@@ -41,11 +42,17 @@ def read_record(path):
         raise MeasureError(f"{path}: rows do not have the {len(names)} columns of its header")
     if not np.all(np.isfinite(data)):
         raise MeasureError(f"{path}: a value is not finite")
-    time = data[:, 0]
-    keep = np.concatenate(([True], np.diff(time) > 0))  # ngspice may repeat a time point
+    return {name: data[:, i] for i, name in enumerate(names)}
+
+
+def read_record(path):
+    """The columns of a transient's wrdata record by name (time under 'time')."""
+    record = read_table(path, "time")
+    time = record["time"]
     if np.any(np.diff(time) < 0):
         raise MeasureError(f"{path}: time runs backwards")
-    return {name.lower(): data[keep, i] for i, name in enumerate(names)}
+    keep = np.concatenate(([True], np.diff(time) > 0))  # ngspice may repeat a time point
+    return {name: values[keep] for name, values in record.items()}
 
 
 def column(record, name):
@@ -95,6 +102,17 @@ def run_dir():
     return Path(folder)
 
 
+def print_figures(figures, who):
+    """Print each figure as 'name = value'; a figure that is not finite fails (exit 1)."""
+    import sys
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            print(f"{who} failed: {name} is {value}", file=sys.stderr)
+            sys.exit(1)
+        print(f"{name} = {value:.6g}")
+
+
 def main(measure):
     """Print each figure that `measure(folder)` returns; on any problem, say so and exit 1."""
     import sys
@@ -104,8 +122,4 @@ def main(measure):
     except MeasureError as error:
         print(f"measure failed: {error}", file=sys.stderr)
         sys.exit(1)
-    for name, value in figures.items():
-        if not math.isfinite(value):
-            print(f"measure failed: {name} is {value}", file=sys.stderr)
-            sys.exit(1)
-        print(f"{name} = {value:.6g}")
+    print_figures(figures, "measure")

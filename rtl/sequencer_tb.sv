@@ -15,7 +15,13 @@
 // asserted.
 `timescale 1ns / 10ps
 
-module sequencer_tb;
+// Run on the RTL, or with GATE_LEVEL defined on the synthesised netlist (rtl/run_bench.sh),
+// whose settling and step lengths are fixed at synthesis to the RTL's defaults; the
+// bench's own SETTLE and STEP must then be those defaults.
+module sequencer_tb #(
+    parameter int SETTLE = 32,
+    parameter int STEP = 12
+);
   logic clk = 1'b0, clk_on = 1'b1;
   logic rst_n, test_en, verdict = 1'b0;  // unknown at power-up
   logic a0, a1, tone, ten, pass, done;
@@ -23,7 +29,11 @@ module sequencer_tb;
   int failures = 0, unknowns = 0, checks = 0;
   bit watch = 1'b0;
 
+`ifdef GATE_LEVEL
   sequencer dut (.*);
+`else
+  sequencer #(.STEP_CYCLES(STEP), .SETTLE_CYCLES(SETTLE)) dut (.*);
+`endif
 
   always #10 if (clk_on) clk = ~clk;  // 50 MHz while running
 
@@ -44,7 +54,7 @@ module sequencer_tb;
   // Cycles from TEST_EN's rise to DONE, with a margin: the synchroniser and the first
   // clock (3), the settling and the five steps, and 6 more.
   int run_cycles;
-  initial run_cycles = 3 + dut.SETTLE_CYCLES + 5 * dut.STEP_CYCLES + 6;
+  initial run_cycles = 3 + SETTLE + 5 * STEP + 6;
 
   // Any X or Z on an output after the reset was first asserted.
   always @(clk or a0 or a1 or tone or ten or pass or done or sig)
@@ -103,10 +113,10 @@ module sequencer_tb;
     run_test("no IF", 5'b00000, 1'b0);
     dead = 1'b0;
     // the detector reads 1 through all but the last cycle of the settling: not read
-    unsettled = dut.SETTLE_CYCLES;
+    unsettled = SETTLE;
     run_test("detector settling", 5'b01110, 1'b1);
     // still reading 1 through the tone-off step's decisions: flagged
-    unsettled = dut.SETTLE_CYCLES + dut.STEP_CYCLES + 1;
+    unsettled = SETTLE + STEP + 1;
     run_test("detector unsettled into the tone-off step", 5'b11110, 1'b0);
     unsettled = 0;
 

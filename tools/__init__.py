@@ -1,0 +1,1 @@
+"""Bielt's own tools (make targets that are not benches)."""

@@ -95,47 +95,58 @@ The tests (the measurements' known-answer tests, pytest):
 
     make test
 
-Other verbs: `make logic` (the sequencer's self-checking bench in Icarus), `make layout`
-(draws the Gilbert core in Magic into build/layout/), `make blocks` and `make corners`
-(the block benches, through `signoff sim`), `make crossings` (the blocks' shortest benches
-and conv at the crossings), `make records` (the review's whole-IP runs: no LO, no IBIAS,
-RF pins terminated, power-up), `make signoff` (the whole sign-off), `make clean`.
-`.ci/run` is CI: it installs what it uses, builds from source, runs `make test`, runs
-`signoff run` on each configuration in signoff/ and prints signoff/pending.
+Other verbs:
+- `make logic`: the sequencer's self-checking bench and reset test in Icarus, on the RTL
+  and on the netlist that Yosys synthesises from it onto the kit's cells.
+- `make layout`: draws the Gilbert core in Magic into build/layout/ and extracts it for
+  the rows (capacitance only, each device's fingers joined).
+- `make model`: compiles the behavioural model (OpenVAF); `make model-sweep`: the model's
+  two-tone over input power at tt (outside CI).
+- `make blocks` and `make corners` (the block benches, through `signoff sim`), `make
+  crossings` (the blocks' shortest benches and conv at the crossings), `make records` (the
+  review's whole-IP runs: no LO, no IBIAS, RF pins terminated, power-up).
+- `make faults`: the spot-defect campaign on the Gilbert core (outside CI, hours).
+- `make plots`: the datasheet's plots from the run records.
+- `make signoff` (the whole sign-off), `make clean`.
+
+`sh flow/run.sh` runs the sequencer through the kit's stock OpenROAD flow (the flow
+bench). `.ci/run` is CI: it installs what it uses, builds from source, runs `make test`,
+runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
 
 ## Sign-off
 
 The project needs the machine's sign-off command, `signoff` (`signoff help`); it judges
 the rows of signoff/bielt.toml (which includes the locked limits, signoff/bielt.limits.toml)
-on ngspice runs of the transistors. Its last line is the verdict, and only SIGNOFF PASS
-is signed off; SIGNOFF OPEN means that everything that failed is on the pending list,
+on ngspice runs of the transistors, the model and the sequencer's flow, and the drawn core
+in signoff/gilbert_core.toml. Its last line is the verdict, and only SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that everything that failed is on the pending list,
 signoff/pending, which CI prints.
 
-The project needs the layout tools that the sign-off calls (Magic, netgen, KLayout), which
-`.ci/run` checks for.
+The project also needs the tools that its benches and the sign-off call: ngspice, Icarus,
+Yosys, OpenVAF, OpenROAD with the ORFS flow ($FLOW_HOME), Magic, netgen and KLayout,
+which `.ci/run` checks for.
 
-`.ci/run` took 36 min 4 s on this machine (8 cores) on a clean clone with an empty HOME,
-for commit a7806d9: set-up, drawing the core, the tests, and both `signoff run`s (every
-bench at its corners and samples, one ngspice thread a run, and the three planted
-faults). That is over the 30 minutes CI aims at: the self-test benches now run 0.65 µs
-longer (the settling cycles) and the threshold's mismatch run holds 20 samples at
-reltol 1e-4; shortening them is open.
+⟨CI time⟩
 
 ## Where things are
 
 - `src/`: the blocks (gilbert_core, gilbert_cell, tail_mirror, if_buffer, attenuator,
   rectifier, comparator, sequencer_cosim, bielt), hand-written.
-- `layout/`: the Gilbert core's Magic script (kit generators) and the script that draws
-  its PNG (doc/gilbert_core_layout.png).
-- `rtl/`: the sequencer, its self-checking bench and the bench's runner.
+- `layout/`: the Gilbert core's Magic script (kit generators), its extraction script and
+  the finger-joining step (merge_fingers.py), and the script that draws its PNG.
+- `rtl/`: the sequencer, its self-checking bench and the bench's runner (RTL and
+  synthesised netlist).
+- `flow/`: the sequencer's run through the kit's stock OpenROAD flow (config, SDC, the
+  per-corner timing and the figures' reader).
+- `model/`: the Verilog-A model (bielt_mixer.va) and its bench (fit from block runs).
 - `benches/`: the decks of the rows (conv, iip3, iip2, atten, bist, bist_low, noise,
   thr_mm, core), their common pin drive (benches/common), the block benches
   (benches/blocks) and the crossings' configuration (benches/crossings.toml).
-- `meas/`: the measurements (post steps of the benches); `tests/`: their tests and the
-  planted faults (tests/faults).
+- `meas/`: the measurements (post steps of the benches); `tools/faults.py`: the defect
+  campaign; `tests/`: their tests, test inputs (tests/cases) and the planted faults
+  (tests/faults).
 - `signoff/`: the configurations (bielt, gilbert_core), the project's copies of the locked
   limits, and the pending list.
-- `doc/`: the review table (design_review.rst), the draft datasheet, the core's picture;
-  `docs/`: design failures (failures.md), block bench records (blocks.md), the self-test
-  budget (selftest.md).
-- `model/`: the behavioural model's description (not built yet).
+- `doc/`: the datasheet and its plots (made by doc/plots.py, `make plots`), the review
+  table (design_review.rst); `docs/`: design failures (failures.md), block bench records
+  (blocks.md), the self-test budget (selftest.md).

@@ -248,3 +248,85 @@ entries 1-21 are from the schematic (nothing was drawn yet); later ones say whic
     comparator has a supply of its own in both rectifier benches, whose currents are the
     rectifier's. The rows' benches take currents from transients that start with ten low,
     where the clear holds the latch.
+
+## CI time, the sequencer's flow, the model and the defect campaign
+
+34. **CI took 36 min 4 s** (commit a7806d9, against the 30 minutes it aims at). Cause:
+    the rows simulated the drawn core as Magic writes it, one device a finger: 146 MOS
+    where the schematic has 20, and every whole-IP bench spent most of its time
+    evaluating them (conv at tt: 134 s of analysis against 86 s with the schematic core,
+    two runs side by side, `rusage` in a copy of the deck; the same number of time
+    points). Fix: `make layout` writes the core's own extraction (layout/extract.tcl:
+    Magic, flat, capacitance only) with each device's fingers joined into one
+    (layout/merge_fingers.py: w summed, nf the count, junction areas and perimeters
+    summed by net), which the configurations name as `extracted`; signoff's pex check
+    holds it to the schematic and to Magic's capacitance. 8 MOS, 2 resistors and 66
+    capacitors; conv at tt 78 s; gain 12.316 dB against 12.327 dB finger by finger, and
+    10.641 against 10.658 dB at ff, 1.62 V, 125 C (signoff sim conv at tt).
+35. **The joined extraction first doubled some junctions.** Extracted cell by cell, the
+    Gm drains came out with 1.3 to 2 times the area of signoff's own extraction and the
+    two halves unequal (csn 70.5 um2, csp 53.3 um2, against 53.3 um2 each): a diffusion
+    that a generator cell shares with its neighbour across the cells' edge was counted in
+    both. Gain 12.148 dB, 0.18 dB low. Fix: the script flattens the core before it
+    extracts; every net's junction area then equals signoff's extraction.
+36. **The flow stopped at its first read of the SDC.** `set_timing_derate -early 0.95
+    -late 1.05` gave STA-0110 (one of -early and -late a command). Fix: two commands.
+37. **Yosys could not read the sequencer.** `read_verilog -sv` stopped at the pass rule's
+    `return` in a function. Fix: the flow's slang front end (SYNTH_HDL_FRONTEND = slang);
+    the logic bench's own synthesis uses `read_slang` too.
+38. **The flow buffered the ports with delay cells** (clkdlybuf4s15_1 on all 14 ports,
+    0.36 ns at ss of the verdict's 1.5 ns). Fix: BUFFER_PORTS_ARGS names buf_2; setup
+    slack 0.54 to 0.66 ns.
+39. **Delay cells in the asynchronous clear.** With a removal check timed from RST_N and
+    TEST_EN (min input delay 0) the fast corner missed by 0.216 ns, and the repair put two
+    1.1 ns delay cells in the clear that TEST_EN's fall must make at once. Cause: the
+    release is synchronous (two flops), so a removal check from those pins means
+    nothing. Fix: no hold check from the two asynchronous pins; their recovery bound
+    stays.
+40. **The logic bench could not run on the synthesised netlist.** It read the settling
+    and step lengths as the DUT's parameters (dut.SETTLE_CYCLES), which a netlist does
+    not have. Fix: they are the bench's own parameters, passed to the RTL and equal to
+    the defaults that synthesis fixes; the bench then runs on both (rtl/run_bench.sh),
+    with the kit cells' zero-delay functional models. With unit-delay models the bench's
+    0.5 ns and 1 ns windows after TEST_EN's fall are too short for paths several cells
+    deep (12 checks missed); the routed layout takes 3.15 ns at ss from TEST_EN's fall
+    to `ten` low (flow, per-corner timing), which the datasheet states.
+41. **The model's load read 690 ohm in an AC run.** With the LO static the balanced quad
+    joins the two IF nodes through two of its devices. Fix: the model bench reads the load
+    in a transient with the LO running, from probe currents at 25 and 75 MHz: 888 ohm at
+    tt against RL's 1.1 kohm (the switching quad still shunts it).
+42. **All of the model's fit circuits in one deck took 62 s a corner.** Every point of the
+    DC sweep fell back to gmin stepping of the whole netlist. Fix: a deck for each
+    circuit, two ngspice at a time: about 7 s.
+43. **The model read 0.6 dB low at tt with a1 from the DC sweep.** The pair's
+    transconductance at 2.405 GHz is 0.25 to 0.8 dB above its DC value over the corners:
+    the tails' capacitance at sp/sn shunts Rdeg. Fix: the DC polynomial is scaled to an AC
+    point at the RF; the model then reads 0.16 to 0.27 dB low at the four corners (model
+    bench, signoff sim). The rest, not found: the fit holds the pair's drains at DC, while
+    in the mixer csp/csn ripple at twice the LO (not tested).
+44. **The model's deck was singular at the LO pins.** Pruning the mixer path's loose
+    nodes also removed the LO sources, since the model's own pins were not counted as
+    connections. Fix: they are counted.
+45. **The model's planted fault voided the bench instead of moving its figure.** The
+    check that the AC point sits at the RF compared numbers that `echo` prints with five
+    digits. Fix: a relative tolerance of 1e-4 (the next AC point is 2e-3 away); the fault
+    then moves gain_error_db to 2.99-4.44 dB at the four corners.
+46. **The model's IIP3 is 8 dB above the IP's** (open). The model sets its IIP3 from the
+    transconductor's fitted a1 and a3 (+5.0 to +7.6 dBm over the corners), as its
+    equations say; the iip3 row reads -1.1 to -1.9 dBm on the transistors, and a two-tone
+    run of the Gm pair alone at the RF reads +6.3 dBm at tt (model bench's circuit, drains
+    held). So the IP's third-order distortion is made past the Gm pair, in the quad and the
+    loads, which the model does not carry. The datasheet's two-tone plot says so; a model
+    of the quad's compression is not built.
+47. **The campaign counted every caught fault as "no result".** `signoff sim` exits 1 when
+    a row misses, and a caught fault misses signature_pass on purpose. Fix: the campaign's
+    benches run under names of their own (fault_dc, fault_bist, fault_conv) that no row
+    judges, so a non-zero exit means a failed run.
+48. **The campaign's first summary counted faults not yet run as "no result".** Fix: the
+    coverages count the faults that ran, and the classes not yet run are listed by name.
+49. **The campaign did not fit the time left for it:** 85 classes of about 11 min of bist
+    each on the schematic core (the trial's runs at tt), some 16 CPU-hours. Fix: fault
+    collapsing (a class is simulated once for all its identical faults: 197 faults, 85
+    runs) and the campaign's own copy of bist with a 20 ps largest step, which gave the
+    same fault-free signature as 10 ps and the comparator's input within 0.35 mV at every
+    decision at tt; the rows' bist keeps 10 ps.
