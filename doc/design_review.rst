@@ -77,7 +77,7 @@ the run that made them and whether they come from the schematic or the extracted
      - NF 15-16 dB against the 14 dB stretch row
      - medium
      - Rdeg/2 = 50 ohm, RL 1.1 kohm, degenerated bleed
-     - noise (stretch row, CI): 16.79 dB at tt in the CI run of a7806d9, the drawn core extracted. Missed, on the pending list (noise_figure_stretch)
+     - noise (stretch row, CI): 16.78 dB at tt in the CI run of 5594a3f, the drawn core extracted. Missed, on the pending list (noise_figure_stretch)
    * - D11
      - asynchronous inputs and stale state in the sequencer
      - TEST_EN near a CLK edge, power-up without reset, stale DONE and PASS, the comparator firing on the sampled edge
@@ -95,7 +95,7 @@ the run that made them and whether they come from the schematic or the extracted
      - the model shows an unbounded IIP2 whatever a2 is, and ships with every row met
      - medium
      - an uncommutated second-order term at the IF, sized from IIP2, with IIP2 and offset from the mismatch run, and a two-tone model run that returns them
-     - the model is not built: pending (model, model_iip2_term)
+     - model/bielt_mixer.va carries b2 v^2 uncommutated, sized from the worst IIP2 of the iip2 row's 20 fixed-seed samples (+39.05 dBm, sample 19) with that sample's IF offset (-11.85 mV); the model bench's two-tone run returns the set IIP2 within 0.073 dB and the set IIP3 within 0.069 dB at every corner (rows model_two_tone_iip2 and model_two_tone_iip3, CI run of 5594a3f). Done
    * - R3
      - CLK stopped as TEST_EN falls leaves the old PASS, and the next test never runs
      - a stale PASS reads as a fresh one

@@ -40,48 +40,54 @@ temperature act alike on signal and threshold.
 
 Figures from ngspice runs of the transistors: every analog block as a hand-written
 schematic, except the Gilbert core, which is drawn (layout/gilbert_core.tcl) and
-simulated as its extraction (Magic, capacitance only); in the whole-IP benches the
-sequencer's RTL acts through d_cosim. Run: `.ci/run` on a clean clone of commit a7806d9
-(2026-12-24) with an empty HOME, which ran `signoff run` on signoff/bielt.toml and
-signoff/gilbert_core.toml; the worst of the corners the row names (tt, ss_hot, ss_cold,
-ff_cold), or of its 20 fixed-seed mismatch samples. signoff's tables call the rows of
-kind models "schematic"; their decks took the extracted core (its netlist,
-gilbert_core.spice, in place of the schematic's).
+simulated as its extraction (Magic, capacitance only, each device's fingers joined); in
+the whole-IP benches the sequencer's RTL acts through d_cosim. Run: `.ci/run` on a clean
+clone of commit 5594a3f (2026-12-24) with an empty HOME, which ran `signoff run` on
+signoff/bielt.toml and signoff/gilbert_core.toml; the worst of the corners the row names
+(tt, ss_hot, ss_cold, ff_cold), or of its 20 fixed-seed mismatch samples. signoff's
+tables call the rows of kind models "schematic"; their decks took the extracted core
+(its netlist in place of the schematic's), as its notes say.
 
-| row | figure | limit | worst | at | least .. greatest | status |
+| row | figure | limit | worst | at | least .. greatest | source |
 |---|---|---|---|---|---|---|
-| function_typical | conv.gain_db | ≥ 8 dB | 12.33 dB | tt | — | met, extracted core |
-| conversion_gain | conv.gain_db | ≥ 8 dB | 11.30 dB | ss_hot | 11.30 .. 13.82 | met, extracted core |
-| core_conversion_gain (gilbert_core) | core.gain_db | ≥ 8 dB | 11.29 dB | ss_hot | 11.29 .. 13.82 | met, extracted core |
-| gilbert_core DRC, LVS | KLayout and Magic DRC, netgen LVS | 0 errors, match | 0, 0; match | — | — | met (1894 µm², 221 fF of wiring) |
-| iip3 | iip3.iip3_dbm | ≥ −8 dBm | −1.85 dBm | ss_hot | −1.85 .. −1.09 | met, extracted core |
-| iip2 | iip2.iip2_dbm | ≥ +20 dBm | +43.7 dBm | tt, worst of 20 samples | 43.7 .. 70.0 | met, extracted core |
+| function_typical | conv.gain_db | ≥ 8 dB | 12.32 dB | tt | — | met; extracted core |
+| conversion_gain | conv.gain_db | ≥ 8 dB | 11.26 dB | ss_hot | 11.26 .. 13.79 | met; extracted core |
+| core_conversion_gain (gilbert_core) | core.gain_db | ≥ 8 dB | 11.26 dB | ss_hot | 11.26 .. 13.79 | met; extracted core, mixer path alone |
+| gilbert_core DRC, LVS, pex | KLayout and Magic DRC, netgen LVS | 0 errors, match | 0, 0; match | — | — | met (1894 µm²) |
+| iip3 | iip3.iip3_dbm | ≥ −8 dBm | −1.86 dBm | ss_hot | −1.86 .. −1.11 | met; extracted core |
+| iip2 | iip2.iip2_dbm | ≥ +20 dBm | +39.05 dBm | tt, sample 19 of 20 | 39.05 .. 63.04 | met; extracted core |
 | supply_current | conv.idd_ma | ≤ 7 mA | 3.96 mA | tt | — | met |
-| attenuator_steps | atten.step_error_db | ≤ 0.75 dB | 0.219 dB | ss_cold | 0.133 .. 0.219 | met |
+| attenuator_steps | atten.step_error_db | ≤ 0.75 dB | 0.219 dB | ss_cold | 0.133 .. 0.219 | met; extracted core |
 | signature_pass | bist.pass | 1 | 1 (SIG 01110; 01111 at ss_cold) | every corner | — | met, from the worse start (floating gates at VSS) |
 | signature_fail_low | bist_low.flagged | 1 | 1 (SIG 00000) | every corner | — | met, from the worse start |
-| model_gain | model.gain_error_db | ≤ 1 dB | — | — | — | pending: the model is not built |
-| logic_bench | logic.failures | 0 | 0 (51 checks) | — | — | met (RTL in Icarus) |
-| logic_reset | logic.unknown_outputs | 0 | 0 | — | — | met (RTL in Icarus) |
-| logic_setup_slack, logic_hold_slack, logic_routed | flow.* | ≥ 0 ns, ≥ 0 ns, 0 | — | — | — | pending: the flow is not built |
-| noise_figure (stretch) | noise.nf_dsb_db | ≤ 14 dB | 16.79 dB | tt | — | missed (stretch: gates nothing; an estimate from .noise with the quad frozen); on the pending list |
+| model_gain | model.gain_error_db | ≤ 1 dB | 0.27 dB | ss_hot | 0.16 .. 0.27 | met; the model against the extracted core's mixer path |
+| logic_bench | logic.failures | 0 | 0 (51 checks on the RTL, 51 on the synthesised netlist) | — | — | met (Icarus) |
+| logic_reset | logic.unknown_outputs | 0 | 0 | — | — | met (Icarus, RTL and netlist) |
+| logic_setup_slack | flow.setup_slack_ns | ≥ 0 ns | +0.657 ns | slow corner | — | met (ORFS, routed, 5% derate) |
+| logic_hold_slack | flow.hold_slack_ns | ≥ 0 ns | +0.106 ns | fast corner | — | met (ORFS, routed, 5% derate) |
+| logic_routed | flow.violations | 0 | 0 | — | — | met (ORFS) |
+| noise_figure (stretch) | noise.nf_dsb_db | ≤ 14 dB | 16.78 dB | tt | — | missed (stretch: gates nothing; an estimate from .noise with the quad frozen); on the pending list |
 | selftest_threshold_mismatch (project) | thr_mm.thr_err_abs_db | ≤ 1 dB | 0.768 dB | tt, worst of 20 samples | 0.024 .. 0.768 | met |
-| crossing_gain_fast_hot (project) | conv.gain_db | ≥ 8 dB | 9.38 dB | ff, 1.62 V, 125 °C | — | met, extracted core |
-| crossing_tail_margin_fast_hot (project) | conv.mt_tail_bot | ≥ 0.05 V | 0.075 V | ff, 1.62 V, 125 °C | — | met |
+| crossing_gain_fast_hot (project) | conv.gain_db | ≥ 8 dB | 9.37 dB | ff, 1.62 V, 125 °C | — | met; extracted core |
+| crossing_tail_margin_fast_hot (project) | conv.mt_tail_bot | ≥ 0.05 V | 0.074 V | ff, 1.62 V, 125 °C | — | met |
+| model_two_tone_iip2 (project) | model.iip2_error_db | ≤ 1 dB | 0.073 dB | tt | 0.060 .. 0.073 | met (the model) |
+| model_two_tone_iip3 (project) | model.iip3_error_db | ≤ 1 dB | 0.069 dB | tt | 0.062 .. 0.069 | met (the model) |
 
 Planted faults, each caught in that run: the lon coupler tied to the lop pin (fails
-function_typical), the pass rule reading b0 (fails logic_bench), and a missing via on a
-quad device's drain in the layout (fails lvs). The verdicts: SIGNOFF OPEN for bielt
-(everything that failed is on the pending list) and SIGNOFF PASS for gilbert_core.
+function_typical), a1 of the model taken at 2π × 2.405 GHz (fails model_gain), the pass
+rule reading b0 (fails logic_bench), and a missing via on a quad device's drain in the
+layout (fails lvs). The verdicts: SIGNOFF PASS for bielt and for gilbert_core; that clone
+had no ../shared beside it, so the lock check read N/A. The stretch row (noise) is
+printed as missed and gates nothing.
 
 Beyond the rows: the self-test from power-up (every node at 0 V, TEST_EN 1 µs later)
 passes at every corner (make records); the blocks' benches at the corners and at the
 crossings are recorded in docs/blocks.md, the self-test's margins in docs/selftest.md,
 each design failure in docs/failures.md, the design review's findings with their tests
-in doc/design_review.rst, and the pins, blocks and IF output common mode in the draft
-datasheet, doc/datasheet.md. Open beyond the rows (signoff/pending): the comparator's
-ramp and margin checks at ss_cold and 0.6 V, and the stacked devices under the 50 mV
-budget at the crossings.
+in doc/design_review.rst, and the datasheet, with the defect campaign's table, in
+doc/datasheet.md. Open beyond the rows (signoff/pending): the noise figure (stretch),
+the comparator's ramp and margin checks at ss_cold and 0.6 V, and the stacked devices
+under the 50 mV budget at the crossings.
 
 ## Commands
 
@@ -126,7 +132,12 @@ The project also needs the tools that its benches and the sign-off call: ngspice
 Yosys, OpenVAF, OpenROAD with the ORFS flow ($FLOW_HOME), Magic, netgen and KLayout,
 which `.ci/run` checks for.
 
-⟨CI time⟩
+`.ci/run` took 23 min 8 s on this machine (8 cores) on a clean clone of commit 5594a3f
+with an empty HOME: set-up, drawing and extracting the core, compiling the model, the
+tests, and both `signoff run`s (every bench at its corners and samples, one ngspice
+thread a run, the flow, and the four planted faults). The spec phase of bielt took
+1239 s. The defect campaign (`make faults`) and the crossings are longer sweeps, run
+outside CI; their results are in the datasheet and docs/blocks.md.
 
 ## Where things are
 

@@ -1,13 +1,54 @@
-# Bielt datasheet (draft)
+# Bielt datasheet
 
 Bielt is a 2.4 GHz double-balanced active down-conversion mixer on SKY130 1.8 V devices,
 for the direct-conversion Wi-Fi receiver of a networking chip, with a loopback self-test
-that a production tester runs with one CW tone and a digital pin.
+that a production tester runs with one CW tone and a digital pin: an attenuator steps a
+2.42 GHz tone into the RF port, a rectifier turns the 20 MHz IF into a level, a StrongARM
+comparator holds it against a threshold made by a replica of the rectifier path, and a
+sequencer packs the verdicts into a pass/fail signature.
 
-This draft holds the pins, the blocks' ports and currents (moved here from the netlists),
-the self-test's procedure and the IF output's common mode. The results by corner are in
-the README's table until the datasheet is complete; what is not written yet is listed on
-signoff/pending (datasheet).
+Every figure here names the run that made it and whether it comes from the Verilog-A
+model, the schematic, or the drawn Gilbert core extracted (Magic, capacitance only; the
+rest of the IP is schematic in those runs). "CI" is `.ci/run` on a clean clone of the
+commit named, which runs `signoff run` on signoff/bielt.toml and signoff/gilbert_core.toml.
+
+## Block diagram
+
+```
+ TSTP/TSTN ─► attenuator: 3 dB (a0), 6 dB (a1) pi sections ─► isolation nfet ─► 3.2 pF MIM ─┐
+                                                                                           ▼
+ RFP/RFN ────────────────────────────────────► gilbert_cell: 2 × 50 Ω to VRF, LO couplers,
+                                                RL loads, PMOS bleed, IF filter
+                                                └ gilbert_core (drawn): Gm pair, split tails + Rdeg, LVT quad
+ LOP/LON ─► (MIM, 5 kΩ from VLO) ────────────────┘            │ IF nodes
+ IBIAS ─► tail_mirror: cascode tails SP/SN, VRF, VLO, VBP, VBN  ▼
+                                                if_buffer: LVT followers ─► IFP/IFN (2 pF, 10 kΩ)
+                                                               │ (MIM-coupled)
+                                 rectifier: gain stage, full-wave detector, 2 × RC ─► out ─┐
+                                 replica on a DC divider ─────────────────────────► thr ─┴─► comparator
+ CLK, TEST_EN, RST_N ─► sequencer (synthesised logic) ◄──── verdict (StrongARM, cleared latch) ─┘
+                          ├─► a0, a1, tone, ten ─► attenuator, rectifier, comparator
+                          └─► PASS, DONE, SIG[4:0] = {b_off, b0, b1, b2, b3}
+```
+
+The technique: split-tail degeneration (each Gm device has its own cascode tail, and Rdeg
+joins the two sources, so it carries no DC and costs no headroom) with a PMOS bleed that
+is a fixed ratio of the tail, so the loads carry about a third of the Gm current; LVT
+followers in isolated p-wells; and a self-test threshold referred to the tone through a
+replica of the rectifier path.
+
+## Operating conditions
+
+| quantity | range | as the benches apply it |
+|---|---|---|
+| supply VDD | 1.62 to 1.98 V | 1.8 V at tt; 1.62 V at ss_hot and ss_cold, 1.98 V at ff_cold |
+| temperature | −40 to 125 °C | 27 °C at tt; 125 °C at ss_hot; −40 °C at ss_cold and ff_cold |
+| process | SKY130 tt, ss, ff; resistors and capacitors high with ss, low with ff | the corners above; the crossings (docs/blocks.md) add ss and ff with the other passive corner and both supply ends |
+| RF | 2.405 GHz in the gain runs, 2.408 and 2.412 GHz in the two-tone runs, 2.42 GHz for the test tone; the rest of the band is not simulated | from 100 Ω differential, AC-coupled (100 pF a side in the benches) |
+| LO | 2.4 GHz, 0.6 V peak-to-peak differential open-circuit, 50 Ω a side | trapezoid, 50 ps edges |
+| IF | 1 to 10 MHz band (noise), 5 MHz in the gain runs | into 2 pF from each pin to VSS and 10 kΩ between |
+| IBIAS | 100 µA into the pin | through 50 Ω, rising in 1 ns |
+| CLK | 50 MHz during the self-test | 0/VDD through 50 Ω, 100 ps edges |
 
 ## Pins
 
@@ -22,11 +63,31 @@ signoff/pending (datasheet).
 | TEST_EN, RST_N, CLK | digital in | 0/VDD; CLK 50 MHz during the self-test; RST_N low from power-up |
 | PASS, DONE, SIG[4:0] | digital out | kit buffer outputs; SIG = {b_off, b0, b1, b2, b3} = SIG4 .. SIG0 |
 
+## Bias contract
+
+Bielt takes one reference, 100 µA into IBIAS, and makes every bias from it; nothing is
+self-biased, so it has no start-up loop. The lines that tail_mirror hands to the other
+blocks, and what each block may assume of them:
+
+| line | made as | takes | figure (conv, CI, drawn core extracted) |
+|---|---|---|---|
+| IBIAS pin | a low-voltage cascode reference | 100 µA from outside | the pin sits near 0.95 V at tt |
+| sp, sn | two cascode tail sinks, 13 × IBIAS each (1.29 mA) | the Gm sources; compliance about 0.3 V | tail margins (VDS − VDSAT) in the results |
+| VRF | a diode replica of the Gm device at its current density plus a 0.39 V res_high_po drop | the RF termination's centre tap; no DC load | 1.162 V tt, 1.227 V ss_hot, 1.214 V ss_cold, 1.109 V ff_cold; 1.068 V at ff, 1.62 V, 125 °C |
+| VLO | VDD − 0.22 V from a res_high_po carrying a 50 µA tail replica | the quad's gate bias through 5 kΩ; no DC load | 1.578 V tt, 1.358 V ss_hot, 1.379 V ss_cold, 1.792 V ff_cold |
+| VBP | a cascoded PMOS mirror of a 1/26 NMOS tail replica | the bleed PMOS gates: 17/26 of each tail, 0.88 mA | — |
+| VBN | 25 µA into a diode nfet W = 2 µm, L = 1 µm | the followers' sinks (24 ×) and the rectifier's tails; gates only | — |
+
+A block that takes VBN or VBP takes gate current only. With IBIAS absent, a clamp pulls
+the rectifier's `out` to VSS, so the self-test reads FAIL (make records, bist with IBIAS
+absent: SIG 00000).
+
 ## Blocks
 
 Each block is a hand-written subcircuit in `src/`, one a file; the sequencer is
 `rtl/sequencer.sv`. Currents are at tt from the schematic (conv_cell and the block
-benches, `make blocks`).
+benches, `make blocks`); docs/blocks.md holds every block's figures at the corners and
+the crossings.
 
 ### tail_mirror (ibias sp sn vrf vlo vbp vbn vdd vss)
 
@@ -99,7 +160,48 @@ The self-test's state machine, synthesisable SystemVerilog, acting in the whole-
 benches through ngspice's d_cosim with Icarus; every signal passes a kit buffer on its
 way in and out.
 
-## The self-test
+## Results by corner
+
+From the CI run of commit 5594a3f (`.ci/run`, clean clone, `signoff run`): the whole IP
+with the Gilbert core drawn and extracted and every other analog block on its schematic,
+the sequencer's RTL by d_cosim in the bist benches; the model row compares the model with
+the extracted core's mixer path. Limits are the specification's.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | limit |
+|---|---|---|---|---|---|
+| conversion gain, RF 2.405 GHz at −30 dBm, IF 5 MHz (dB) | 12.32 | 11.26 | 13.79 | 12.88 | ≥ 8 |
+| supply current, test mode off (mA) | 3.96 | 3.88 | 3.78 | 4.10 | ≤ 7 at tt |
+| IIP3, tones at 2.408 and 2.412 GHz (dBm) | −1.11 | −1.86 | −1.58 | −1.71 | ≥ −8 |
+| attenuator step error, worst of −3/−6/−9 dB (dB) | 0.133 | 0.204 | 0.219 | 0.182 | ≤ 0.75 |
+| IF at the 0 dB step, −25 dBm tone, RF pins open (mV peak differential) | 63.3 | 53.5 | 79.7 | 69.0 | — |
+| self-test, −25 dBm tone: SIG / verdict | 01110 / PASS | 01110 / PASS | 01111 / PASS | 01110 / PASS | PASS |
+| self-test, −35 dBm tone: SIG / verdict | 00000 / flagged | 00000 / flagged | 00000 / flagged | 00000 / flagged | flagged |
+| model's gain − transistors' (dB) | −0.18 | −0.27 | −0.16 | −0.20 | within ±1 |
+| VRF (V) | 1.162 | 1.227 | 1.214 | 1.109 | 1.0 to 1.15 planned |
+| IF pins' DC (V) | 0.678 | 0.438 | 0.351 | 0.901 | — |
+| least VDS − VDSAT with LO and RF running (V): tail bottom / tail cascode / Gm / quad | 0.112 / 0.092 / 0.453 / 0.243 | 0.123 / 0.083 / 0.158 / 0.166 | 0.143 / 0.060 / 0.220 / 0.238 | 0.100 / 0.122 / 0.714 / 0.278 | ≥ 0.05 planned |
+| the same: bleed / follower / follower sink (V) | 0.542 / 0.992 / 0.380 | 0.506 / 1.026 / 0.070 | 0.643 / 1.156 / 0.105 | 0.558 / 0.969 / 0.650 | ≥ 0.05 planned |
+
+At typical only: IIP2 +39.05 dBm, the worst of 20 fixed-seed mismatch samples (sample 19;
++39.05 to +63.04 dBm; limit +20); the self-test threshold's mismatch, 0.77 dB of tone at
+worst over 20 samples (the project's budget 1 dB); the DSB noise figure, 16.78 dB (stretch
+row, 14 dB; an estimate, see Noise). At the crossing of least gain (ff devices with low
+resistors and capacitors, 1.62 V, 125 °C): 9.37 dB of gain and 0.074 V of tail margin,
+both project rows of the same run. The DONE pin rises 1.886 µs after TEST_EN at every
+corner.
+
+The drawn core alone (signoff/gilbert_core.toml, the same CI run): zero DRC errors in the
+kit's KLayout deck and in Magic's full rules, LVS matched, 1894 µm²; its conversion gain
+on the mixer path alone 11.26 dB (ss_hot) to 13.79 dB (ss_cold).
+
+![Conversion gain over the corners and the crossings](conversion_gain.png)
+
+The crossings in the plot are from `make crossings` (docs/blocks.md), run with the
+extraction finger by finger before its fingers were joined (conv at tt read 12.327 dB
+that way, 12.316 dB joined: docs/failures.md 34).
+
+
+## The self-test: procedure and margins
 
 With the RF pins open, a −25 dBm tone at 2.42 GHz on TSTP/TSTN, CLK at 50 MHz and RST_N
 high, raise TEST_EN. The sequencer synchronises it, powers the rectifier and comparator
@@ -110,17 +212,50 @@ majority of its last three decisions. DONE rises about 1.9 µs after TEST_EN, wi
 PASS = (b_off = 0) and (b1 = 1) and (b0 ≥ b1 ≥ b2 ≥ b3). TEST_EN low clears DONE, PASS
 and SIG at once, with or without CLK.
 
-## IF output common mode
+
+The screen: PASS needs b1 (the −3 dB step) to read 1 with a good part's −25 dBm tone, and
+a part whose tone reaches the IF 10 dB lower must read b1 = 0 (bist_low). The threshold
+sits 5 dB of tone below the typical −3 dB step; the margins in dB of tone, by corner:
+
+![Self-test margins by corner](selftest_margins.png)
+
+| corner | IF at 0 dB (mV) | IF at −3 dB (mV) | threshold (mV) | pass margin (dB) | fail margin, tone −10 dB (dB) |
+|---|---|---|---|---|---|
+| tt | 63.25 | 44.84 | 26.55 | +4.55 | −5.45 |
+| ss_hot | 53.51 | 37.40 | 27.22 | +2.76 | −7.24 |
+| ss_cold | 79.73 | 57.15 | 28.04 | +6.18 | −3.82 |
+| ff_cold | 69.00 | 49.88 | 26.84 | +5.38 | −4.62 |
+
+The IF levels are the atten bench's (CI, commit 5594a3f, the drawn core extracted: the
+0 dB step's level and the −3 dB step's error), the thresholds the IF amplitude at which
+out = thr in the rectifier_law block bench (signoff sim --schematic at each corner,
+2026-12-24, the comparator in precharge as its load); the margins treat the IF as linear
+in the tone. The corners leave at least 2.76 dB on the pass side (ss_hot) and 3.82 dB on
+the fail side (ss_cold) for what they do not hold: the mismatch of replica, reference and
+comparator takes at most 0.77 dB at tt (thr_mm, 20 samples, CI), and at the crossings the
+threshold moves −1.35 to +1.72 dB with the supply and the IF with it (docs/blocks.md),
+where bist passed and bist_low was flagged at the four points of least margin.
+
+The review's records (make records, tt, the drawn core extracted): with the LO stopped,
+with IBIAS absent and with the RF pins terminated in 100 Ω (bist_low) the signature reads
+00000 and is flagged; from power-up (every node at 0 V, TEST_EN 1 µs later) it passes at
+every corner (docs/blocks.md, Whole-IP records).
+
+Timing at the pins: the routed sequencer (the flow bench) takes 3.15 ns at the slow corner
+and 1.06 ns at the fast one from TEST_EN's fall to `ten` low; DONE, PASS and SIG clear
+within the same few nanoseconds, with or without CLK.
+
+### IF output common mode
 
 The IF pins' DC (one follower Vgs below the RL nodes) moves with process, supply and
 temperature; the baseband that follows must take it:
 
 | point | IF pins' DC (V) | run |
 |---|---|---|
-| tt (1.8 V, 27 °C) | 0.678 | CI, conv (commit a7806d9), drawn core extracted |
+| tt (1.8 V, 27 °C) | 0.678 | CI, conv (commit 5594a3f), drawn core extracted |
 | ss_hot (1.62 V, 125 °C) | 0.438 | same |
-| ss_cold (1.62 V, −40 °C) | 0.352 | same |
-| ff_cold (1.98 V, −40 °C) | 0.899 | same |
+| ss_cold (1.62 V, −40 °C) | 0.351 | same |
+| ff_cold (1.98 V, −40 °C) | 0.901 | same |
 | ff, R/C high, 1.62 V, 125 °C | 0.578 | make crossings, conv |
 | ff, R/C high, 1.98 V, −40 °C | 0.797 | same |
 | ss, 1.98 V, −40 °C | 0.711 | same |
@@ -130,3 +265,106 @@ temperature; the baseband that follows must take it:
 
 From 0.35 V (slow, cold, low supply) to 0.90 V (fast, cold, high supply). The followers'
 sinks keep 0.070 V of VDS − VDSAT at ss_hot (conv, CI) and at least 0.105 V elsewhere.
+Over the 20 mismatch samples at tt the pins' common mode spans 0.598 to 0.736 V and the
+differential offset −12.8 to +8.5 mV (iip2 bench, signoff sim --samples 20, 2026-12-24).
+
+
+## The spot-defect campaign
+
+⟨CAMPAIGN⟩
+
+## Noise
+
+The stretch row's DSB noise figure over 1 to 10 MHz at tt is an estimate from `.noise`
+(the noise bench): ngspice has no periodic noise analysis, so the quad is frozen at the
+LO's two peaks, one switching pair on and then the other, and the two states' output
+noise is averaged and referred to the DSB signal.
+It reads 16.78 dB at tt (CI, the drawn core extracted),
+15.87 dB with the quad frozen before the DSB referral, against the stretch row's 14 dB:
+missed, and on the pending list. The contributors to the IF noise over the band: the
+Gilbert cell 53.1% (the Gm pair 8.4% a device, the Rdeg halves 6.2% each), the tail
+mirror 27.0% (the split tails' bottom devices 9.5% each), the rectifier 15.9% (its gain
+stage's input pair, 7.7% a device, with the test mode off: its gates float on their
+couplers while `ten` is low and still reach the IF pins through them), the source 2.6%,
+the followers 1.5%.
+
+What the estimate leaves out: the noise of the quad while it switches (both pairs
+conducting near each LO crossing, where the quad's own noise reaches the IF), noise of
+the LO source, noise folded from the LO's odd harmonics, and the flicker noise that the
+switching converts; it also treats every source as white over the band. The figure is
+therefore likely low for the quad and should be read as a floor.
+
+## The behavioural model
+
+model/bielt_mixer.va (OpenVAF) is the mixer path as its equations: the transconductor's
+polynomial a1 v + a2 v² + a3 v³ on the RF port's voltage, commuted by
+tanh(v_LO / v_sw), an uncommutated second-order term b2 v² sized from the IIP2 of the
+fixed-seed mismatch run, the load and the IF pole, the followers and the IF offset
+(model/README.md). Its bench (`model`) fits every parameter at the corner from short
+block runs of the transistors (the Gm pair's DC sweep and its slope at the RF; the quad,
+load and followers in a transient with the LO running), never from the gain that it is
+compared with, then runs the model and the transistors' mixer path under conv's stimulus.
+
+From the same CI run (the model bench at each corner; fitted figures from its block runs):
+
+| corner | a1 at the RF (mS) | a3 (mA/V³) | k_sw | rl (Ω) | a_sf | transistors (dB) | model (dB) | error (dB) | two-tone IIP3 / IIP2 returned − set (dB) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.75 | −14.2 | 0.766 | 888 | 0.957 | 12.32 | 12.14 | 0.18 | 0.069 / 0.073 |
+| ss_hot | 8.40 | −9.65 | 0.691 | 1026 | 0.935 | 11.26 | 10.99 | 0.27 | 0.062 / 0.067 |
+| ss_cold | 9.93 | −11.8 | 0.809 | 988 | 0.950 | 13.79 | 13.63 | 0.16 | 0.062 / 0.068 |
+| ff_cold | 11.65 | −24.6 | 0.802 | 751 | 0.963 | 12.88 | 12.68 | 0.20 | 0.068 / 0.060 |
+
+IIP2 (+39.05 dBm) and the IF offset (−11.85 mV) are the worst mismatch sample's at tt
+(iip2 bench, sample 19), given to the model at every corner.
+
+The model's IIP3 is the transconductor's alone, +5.0 to +7.6 dBm over the corners,
+where the IP's is −1.1 to −1.9 dBm (the iip3 row): the third-order distortion of the IP
+comes from the quad and the loads, which the model does not carry (docs/failures.md 46).
+Use the model for gain, IIP2 and offset, not for IIP3. The two-tone sweep over input
+power runs on the model (make model-sweep, tt) and says so:
+
+![Two tones against input power, the model](two_tone.png)
+
+## The sequencer
+
+rtl/sequencer.sv, synthesisable SystemVerilog: a two-flop synchroniser on TEST_EN, reset
+asserted asynchronously and released synchronously, 32 settling cycles and five steps of
+12 cycles, outputs registered. Its self-checking bench (51 checks: tones at, above and
+below the screen level, a gain loss, a stuck or settling detector, every input order of
+the design review) runs on the RTL and on the netlist that Yosys synthesises onto the
+kit's sky130_fd_sc_hd cells; the reset test fails on any X or Z output (the logic bench).
+The kit's stock OpenROAD flow places and routes it on sky130hd with the slow and fast
+corners and a 5% derate (the flow bench): setup slack +0.657 ns (slow corner, ss 100 °C 1.60 V), hold
+slack +0.106 ns (fast corner, ff −40 °C 1.95 V), no routing violation; 31 flip-flops,
+1345 µm² of cells as synthesised and about 1465 µm² once placed, repaired and with its
+clock tree (CI, the flow bench's reports; 110 s).
+
+## The drawn Gilbert core
+
+![The drawn Gilbert core](gilbert_core_layout.png)
+
+layout/gilbert_core.tcl draws the core in Magic from the kit's device generators: two
+mirrored single-balanced halves on a common centroid, each device's a and b units on a
+diagonal, dummies at the row ends, the two Rdeg halves mirrored on the centre line, and a
+p+ guard ring. 1894 µm², zero DRC errors in the kit's KLayout deck and in Magic's full rules, LVS
+matched (CI, signoff/gilbert_core.toml). The rows simulate its extraction, capacitance only, with each
+device's fingers joined (layout/merge_fingers.py), which signoff's pex check holds to the
+schematic and to Magic's capacitance.
+
+## What is not met
+
+- The stretch row's noise figure: 16.78 dB against 14 dB (an estimate; see Noise).
+- The comparator's own bench at ss_cold and 0.6 V common mode: every evaluation resolves
+  in time, but its ramp and margin checks read 0 there (hysteresis −2.8 mV from the
+  decisions' residue on the 30 kΩ sources; docs/failures.md 29 and 31, three attempts).
+  The threshold's mismatch row, which holds this effect, is met.
+- At the crossings, two stacked devices keep less than the plan's 50 mV of VDS − VDSAT:
+  the split tail's cascode 0.047 V (ss devices, low resistors, 1.62 V, 125 °C) and VRF's
+  bias PMOS 0.036 V at ss_hot; and two figures fall short of the plan's budgets with their
+  rows met: 9.37 dB of gain against the 10 dB budget and 0.60 dB of attenuator step error
+  against 0.4 dB (docs/blocks.md, docs/failures.md 25).
+- The model's IIP3 is the transconductor's, 8 dB above the IP's (see The behavioural
+  model).
+- Not checked here: antenna rules on the drawn core, the core's wire resistance (its
+  extraction is capacitance only), mismatch at corners other than typical, and the noise
+  of the clocked self-test circuits.

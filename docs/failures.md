@@ -262,7 +262,8 @@ entries 1-21 are from the schematic (nothing was drawn yet); later ones say whic
     summed by net), which the configurations name as `extracted`; signoff's pex check
     holds it to the schematic and to Magic's capacitance. 8 MOS, 2 resistors and 66
     capacitors; conv at tt 78 s; gain 12.316 dB against 12.327 dB finger by finger, and
-    10.641 against 10.658 dB at ff, 1.62 V, 125 C (signoff sim conv at tt).
+    10.641 against 10.658 dB at ff, 1.62 V, 125 C (signoff sim conv at tt). CI then took
+    23 min 8 s with the model and flow benches added (commit 5594a3f).
 35. **The joined extraction first doubled some junctions.** Extracted cell by cell, the
     Gm drains came out with 1.3 to 2 times the area of signoff's own extraction and the
     two halves unequal (csn 70.5 um2, csp 53.3 um2, against 53.3 um2 each): a diffusion
@@ -327,6 +328,8 @@ entries 1-21 are from the schematic (nothing was drawn yet); later ones say whic
 49. **The campaign did not fit the time left for it:** 85 classes of about 11 min of bist
     each on the schematic core (the trial's runs at tt), some 16 CPU-hours. Fix: fault
     collapsing (a class is simulated once for all its identical faults: 197 faults, 85
-    runs) and the campaign's own copy of bist with a 20 ps largest step, which gave the
-    same fault-free signature as 10 ps and the comparator's input within 0.35 mV at every
-    decision at tt; the rows' bist keeps 10 ps.
+    runs) and the campaign's own copy of bist with a 20 ps largest step: the fault-free
+    signature on the schematic core is 01111 at both steps (the campaign's trial at 10 ps
+    and its run at 20 ps), and the rows' bist at tt with the drawn core extracted gave the
+    same signature at both steps with the comparator's input within 0.35 mV at every
+    decision (a run of each). The rows' bist keeps 10 ps.

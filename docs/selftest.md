@@ -5,27 +5,28 @@ and a part whose tone reaches the IF 10 dB lower must read b1 = 0. The threshold
 at 5 dB of tone below the typical −3 dB step. The table puts the two margins in dB of
 tone at each corner, from the schematic with the drawn Gilbert core extracted:
 
-- IF at the 0 dB step: the atten bench's if_0db_mv (CI run of commit a7806d9, all four
+- IF at the 0 dB step: the atten bench's if_0db_mv (CI run of commit 5594a3f, all four
   corners; RF pins open, −25 dBm at the test input, 20 MHz IF at the loaded pins; the
-  drawn core extracted).
+  drawn core extracted, its fingers joined).
 - threshold: the IF amplitude at the pins at which out = thr (rectifier_law block bench
-  at the corner, signoff sim --schematic, the comparator in precharge as its load).
+  at the corner, signoff sim --schematic on 2026-12-24, the comparator in precharge as
+  its load).
 - pass margin = 20 log10(IF(−3 dB step) / threshold); fail margin = the same with the
   tone 10 dB lower (negative: below the threshold).
 
 | corner | IF at 0 dB (mV) | IF at −3 dB (mV) | threshold (mV) | pass margin (dB) | fail margin, tone −10 dB (dB) | bist SIG / PASS | bist_low SIG / flagged |
 |---|---|---|---|---|---|---|---|
-| tt | 63.35 | 44.90 | 26.55 | +4.56 | −5.44 | 01110 / 1 | 00000 / 1 |
-| ss_hot | 53.74 | 37.56 | 27.22 | +2.80 | −7.20 | 01110 / 1 | 00000 / 1 |
-| ss_cold | 80.06 | 57.38 | 28.04 | +6.22 | −3.78 | 01111 / 1 | 00000 / 1 |
-| ff_cold | 69.01 | 49.89 | 26.84 | +5.38 | −4.62 | 01110 / 1 | 00000 / 1 |
+| tt | 63.25 | 44.84 | 26.55 | +4.55 | −5.45 | 01110 / 1 | 00000 / 1 |
+| ss_hot | 53.51 | 37.40 | 27.22 | +2.76 | −7.24 | 01110 / 1 | 00000 / 1 |
+| ss_cold | 79.73 | 57.15 | 28.04 | +6.18 | −3.82 | 01111 / 1 | 00000 / 1 |
+| ff_cold | 69.00 | 49.88 | 26.84 | +5.38 | −4.62 | 01110 / 1 | 00000 / 1 |
 
 SIG is {b_off, b0, b1, b2, b3}, from the same CI run (bist and bist_low at each corner,
 whole IP, sequencer by d_cosim, RF pins open, the rectifier's floating gates starting at
 VSS, the 32 settling cycles before the tone-off step).
 
-What the corners leave for the rest of the budget: at least 2.80 dB on the pass side
-(ss_hot) and 3.78 dB on the fail side (ss_cold). The mismatch of replica, reference and
+What the corners leave for the rest of the budget: at least 2.76 dB on the pass side
+(ss_hot) and 3.82 dB on the fail side (ss_cold). The mismatch of replica, reference and
 comparator takes at most 0.77 dB over the 20 samples of thr_mm at tt (the same CI run).
 At the crossings (docs/blocks.md) the threshold moves −1.35 to +1.72 dB with the supply
 and the gain with it; bist passed at the two hot, low-supply points (SIG 01100) and

@@ -91,13 +91,15 @@ capacitance only, fingers joined), tail_mirror and if_buffer on their schematics
 | ss_cold | 9.07 / 9.93 | -11.8 | 0.809 | 257 | 988 | 1.59 | 0.950 | 13.79 | 13.63 | 0.16 | +7.5 | 0.06 / 0.07 |
 | ff_cold | 11.32 / 11.65 | -24.6 | 0.802 | 262 | 751 | 1.26 | 0.963 | 12.88 | 12.68 | 0.20 | +5.0 | 0.07 / 0.06 |
 
-About 10 s a corner (6-9 s in the bench itself). The planted fault
-(tests/faults/model_a1_wrong_frequency.patch: a1 taken at 2 pi x 2.405 GHz) gave 3.80,
-4.44, 4.41 and 2.99 dB of gain error at tt, ss_hot, ss_cold and ff_cold, on a copy of the
-project. `make model-sweep` (the model alone at tt, -40 to 0 dBm a tone) ran: the model
-returns IIP3 +6.6 to +6.7 dBm and IIP2 +43.7 to +43.8 dBm up to -20 dBm a tone; above
-that the cubic polynomial bends over (it holds only within the fit's +-0.15 V).
-Not run: signoff run (the whole configuration) and CI with the bench in signoff/bielt.toml.
+About 10 s a corner (6-9 s in the bench itself). CI (`.ci/run` on a clean clone of commit
+5594a3f, `signoff run`) gave the same figures at the four corners: gain error 0.18, 0.27,
+0.16 and 0.20 dB, two-tone IIP3 and IIP2 returned within 0.07 dB of the set values. The
+planted fault (tests/faults/model_a1_wrong_frequency.patch: a1 taken at 2 pi x 2.405 GHz)
+gave 3.80, 4.44, 4.41 and 2.99 dB of gain error at tt, ss_hot, ss_cold and ff_cold, on a
+copy of the project, and CI's faults check caught it. `make model-sweep` (the model alone
+at tt, -40 to 0 dBm a tone, IIP2 set to +39.05 dBm) returns IIP3 +6.6 to +6.7 dBm and IIP2
++39.0 to +39.2 dBm up to -20 dBm a tone; above that the cubic polynomial bends over (it
+holds only within the fit's +-0.15 V).
 
 ## What the model does not hold
 
