@@ -85,7 +85,9 @@ passes at every corner (make records); the blocks' benches at the corners and at
 crossings are recorded in docs/blocks.md, the self-test's margins in docs/selftest.md,
 each design failure in docs/failures.md, the design review's findings with their tests
 in doc/design_review.rst, and the datasheet, with the defect campaign's table, in
-doc/datasheet.md. Open beyond the rows (signoff/pending): the noise figure (stretch),
+doc/datasheet.md (the signature flags 59.4% of 197 spot defects against the 80% aim;
+every miss keeps more than 8 dB of gain). Open beyond the rows (signoff/pending): the
+defect campaign's aim, the noise figure (stretch),
 the comparator's ramp and margin checks at ss_cold and 0.6 V, and the stacked devices
 under the 50 mV budget at the crossings.
 

@@ -241,9 +241,10 @@ with IBIAS absent and with the RF pins terminated in 100 Ω (bist_low) the signa
 00000 and is flagged; from power-up (every node at 0 V, TEST_EN 1 µs later) it passes at
 every corner (docs/blocks.md, Whole-IP records).
 
-Timing at the pins: the routed sequencer (the flow bench) takes 3.15 ns at the slow corner
-and 1.06 ns at the fast one from TEST_EN's fall to `ten` low; DONE, PASS and SIG clear
-within the same few nanoseconds, with or without CLK.
+Timing at the pins: in the routed sequencer TEST_EN's fall reaches `ten` 3.15 ns later at
+the slow corner and 1.06 ns later at the fast one (the flow's per-corner timing); DONE,
+PASS and SIG clear through the same asynchronous reset, with or without CLK, and were not
+timed one by one.
 
 ### IF output common mode
 
@@ -271,7 +272,136 @@ differential offset −12.8 to +8.5 mV (iip2 bench, signoff sim --samples 20, 20
 
 ## The spot-defect campaign
 
-⟨CAMPAIGN⟩
+`make faults` (tools/faults.py), run once on 2026-12-24 from the tree of commit 5594a3f,
+at tt on copies of the netlist with the Gilbert core's schematic (signoff sim
+--schematic, one ngspice thread a run, 7 at a time): a 1 Ω short and a 1 kΩ bridge across
+every terminal pair of every core device (both units of each, and the two Rdeg halves)
+and an open (1 GΩ in series) at every terminal, 197 faults in 85 classes of identical
+faulted netlists, each class simulated once. The dummies are left out (every terminal on
+VSS). Each class ran the self-test (the campaign's copy of bist, with a 20 ps largest step
+where the rows' bist has 10 ps: docs/failures.md 49), a DC check (the analog IP's
+operating point with the test mode off against the fault-free one: 50 mV at any node, or
+5% of the supply current; the second DC line only the pins and the supply current), and
+for each fault that the signature misses, conv (gain and IF level). Fault-free: SIG 01111,
+PASS, 12.73 dB (schematic core). One class's conv was rerun after a time-out while the
+campaign was paused for CI; no class is left without a result. The whole table, with
+every fault and its class, is build/faults/table.csv and summary.md (generated, not
+committed).
+
+| test | caught | of | coverage |
+|---|---|---|---|
+| self-test signature (PASS low) | 117 | 197 | 59.4% |
+| DC, every node (50 mV) or IDD (5%) | 164 | 197 | 83.2% |
+| DC, the pins or IDD | 140 | 197 | 71.1% |
+| signature and DC | 112 | 197 | 56.9% |
+| signature, not DC | 5 | 197 | 2.5% |
+| DC, not signature | 52 | 197 | 26.4% |
+| neither | 28 | 197 | 14.2% |
+
+| kind | faults run | signature | DC |
+|---|---|---|---|
+| short | 78 | 68 (87.2%) | 76 (97.4%) |
+| bridge | 78 | 44 (56.4%) | 72 (92.3%) |
+| open | 40 | 4 (10.0%) | 16 (40.0%) |
+| named | 1 | 1 (100.0%) | 0 (0.0%) |
+
+The signature catches 59.4% of the faults against the 80% aim: not met. Every one of the
+80 faults it misses still converts with 8.94 to 15.0 dB of gain at tt (conv on the faulted
+copy), above the 8 dB row: the misses are the 1 kΩ bridges and the opens that change the
+gain by less than the self-test's window (±5 dB of tone about the typical −3 dB step) —
+opens of a Gm unit's gate (9.64 dB), 1 kΩ across a quad device (8.94 dB), and the like. The
+DC check catches more (83.2% with every node read, 71.1% at the pins), but not the
+faults that move no DC node: the self-test catches 5 faults that the DC check misses,
+the four opens of the degeneration resistors and the named case:
+
+Named case, the resistive short across the transconductor's outputs (10 dB of gain, no DC move): 115 ohm between csp and csn: conversion gain 2.749 dB (-9.98 dB from the fault-free), largest DC move 8.171e-10 mV (xan.ifcp), IDD +7.848e-11%, DC flagged 0; signature SIG 00000, caught.
+
+The misses, each with its gain and its IF level (the 5 MHz tone at the IF pins, mV peak
+differential, from conv at −30 dBm RF), as tools/faults.py's summary lists them:
+
+| fault | class | SIG | DC flagged | DC move (mV, node) | gain (dB) | IF (mV pk diff) |
+|---|---|---|---|---|---|---|
+| XM1a.bridge.d-g | bridge_csp_rfp | 01111 | 1 | 253.9 (rfp) | 13.905 | 67.028 |
+| XM1a.bridge.d-s | bridge_csp_sp | 01110 | 0 | 16.07 (xan.sp) | 11.501 | 51.872 |
+| XM1a.bridge.s-b | bridge_sp_vss | 01111 | 1 | 181.9 (xan.ifcn) | 12.663 | 59.399 |
+| XM1a.open.d | open_XM1a_d | 01110 | 0 | 28.16 (xan.sp) | 12.283 | 56.945 |
+| XM1a.open.g | open_XM1a_g | 01110 | 0 | 0.001717 (xan.xcmp.tail) | 9.635 | 42.167 |
+| XM1a.open.s | open_XM1a_s | 01110 | 0 | 28.16 (xan.sp) | 11.969 | 54.738 |
+| XM1b.bridge.d-g | bridge_csp_rfp | 01111 | 1 | 253.9 (rfp) | 13.905 | 67.028 |
+| XM1b.bridge.d-s | bridge_csp_sp | 01110 | 0 | 16.07 (xan.sp) | 11.501 | 51.872 |
+| XM1b.bridge.s-b | bridge_sp_vss | 01111 | 1 | 181.9 (xan.ifcn) | 12.663 | 59.399 |
+| XM1b.open.d | open_XM1a_d | 01110 | 0 | 28.16 (xan.sp) | 12.283 | 56.945 |
+| XM1b.open.g | open_XM1a_g | 01110 | 0 | 0.001717 (xan.xcmp.tail) | 9.635 | 42.167 |
+| XM1b.open.s | open_XM1a_s | 01110 | 0 | 28.16 (xan.sp) | 11.969 | 54.738 |
+| XM2a.bridge.d-g | bridge_csn_rfn | 01111 | 1 | 253.9 (rfn) | 13.905 | 67.03 |
+| XM2a.bridge.d-s | bridge_csn_sn | 01110 | 0 | 16.07 (xan.sn) | 11.501 | 51.871 |
+| XM2a.bridge.s-b | bridge_sn_vss | 01111 | 1 | 181.9 (xan.ifcn) | 12.663 | 59.399 |
+| XM2a.open.d | open_XM2a_d | 01110 | 0 | 28.16 (xan.sn) | 12.283 | 56.945 |
+| XM2a.open.g | open_XM2a_g | 01110 | 0 | 0.0001021 (xan.xcmp.tail) | 9.635 | 42.165 |
+| XM2a.open.s | open_XM2a_s | 01110 | 0 | 28.16 (xan.sn) | 11.969 | 54.739 |
+| XM2b.bridge.d-g | bridge_csn_rfn | 01111 | 1 | 253.9 (rfn) | 13.905 | 67.03 |
+| XM2b.bridge.d-s | bridge_csn_sn | 01110 | 0 | 16.07 (xan.sn) | 11.501 | 51.871 |
+| XM2b.bridge.s-b | bridge_sn_vss | 01111 | 1 | 181.9 (xan.ifcn) | 12.663 | 59.399 |
+| XM2b.open.d | open_XM2a_d | 01110 | 0 | 28.16 (xan.sn) | 12.283 | 56.945 |
+| XM2b.open.g | open_XM2a_g | 01110 | 0 | 0.0001021 (xan.xcmp.tail) | 9.635 | 42.165 |
+| XM2b.open.s | open_XM2a_s | 01110 | 0 | 28.16 (xan.sn) | 11.969 | 54.739 |
+| XRdega.short.r0-r1 | short_rdm_sp | 01111 | 0 | 6.33e-10 (xan.ifcp) | 15.006 | 77.09 |
+| XRdega.bridge.r0-r1 | bridge_rdm_sp | 01111 | 0 | 1.082e-09 (ifn) | 12.824 | 60.411 |
+| XRdega.bridge.r0-b | bridge_sp_vss | 01111 | 1 | 181.9 (xan.ifcn) | 12.663 | 59.399 |
+| XRdega.bridge.r1-b | bridge_rdm_vss | 01111 | 1 | 179.4 (xan.ifcn) | 12.625 | 59.166 |
+| XRdegb.short.r0-r1 | short_rdm_sn | 01111 | 0 | 3.868e-10 (ifp) | 15.006 | 77.09 |
+| XRdegb.bridge.r0-r1 | bridge_rdm_sn | 01111 | 0 | 1.373e-09 (xan.ifcp) | 12.824 | 60.411 |
+| XRdegb.bridge.r0-b | bridge_rdm_vss | 01111 | 1 | 179.4 (xan.ifcn) | 12.625 | 59.166 |
+| XRdegb.bridge.r1-b | bridge_sn_vss | 01111 | 1 | 181.9 (xan.ifcn) | 12.663 | 59.399 |
+| XM3a.short.d-g | short_ifp_lop | 01110 | 1 | 179.6 (xan.xgc.glp) | 11.204 | 50.072 |
+| XM3a.bridge.d-g | bridge_ifp_lop | 01110 | 1 | 165.9 (xan.xgc.glp) | 11.952 | 54.604 |
+| XM3a.bridge.d-s | bridge_csp_ifp | 01100 | 1 | 128.8 (xan.ifcp) | 8.94 | 38.591 |
+| XM3a.open.d | open_XM3a_d | 01110 | 1 | 50.43 (xan.ifcp) | 12.424 | 57.657 |
+| XM3a.open.g | open_XM3a_g | 01110 | 0 | 7.424e-09 (xan.xcmp.tail) | 11.264 | 50.469 |
+| XM3a.open.s | open_XM3a_s | 01110 | 1 | 50.43 (xan.ifcp) | 12.579 | 58.709 |
+| XM3b.short.d-g | short_ifp_lop | 01110 | 1 | 179.6 (xan.xgc.glp) | 11.204 | 50.072 |
+| XM3b.bridge.d-g | bridge_ifp_lop | 01110 | 1 | 165.9 (xan.xgc.glp) | 11.952 | 54.604 |
+| XM3b.bridge.d-s | bridge_csp_ifp | 01100 | 1 | 128.8 (xan.ifcp) | 8.94 | 38.591 |
+| XM3b.open.d | open_XM3a_d | 01110 | 1 | 50.43 (xan.ifcp) | 12.424 | 57.657 |
+| XM3b.open.g | open_XM3a_g | 01110 | 0 | 7.424e-09 (xan.xcmp.tail) | 11.264 | 50.469 |
+| XM3b.open.s | open_XM3a_s | 01110 | 1 | 50.43 (xan.ifcp) | 12.579 | 58.709 |
+| XM4a.short.d-g | short_ifn_lon | 01110 | 1 | 179.6 (xan.xgc.gln) | 11.204 | 50.072 |
+| XM4a.bridge.d-g | bridge_ifn_lon | 01110 | 1 | 165.9 (xan.xgc.gln) | 11.952 | 54.603 |
+| XM4a.bridge.d-s | bridge_csp_ifn | 01100 | 1 | 128.8 (xan.ifcn) | 8.939 | 38.583 |
+| XM4a.open.d | open_XM4a_d | 01110 | 1 | 50.43 (xan.ifcn) | 12.424 | 57.656 |
+| XM4a.open.g | open_XM4a_g | 01110 | 0 | 0.001722 (xan.xcmp.tail) | 11.23 | 50.275 |
+| XM4a.open.s | open_XM4a_s | 01110 | 1 | 50.43 (xan.ifcn) | 12.579 | 58.709 |
+| XM4b.short.d-g | short_ifn_lon | 01110 | 1 | 179.6 (xan.xgc.gln) | 11.204 | 50.072 |
+| XM4b.bridge.d-g | bridge_ifn_lon | 01110 | 1 | 165.9 (xan.xgc.gln) | 11.952 | 54.603 |
+| XM4b.bridge.d-s | bridge_csp_ifn | 01100 | 1 | 128.8 (xan.ifcn) | 8.939 | 38.583 |
+| XM4b.open.d | open_XM4a_d | 01110 | 1 | 50.43 (xan.ifcn) | 12.424 | 57.656 |
+| XM4b.open.g | open_XM4a_g | 01110 | 0 | 0.001722 (xan.xcmp.tail) | 11.23 | 50.275 |
+| XM4b.open.s | open_XM4a_s | 01110 | 1 | 50.43 (xan.ifcn) | 12.579 | 58.709 |
+| XM5a.short.d-g | short_ifn_lop | 01110 | 1 | 179.6 (xan.xgc.glp) | 11.204 | 50.073 |
+| XM5a.bridge.d-g | bridge_ifn_lop | 01110 | 1 | 165.9 (xan.xgc.glp) | 11.952 | 54.603 |
+| XM5a.bridge.d-s | bridge_csn_ifn | 01100 | 1 | 128.8 (xan.ifcn) | 8.939 | 38.586 |
+| XM5a.open.d | open_XM5a_d | 01110 | 1 | 50.43 (xan.ifcn) | 12.424 | 57.656 |
+| XM5a.open.g | open_XM5a_g | 01110 | 0 | 0.001721 (xan.xcmp.tail) | 11.225 | 50.241 |
+| XM5a.open.s | open_XM5a_s | 01110 | 1 | 50.43 (xan.ifcn) | 12.579 | 58.709 |
+| XM5b.short.d-g | short_ifn_lop | 01110 | 1 | 179.6 (xan.xgc.glp) | 11.204 | 50.073 |
+| XM5b.bridge.d-g | bridge_ifn_lop | 01110 | 1 | 165.9 (xan.xgc.glp) | 11.952 | 54.603 |
+| XM5b.bridge.d-s | bridge_csn_ifn | 01100 | 1 | 128.8 (xan.ifcn) | 8.939 | 38.586 |
+| XM5b.open.d | open_XM5a_d | 01110 | 1 | 50.43 (xan.ifcn) | 12.424 | 57.656 |
+| XM5b.open.g | open_XM5a_g | 01110 | 0 | 0.001721 (xan.xcmp.tail) | 11.225 | 50.241 |
+| XM5b.open.s | open_XM5a_s | 01110 | 1 | 50.43 (xan.ifcn) | 12.579 | 58.709 |
+| XM6a.short.d-g | short_ifp_lon | 01110 | 1 | 179.6 (xan.xgc.gln) | 11.204 | 50.073 |
+| XM6a.bridge.d-g | bridge_ifp_lon | 01110 | 1 | 165.9 (xan.xgc.gln) | 11.952 | 54.603 |
+| XM6a.bridge.d-s | bridge_csn_ifp | 01100 | 1 | 128.8 (xan.ifcp) | 8.941 | 38.591 |
+| XM6a.open.d | open_XM6a_d | 01110 | 1 | 50.43 (xan.ifcp) | 12.424 | 57.656 |
+| XM6a.open.g | open_XM6a_g | 01110 | 0 | 7.424e-09 (xan.xcmp.tail) | 11.274 | 50.528 |
+| XM6a.open.s | open_XM6a_s | 01110 | 1 | 50.43 (xan.ifcp) | 12.58 | 58.71 |
+| XM6b.short.d-g | short_ifp_lon | 01110 | 1 | 179.6 (xan.xgc.gln) | 11.204 | 50.073 |
+| XM6b.bridge.d-g | bridge_ifp_lon | 01110 | 1 | 165.9 (xan.xgc.gln) | 11.952 | 54.603 |
+| XM6b.bridge.d-s | bridge_csn_ifp | 01100 | 1 | 128.8 (xan.ifcp) | 8.941 | 38.591 |
+| XM6b.open.d | open_XM6a_d | 01110 | 1 | 50.43 (xan.ifcp) | 12.424 | 57.656 |
+| XM6b.open.g | open_XM6a_g | 01110 | 0 | 7.424e-09 (xan.xcmp.tail) | 11.274 | 50.528 |
+| XM6b.open.s | open_XM6a_s | 01110 | 1 | 50.43 (xan.ifcp) | 12.58 | 58.71 |
+
 
 ## Noise
 
@@ -283,10 +413,9 @@ It reads 16.78 dB at tt (CI, the drawn core extracted),
 15.87 dB with the quad frozen before the DSB referral, against the stretch row's 14 dB:
 missed, and on the pending list. The contributors to the IF noise over the band: the
 Gilbert cell 53.1% (the Gm pair 8.4% a device, the Rdeg halves 6.2% each), the tail
-mirror 27.0% (the split tails' bottom devices 9.5% each), the rectifier 15.9% (its gain
-stage's input pair, 7.7% a device, with the test mode off: its gates float on their
-couplers while `ten` is low and still reach the IF pins through them), the source 2.6%,
-the followers 1.5%.
+mirror 27.0% (the split tails' bottom devices 9.5% each), the rectifier 15.9% with the test mode off (its gain
+stage's input pair, 7.7% a device, whose noise reaches the IF pins through the input
+couplers; not analysed further), the source 2.6%, the followers 1.5%.
 
 What the estimate leaves out: the noise of the quad while it switches (both pairs
 conducting near each LO crossing, where the quad's own noise reaches the IF), noise of
@@ -363,6 +492,8 @@ schematic and to Magic's capacitance.
   bias PMOS 0.036 V at ss_hot; and two figures fall short of the plan's budgets with their
   rows met: 9.37 dB of gain against the 10 dB budget and 0.60 dB of attenuator step error
   against 0.4 dB (docs/blocks.md, docs/failures.md 25).
+- The defect campaign's aim: the signature catches 59.4% of the spot defects against the
+  80% aim; every fault that it misses keeps the gain above the 8 dB row at tt.
 - The model's IIP3 is the transconductor's, 8 dB above the IP's (see The behavioural
   model).
 - Not checked here: antenna rules on the drawn core, the core's wire resistance (its

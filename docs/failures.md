@@ -333,3 +333,9 @@ entries 1-21 are from the schematic (nothing was drawn yet); later ones say whic
     and its run at 20 ps), and the rows' bist at tt with the drawn core extracted gave the
     same signature at both steps with the comparator's input within 0.35 mV at every
     decision (a run of each). The rows' bist keeps 10 ps.
+50. **The defect campaign's coverage is under its aim** (open): the signature flags 117 of
+    197 faults (59.4%) against 80% (make faults, tt). Cause: the self-test screens the gain
+    within a window of +-5 dB of tone, and the 80 faults that it misses (mostly 1 kohm
+    bridges and opens) leave 8.94 to 15.0 dB of gain, inside the window and above the
+    8 dB row. Not fixed: a narrower window would fail good parts at the corners (pass
+    margin 2.76 dB at ss_hot, docs/selftest.md).
