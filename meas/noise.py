@@ -4,8 +4,9 @@ Each state s (one pair of quad switches on, then the other) gives the integrated
 output noise of every contributor over the RF band that the LO converts to 1-10 MHz
 (2.401-2.410 GHz: noise_a.txt, noise_b.txt; the bench says why there) and over the
 IF band 1-10 MHz (noise_a_if.txt, noise_b_if.txt). Contributors up to the IF nodes are
-read in the RF band; those after them (the IF buffer, the pins' 10 kohm), which the IF
-filter does not shape as it shapes the signal, in the IF band, scaled by the ratio of
+read in the RF band; those after them (the IF buffer, the rectifier and comparator of the
+self-test on the IF pins, the pins' 10 kohm), whose noise in the RF band stays at the RF
+at the IF pins and is not converted, in the IF band, scaled by the ratio of
 the RL loads' noise in the two bands (the loads sit on the IF nodes, so their ratio to
 what follows them is the IF's). Each record is ngspice's noise2 plot written by wrdata:
 a line of names, a line of values, each vector after its scale. With N_s the total
@@ -30,6 +31,7 @@ from meas.spectrum import MeasureError
 SOURCE = ("rrfp", "rrfn")
 IP = ("xip", "xan")  # the IP's instance in the benches: the whole IP, or its analog path
 LOAD = (".xgc.xrlp", ".xgc.xrln")  # the RL loads on the IF nodes
+AFTER_IF = ("xib", "xre", "xcmp")  # the blocks after the IF nodes: IF buffer, rectifier, comparator
 IF_LOAD = ("rifl",)  # the bench's 10 kohm between the IF pins
 DSB = 2 * (2 / math.pi) ** 2
 
@@ -81,9 +83,10 @@ def state(vectors):
 
 
 def output_side(key):
-    """Contributors after the IF nodes (the IF buffer, the pins' load), read at the IF."""
+    """Contributors after the IF nodes (the IF buffer, the self-test's rectifier and
+    comparator on the IF pins, the pins' load), read at the IF."""
     path = key.split(".")
-    return (path[0] in IP and len(path) > 2 and path[1] == "xib") or key in IF_LOAD
+    return (path[0] in IP and len(path) > 2 and path[1] in AFTER_IF) or key in IF_LOAD
 
 
 def combined(rf_band, if_band):

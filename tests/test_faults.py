@@ -172,3 +172,21 @@ def test_figures(tmp_path):
 def test_named_fault_off_the_nets_fails():
     with pytest.raises(F.NetlistError, match="two nets"):
         run("tiny.sp", [{"name": "named_x", "a": "b", "b": "cc", "ohm": 115.0, "about": ""}])
+
+
+def test_context_digest_follows_the_rest_of_the_circuit(tmp_path):
+    # a class's result is reused only while the cells around the core and the benches are
+    # unchanged: a changed parent cell changes the digest, the faulted core's own file not
+    (tmp_path / "src").mkdir()
+    (tmp_path / "src" / "gilbert_cell.sp").write_text("* cell\nXRLp vdd ifp vss res W=2 L=5.535\n")
+    (tmp_path / "src" / "gilbert_core.sp").write_text("* core\n")
+    first = F.context_digest(tmp_path)
+    (tmp_path / "src" / "gilbert_core.sp").write_text("* core, faulted\n")
+    assert F.context_digest(tmp_path) == first
+    (tmp_path / "src" / "gilbert_cell.sp").write_text("* cell\nXRLp vdd ifp vss res W=2 L=3.4\n")
+    assert F.context_digest(tmp_path) != first
+
+
+def test_context_digest_without_files_fails(tmp_path):
+    with pytest.raises(F.NetlistError):
+        F.context_digest(tmp_path)

@@ -102,3 +102,22 @@ def test_garbled_fails(tmp_path):
     write_state(tmp_path, "b", state(1e-6, 2e-6, 1e-6), IF_PLAIN)
     with pytest.raises(MeasureError):
         noise.measure(tmp_path)
+
+
+def test_rectifier_noise_is_read_at_the_if(tmp_path):
+    # The self-test's rectifier hangs on the IF pins: its 3 uV in the RF band stays at the
+    # RF and is left out; at the IF it is 2 uV against the load's 2 uV, so it counts as
+    # the load does in the RF band (1 uV): F_frozen = (2 + 4 + 1 + 1) / 2 = 4. Read in the
+    # RF band it would give (2 + 4 + 1 + 9) / 2 = 8.
+    def with_rectifier(vectors, rect):
+        out = dict(vectors)
+        out["onoise_total.m.xan.xre.xsig.xm1.msky130_fd_pr__nfet_01v8"] = rect
+        out["onoise_total"] = math.sqrt(vectors["onoise_total"] ** 2 + rect ** 2)
+        return out
+
+    for s in "ab":
+        write_state(tmp_path, s, with_rectifier(state(1e-6, 2e-6, 1e-6), 3e-6),
+                    with_rectifier(state(0.1e-6, 5e-6, 2e-6), 2e-6))
+    got = noise.measure(tmp_path)
+    assert abs(got["nf_frozen_db"] - 10 * math.log10(4.0)) < 1e-6
+    assert abs(got["share_xan_xre_pct"] - 100 * 1 / 8) < 1e-6

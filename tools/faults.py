@@ -45,7 +45,8 @@ thread each (the benches under names of their own, BENCHES, so that no row judge
 Every run's cells.spice is read back and its gilbert_core must be the class's faulted
 netlist. A run that crashes or leaves a figure unread makes its class "no result", never
 caught or missed; the command then exits non-zero after writing the summary. A class
-whose result.json matches its netlist is not run again (the campaign can be resumed).
+whose result.json matches its netlist and the rest of the circuit and benches (CONTEXT)
+is not run again (the campaign can be resumed).
 
     python tools/faults.py list                 every fault with its class, and the counts
     python tools/faults.py run [-j 4] [--limit N] [--only CLASS,...]
@@ -291,7 +292,28 @@ class FaultClass:
 
     @property
     def digest(self):
-        return hashlib.sha1(repr(self.key).encode()).hexdigest()[:16]
+        return hashlib.sha1((repr(self.key) + context_digest()).encode()).hexdigest()[:16]
+
+
+# What a class's runs read besides its faulted core: the other cells, the parents, the
+# benches and the sequencer. A result is reused only while all of these are unchanged.
+CONTEXT = ["src/*.sp", "benches/bist.sp", "benches/conv.sp", "benches/common/*", "rtl/*.sv",
+           "meas/*.py", "signoff/bielt.toml", "signoff/bielt.limits.toml"]
+
+
+def context_digest(root=None):
+    """sha1 of the files in CONTEXT (the faulted core's own file left out) and of the
+    campaign's own decks."""
+    root = root or ROOT
+    h = hashlib.sha1((DC_DECK + "".join(BIST_TRAN)).encode())
+    files = sorted({path for pattern in CONTEXT for path in root.glob(pattern) if path.is_file()})
+    if not files:
+        raise NetlistError(f"no file of the campaign's context under {root}")
+    for path in files:
+        if path.name == f"{CORE}.sp" and path.parent.name == "src":
+            continue
+        h.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes())
+    return h.hexdigest()
 
 
 def enumerate_faults(sub, named=()):
