@@ -132,18 +132,6 @@ def cell_text():
     return "\n".join(line for line in CELL.read_text().split("\n") if not line.strip().lower().startswith(".inc"))
 
 
-def bypass_lines(tag):
-    """gilbert_cell's elements joined to the Gm pair's sources alone (sp to sn: the MIM that
-    bypasses Rdeg at the RF), renamed with tag for circuit g, where the core and its tails
-    stand without the cell."""
-    out = []
-    for line in netlist_lines(CELL):
-        if line[0] != "." and sorted(nodes(line)) == ["sn", "sp"]:
-            words = line.split()
-            out.append(" ".join([words[0] + tag, "sp" + tag, "sn" + tag, *words[3:]]))
-    return out
-
-
 def header(env):
     return f".include {env['header']}\n.include {env['netlist']}\n{cell_text()}\n"
 
@@ -193,14 +181,12 @@ def gm_deck(env, csp, csn):
 * The core with its quad off (gates at 0 V, drains at vdd), its tails and VRF from a
 * tail_mirror fed as core.sp feeds it; its drains held at csp and csn of circuit k's op;
 * the differential gate voltage vd_g about VRF is swept, the drains' currents recorded; then
-* the same small-signal at the RF (2.405 GHz), where the tails' capacitance at sp/sn and the
-* cell's MIM between them shunt Rdeg
+* the same small-signal at the RF (2.405 GHz), where the tails' capacitance at sp/sn shunts Rdeg
 Vdd_g vdd_g 0 {{vdd}}
 Ibias_g 0 ibs_g DC 100u
 Ribs_g ibs_g ibias_g 50
 Xtm_g ibias_g sp_g sn_g vrf_g vlo_g vbp_g vbn_g vdd_g 0 tail_mirror
 Xcore_g rfp_g rfn_g 0 0 vdd_g vdd_g csp_g csn_g sp_g sn_g 0 gilbert_core
-{chr(10).join(bypass_lines("_g"))}
 Vd_g vd_g 0 DC 0 AC 1
 Erfp_g rfp_g vrf_g vd_g 0 0.5
 Erfn_g rfn_g vrf_g vd_g 0 -0.5

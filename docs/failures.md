@@ -337,5 +337,78 @@ entries 1-21 are from the schematic (nothing was drawn yet); later ones say whic
     197 faults (59.4%) against 80% (make faults, tt). Cause: the self-test screens the gain
     within a window of +-5 dB of tone, and the 80 faults that it misses (mostly 1 kohm
     bridges and opens) leave 8.94 to 15.0 dB of gain, inside the window and above the
-    8 dB row. Not fixed: a narrower window would fail good parts at the corners (pass
-    margin 2.76 dB at ss_hot, docs/selftest.md).
+    8 dB row. Three attempts at a finer screen, each read from the campaign's table (every
+    fault's SIG and conversion gain, make faults on the tree of 5594a3f, tt) against the
+    good part's signatures and gains at the corners (CI of 5594a3f) and the crossings
+    (make crossings, 2026-12-24):
+
+    - **Attempt 1, PASS also needs b2** (the -6 dB step: the screen 3 dB tighter on the
+      low side): it flags the 8 misses that read 01100, 125 of 197 (63.5%), but the good
+      part reads 01100 at the two hot, low-supply crossings (docs/blocks.md) and would fail.
+    - **Attempt 2, PASS also needs b3 = 0** (an upper bound at the -9 dB step): it flags the
+      16 misses that read 01111, 133 of 197 (67.5%), but the fault-free core of the
+      campaign (schematic, tt) and the good part at ss_cold (CI) read 01111 and would fail.
+    - **Attempt 3, the best window of any one-tone gain screen** (an ideal measure of the
+      gain, no step or mismatch): each miss's gain against the campaign's fault-free
+      12.73 dB, and the good part's spread against its typical 12.32 dB. A window that
+      passes the good part at the corners and crossings (-2.94 to +1.65 dB) flags 14 more
+      misses, 131 of 197 (66.5%); at the corners alone (-1.06 to +1.47 dB) 34 more, 151
+      of 197 (76.6%). 66 of the 80 misses change the gain by less than the corners and
+      crossings do to a good part.
+
+    So 80% is out of reach for a screen by the gain at one tone: the best is 59.4% with
+    the pass rule as built. The DC check on the same faults adds 52: signature or DC
+    flags 169 of 197 (85.8%).
+
+## Noise figure and defect coverage
+
+51. **The noise estimate read the self-test's rectifier in the RF band.** The noise bench
+    gave 16.78 dB at tt in the CI run of 5594a3f, with the rectifier's input pair at 7.7% a
+    device although it is off with the test mode off (Vgs -0.9 V, no drain current): the
+    noise of its body-resistance network (BSIM4's rbpb, rbdb, rbps, rbsb, rbpd) couples
+    through the pair's gate capacitance and the 8.2 pF couplers onto the IF pins, and
+    meas.noise read it in the 2.401-2.410 GHz band together with the contributors before
+    the IF nodes. Noise that appears at the IF pins in that band stays at the RF; the
+    mixer does not convert it. Fix: every block after the IF nodes (the IF buffer, the
+    rectifier, the comparator) is read in the IF band (meas.noise, AFTER_IF; known answer
+    in tests/test_noise.py). The same CI records then give 16.03 dB.
+52. **The noise figure over the stretch row** (open; 16.03 dB after 51, against 14).
+    A split tail's noise current at sp divides between the two Gm devices: the share
+    Z/(Z + 2/gm) that crosses Rdeg (Z between sp and sn) reaches the IF as differential RF
+    current, about half of it with Rdeg = 100 ohm and 1/gm ~ 48 ohm. On the CI records of
+    5594a3f, read as 51 reads them: the tails 32% of the IF noise, the Gm pair 20%, Rdeg
+    15%, the quad 11%, the bleed 10%. Three attempts, each run at tt through signoff sim
+    on 2026-12-25 (noise, conv; conv_cell for the margins, on the schematic):
+
+    - **Attempt 1, a capacitor across Rdeg** (degeneration lowered at the RF alone, no DC):
+      an ideal Cx between sp and sn, the drawn core extracted. Cx 0.5 / 1 / 2 pF: 14.57 /
+      13.27 / 12.04 dB, with the gain up to 13.86 / 15.28 dB and IIP3 down to -2.94 /
+      -4.50 dBm (Cx 0.75 pF: 14.65 dB of gain, -3.81 dBm). With RL shortened to give the
+      gain back, a 0.9 pF MIM (W=L=21.2) and RL W=2 L=3.4 read 13.59 dB, 12.48 dB of gain
+      and -3.85 dBm at tt (Cx 0.7 pF and RL L=4.2: 14.04 dB; 0.8 pF and L=3.5: 13.84 dB),
+      and bist passed at ss_hot and bist_low was flagged at ss_cold. But with less
+      degeneration the gain follows gm over the corners: 12.26 dB at ss_hot and 14.89 dB
+      at ss_cold (2.41 dB over typical, against the plan's budget of 1.5 dB), and 8.52 dB
+      at the crossing of least gain (ff devices, low resistors, 1.62 V, 125 C; 9.38 dB
+      before), over the seven crossings 8.52 to 15.08 dB against 9.38 to 13.97 dB (conv at
+      each, the drawn core extracted). Rejected: it spends the main row's margin and the
+      self-test's window on a stretch row; not kept (the trial's commit eea0e20 was
+      reverted in src/).
+    - **Attempt 2, one tail at Rdeg's mid point** (both tails joined at rdm, so that their
+      noise is common mode): 14.31 dB with the tails' share gone, 12.46 dB of gain (the
+      schematic core, against 15.91 dB and 12.73 dB for it as built). Still over 14 dB,
+      and the tails' 2.6 mA now crosses Rdeg/2: 65 mV less for the tails, whose cascode
+      falls to -0.006 V of VDS - VDSAT at ss_cold and 0.010 V at ss_hot. Raising VRF by
+      54 mV (Rx L=28.6) gives the cascode 0.035 V at ss_cold but leaves VRF's bias PMOS at
+      -0.018 V at ss_hot (14.32 dB). Out of the headroom that 1.62 V leaves.
+    - **Attempt 3, the Gm stage's current scaled** (Gm pair, quad, Rdeg, tails, bleed, RL
+      and the IF filter scaled together, so that the densities, drops and gain stay):
+      x1.5 reads 14.34 dB at 5.25 mA of supply, x2 13.28 dB at 6.54 mA (schematic core;
+      12.68 dB of gain, the tail cascode 0.051 V at ss_cold). x2 meets the stretch row but
+      draws 6.54 mA against the plan's 4.5 mA budget and the row's 7 mA, and doubles the
+      drawn core; within the plan's 4.5 mA (about x1.2) the estimate is about 15.3 dB.
+
+    Within the plan's budgets (the 4.5 mA of current, the 1.5 dB of gain spread over the
+    corners, the 50 mV of VDS - VDSAT at 1.62 V) none of the three reaches 14 dB: the row
+    stays unmet at 16.03 dB. It is reachable by spending the current budget (attempt 3,
+    x2), which is not done here.
