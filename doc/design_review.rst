@@ -76,8 +76,8 @@ the run that made them and whether they come from the schematic or the extracted
      - the noise budget failed
      - NF 15-16 dB against the 14 dB stretch row
      - medium
-     - Rdeg/2 = 50 ohm, RL 1.1 kohm, degenerated bleed
-     - noise (stretch row, CI): 16.78 dB at tt in the CI run of 5594a3f, the drawn core extracted. Missed, on the pending list (noise_figure_stretch)
+     - Rdeg/2 = 50 ohm, RL 1.1 kohm, degenerated bleed; three further attempts (a MIM across Rdeg, one tail at Rdeg's mid point, the Gm stage's current doubled) reach or near 14 dB only by breaking a budget of the plan: the gain's spread over the corners, the tails' headroom, the 4.5 mA of current (docs/failures.md 52)
+     - noise (stretch row, CI): 16.03 dB at tt in the CI run of a8f2c61, the drawn core extracted, the self-test's rectifier read at the IF (docs/failures.md 51; 16.78 dB before, with it read in the RF band). Missed, out of reach within the plan's budgets; on the pending list (noise_figure_stretch)
    * - D11
      - asynchronous inputs and stale state in the sequencer
      - TEST_EN near a CLK edge, power-up without reset, stale DONE and PASS, the comparator firing on the sampled edge

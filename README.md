@@ -42,7 +42,8 @@ Figures from ngspice runs of the transistors: every analog block as a hand-writt
 schematic, except the Gilbert core, which is drawn (layout/gilbert_core.tcl) and
 simulated as its extraction (Magic, capacitance only, each device's fingers joined); in
 the whole-IP benches the sequencer's RTL acts through d_cosim. Run: `.ci/run` on a clean
-clone of commit 5594a3f (2026-12-24) with an empty HOME, which ran `signoff run` on
+clone of commit a8f2c61 (2026-12-25; the figures are those of 5594a3f's run again, the
+circuit being the same, but the noise figure) with an empty HOME, which ran `signoff run` on
 signoff/bielt.toml and signoff/gilbert_core.toml; the worst of the corners the row names
 (tt, ss_hot, ss_cold, ff_cold), or of its 20 fixed-seed mismatch samples. signoff's
 tables call the rows of kind models "schematic"; their decks took the extracted core
@@ -66,7 +67,7 @@ tables call the rows of kind models "schematic"; their decks took the extracted 
 | logic_setup_slack | flow.setup_slack_ns | ≥ 0 ns | +0.657 ns | slow corner | — | met (ORFS, routed, 5% derate) |
 | logic_hold_slack | flow.hold_slack_ns | ≥ 0 ns | +0.106 ns | fast corner | — | met (ORFS, routed, 5% derate) |
 | logic_routed | flow.violations | 0 | 0 | — | — | met (ORFS) |
-| noise_figure (stretch) | noise.nf_dsb_db | ≤ 14 dB | 16.78 dB | tt | — | missed (stretch: gates nothing; an estimate from .noise with the quad frozen); on the pending list |
+| noise_figure (stretch) | noise.nf_dsb_db | ≤ 14 dB | 16.03 dB | tt | — | missed (stretch: gates nothing; an estimate from .noise with the quad frozen); out of reach within the plan's budgets after three attempts (docs/failures.md 52); on the pending list |
 | selftest_threshold_mismatch (project) | thr_mm.thr_err_abs_db | ≤ 1 dB | 0.768 dB | tt, worst of 20 samples | 0.024 .. 0.768 | met |
 | crossing_gain_fast_hot (project) | conv.gain_db | ≥ 8 dB | 9.37 dB | ff, 1.62 V, 125 °C | — | met; extracted core |
 | crossing_tail_margin_fast_hot (project) | conv.mt_tail_bot | ≥ 0.05 V | 0.074 V | ff, 1.62 V, 125 °C | — | met |
@@ -87,7 +88,8 @@ each design failure in docs/failures.md, the design review's findings with their
 in doc/design_review.rst, and the datasheet, with the defect campaign's table, in
 doc/datasheet.md (the signature flags 59.4% of 197 spot defects against the 80% aim;
 every miss keeps more than 8 dB of gain). Open beyond the rows (signoff/pending): the
-defect campaign's aim, the noise figure (stretch),
+defect campaign's aim and the noise figure (stretch), each out of reach after three
+recorded attempts (docs/failures.md 50 and 52),
 the comparator's ramp and margin checks at ss_cold and 0.6 V, and the stacked devices
 under the 50 mV budget at the crossings.
 
@@ -134,11 +136,11 @@ The project also needs the tools that its benches and the sign-off call: ngspice
 Yosys, OpenVAF, OpenROAD with the ORFS flow ($FLOW_HOME), Magic, netgen and KLayout,
 which `.ci/run` checks for.
 
-`.ci/run` took 23 min 8 s on this machine (8 cores) on a clean clone of commit 5594a3f
+`.ci/run` took 21 min 55 s on this machine (8 cores) on a clean clone of commit a8f2c61
 with an empty HOME: set-up, drawing and extracting the core, compiling the model, the
 tests, and both `signoff run`s (every bench at its corners and samples, one ngspice
 thread a run, the flow, and the four planted faults). The spec phase of bielt took
-1239 s. The defect campaign (`make faults`) and the crossings are longer sweeps, run
+1193 s. The defect campaign (`make faults`) and the crossings are longer sweeps, run
 outside CI; their results are in the datasheet and docs/blocks.md.
 
 ## Where things are

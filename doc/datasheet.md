@@ -162,7 +162,9 @@ way in and out.
 
 ## Results by corner
 
-From the CI run of commit 5594a3f (`.ci/run`, clean clone, `signoff run`): the whole IP
+From the CI run of commit 5594a3f (`.ci/run`, clean clone, `signoff run`; the CI run of
+a8f2c61, the same circuit with the noise measure mended, gave every figure below again,
+the noise figure aside): the whole IP
 with the Gilbert core drawn and extracted and every other analog block on its schematic,
 the sequencer's RTL by d_cosim in the bist benches; the model row compares the model with
 the extracted core's mixer path. Limits are the specification's.
@@ -184,8 +186,8 @@ the extracted core's mixer path. Limits are the specification's.
 
 At typical only: IIP2 +39.05 dBm, the worst of 20 fixed-seed mismatch samples (sample 19;
 +39.05 to +63.04 dBm; limit +20); the self-test threshold's mismatch, 0.77 dB of tone at
-worst over 20 samples (the project's budget 1 dB); the DSB noise figure, 16.78 dB (stretch
-row, 14 dB; an estimate, see Noise). At the crossing of least gain (ff devices with low
+worst over 20 samples (the project's budget 1 dB); the DSB noise figure, 16.03 dB (stretch
+row, 14 dB; an estimate, see Noise; CI run of a8f2c61). At the crossing of least gain (ff devices with low
 resistors and capacitors, 1.62 V, 125 °C): 9.37 dB of gain and 0.074 V of tail margin,
 both project rows of the same run. The DONE pin rises 1.886 µs after TEST_EN at every
 corner.
@@ -312,7 +314,17 @@ gain by less than the self-test's window (±5 dB of tone about the typical −3 
 opens of a Gm unit's gate (9.64 dB), 1 kΩ across a quad device (8.94 dB), and the like. The
 DC check catches more (83.2% with every node read, 71.1% at the pins), but not the
 faults that move no DC node: the self-test catches 5 faults that the DC check misses,
-the four opens of the degeneration resistors and the named case:
+the four opens of the degeneration resistors and the named case; either of the two
+catches 169 of 197 (85.8%).
+
+Why 80% is out of reach for this screen (docs/failures.md 50, three attempts read from
+the same table): 66 of the 80 misses change the gain by less than the corners and the
+crossings change a good part's (−2.94 to +1.65 dB about typical), so no screen by the
+gain at one tone can flag them and pass every good part. A pass rule that also needs b2
+flags 63.5% and fails the good part at the hot, low-supply crossings (SIG 01100 there);
+one that also needs b3 = 0 flags 67.5% and fails the good part at ss_cold (SIG 01111);
+an ideal gain window flags 66.5% with the crossings held, 76.6% with the corners alone.
+The campaign's tree (5594a3f) has the circuit that src/ holds now.
 
 Named case, the resistive short across the transconductor's outputs (10 dB of gain, no DC move): 115 ohm between csp and csn: conversion gain 2.749 dB (-9.98 dB from the fault-free), largest DC move 8.171e-10 mV (xan.ifcp), IDD +7.848e-11%, DC flagged 0; signature SIG 00000, caught.
 
@@ -409,13 +421,24 @@ The stretch row's DSB noise figure over 1 to 10 MHz at tt is an estimate from `.
 (the noise bench): ngspice has no periodic noise analysis, so the quad is frozen at the
 LO's two peaks, one switching pair on and then the other, and the two states' output
 noise is averaged and referred to the DSB signal.
-It reads 16.78 dB at tt (CI, the drawn core extracted),
-15.87 dB with the quad frozen before the DSB referral, against the stretch row's 14 dB:
-missed, and on the pending list. The contributors to the IF noise over the band: the
-Gilbert cell 53.1% (the Gm pair 8.4% a device, the Rdeg halves 6.2% each), the tail
-mirror 27.0% (the split tails' bottom devices 9.5% each), the rectifier 15.9% with the test mode off (its gain
-stage's input pair, 7.7% a device, whose noise reaches the IF pins through the input
-couplers; not analysed further), the source 2.6%, the followers 1.5%.
+It reads 16.03 dB at tt (CI run of a8f2c61, the drawn core extracted),
+15.12 dB with the quad frozen before the DSB referral, against the stretch row's 14 dB:
+missed, and on the pending list. The contributors to the IF noise over the band:
+the Gilbert cell 63.1% (the Gm pair 9.9% a device, the Rdeg halves 7.3% each, the bleed's
+degeneration resistors 3.2% each, the quad 2.8% a device), the tail mirror 32.1% (the split
+tails' bottom devices 11.2% each, their cascodes 4.8% each), the source 3.1%, the followers
+1.7%, the rectifier and comparator under 0.0001%. Blocks after the IF nodes (the followers, the self-test's rectifier and
+comparator) are read in the IF band: their noise in the RF band stays at the RF at the IF
+pins (docs/failures.md 51; the rectifier's off input pair read 15.9% before).
+
+Three attempts at the stretch row (docs/failures.md 52, signoff sim at tt, 2026-12-25):
+a 0.9 pF MIM across Rdeg (the degeneration lowered at the RF alone) read 13.59 dB, but
+the gain then follows gm over the corners: 2.41 dB over typical at ss_cold, against the
+plan's 1.5 dB, and 8.52 dB at the fast, hot, low-supply crossing; one tail at Rdeg's mid
+point, whose noise is then common mode, read 14.31 dB and took the tail cascode out of
+saturation at ss_cold; the Gm stage's current doubled read 13.28 dB at 6.54 mA of supply
+(the plan's budget 4.5 mA) with twice the drawn core. Within the plan's budgets the row
+is out of reach; it is reachable by spending the current budget, which is not done.
 
 What the estimate leaves out: the noise of the quad while it switches (both pairs
 conducting near each LO crossing, where the quad's own noise reaches the IF), noise of
@@ -482,7 +505,8 @@ schematic and to Magic's capacitance.
 
 ## What is not met
 
-- The stretch row's noise figure: 16.78 dB against 14 dB (an estimate; see Noise).
+- The stretch row's noise figure: 16.03 dB against 14 dB (an estimate; out of reach within
+  the plan's budgets after three attempts; see Noise).
 - The comparator's own bench at ss_cold and 0.6 V common mode: every evaluation resolves
   in time, but its ramp and margin checks read 0 there (hysteresis −2.8 mV from the
   decisions' residue on the 30 kΩ sources; docs/failures.md 29 and 31, three attempts).
@@ -493,7 +517,8 @@ schematic and to Magic's capacitance.
   rows met: 9.37 dB of gain against the 10 dB budget and 0.60 dB of attenuator step error
   against 0.4 dB (docs/blocks.md, docs/failures.md 25).
 - The defect campaign's aim: the signature catches 59.4% of the spot defects against the
-  80% aim; every fault that it misses keeps the gain above the 8 dB row at tt.
+  80% aim, out of reach for a one-tone gain screen (see The spot-defect campaign); every
+  fault that it misses keeps the gain above the 8 dB row at tt.
 - The model's IIP3 is the transconductor's, 8 dB above the IP's (see The behavioural
   model).
 - Not checked here: antenna rules on the drawn core, the core's wire resistance (its
