@@ -406,7 +406,8 @@ entries 1-21 are from the schematic (nothing was drawn yet); later ones say whic
       x1.5 reads 14.34 dB at 5.25 mA of supply, x2 13.28 dB at 6.54 mA (schematic core;
       12.68 dB of gain, the tail cascode 0.051 V at ss_cold). x2 meets the stretch row but
       draws 6.54 mA against the plan's 4.5 mA budget and the row's 7 mA, and doubles the
-      drawn core; within the plan's 4.5 mA (about x1.2) the estimate is about 15.3 dB.
+      drawn core; within the plan's 4.5 mA (about x1.2) about 15.3 dB, interpolated
+      between the runs as built and at x1.5 (x1.2 was not run).
 
     Within the plan's budgets (the 4.5 mA of current, the 1.5 dB of gain spread over the
     corners, the 50 mV of VDS - VDSAT at 1.62 V) none of the three reaches 14 dB: the row
