@@ -15,6 +15,8 @@
 #   make model     the behavioural model compiled by OpenVAF (build/model/bielt_mixer.osdi)
 #   make model-sweep  the model's two-tone over input power at tt, outside CI
 #                  (build/model-sweep/model_sweep_tt.csv)
+#   make two-tone  the mixer path's two-tone over input power at tt beside the model's,
+#                  outside CI (build/two-tone/two_tone_tt.csv)
 #   make plots     the datasheet's plots (doc/*.png) from the run records
 #   make clean
 SHELL := /bin/bash
@@ -25,7 +27,7 @@ J ?= 4
 POWER_UP_STOP := 3.0u
 POWER_UP_FROM := 2.85u
 
-.PHONY: setup rtl conv test logic layout blocks corners crossings records faults signoff model model-sweep plots clean
+.PHONY: setup rtl conv test logic layout blocks corners crossings records faults signoff model model-sweep two-tone plots clean
 
 setup: build/py/.done
 build/py/.done: requirements.txt
@@ -38,8 +40,16 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ rtl/sequencer.sv
 
+# The figures come from what the run writes: the conv bench's post step (meas.conv) prints
+# gain_db and idd_ma in the corner's post.log; a run that leaves either unread fails.
+CONV_OUT = build/conv/$(CORNER)
 conv: setup rtl layout
-	signoff sim signoff/bielt.toml conv --corner $(CORNER) | tee build/conv-$(CORNER).log | grep -E '^(gain_db|idd_ma) ='
+	rm -rf $(CONV_OUT) && mkdir -p $(dir $(CONV_OUT))
+	signoff sim signoff/bielt.toml conv --corner $(CORNER) --out $(CONV_OUT) > $(CONV_OUT).log 2>&1 || { tail -20 $(CONV_OUT).log; exit 1; }
+	@awk -F' = ' '$$1 == "gain_db" { g = $$2 } $$1 == "idd_ma" { i = $$2 } \
+	  END { if (g == "" || i == "") { print "conv: no gain or supply current in the record of the run"; exit 1 } \
+	        printf "conversion gain %.2f dB, supply current %.3f mA (%s, schematic blocks with the drawn core extracted; run in %s)\n", g, i, corner, out }' \
+	  corner=$(CORNER) out=$(CONV_OUT) $(CONV_OUT)/spec/conv/$(CORNER)/post.log
 
 test: setup
 	$(PY) -m pytest -q tests
@@ -144,15 +154,26 @@ build/model/bielt_mixer.osdi: model/bielt_mixer.va
 
 # The model's two-tone over input power (outside CI): the model bench fits the model at tt
 # from its block runs, then runs pairs of two-tone runs of the model alone (2.408 and
-# 2.412 GHz, the second pair member with 2.408 GHz inverted) from -40 to 0 dBm a tone. The
+# 2.412 GHz, the second pair member with 2.408 GHz inverted) from -40 to -10 dBm a tone. The
 # CSV holds the model's input, IF tone, IM3, IM2 and intercepts (dBm in 100 ohm), not the
-# transistors', for a plot of output against input.
+# transistors', and marks each point where the model is outside what its fit covers.
 MSWEEP := build/model-sweep
 model-sweep: setup layout model
 	mkdir -p $(MSWEEP)
 	printf 'include = "signoff/bielt.toml"\n[[bench]]\nname = "model_sweep"\ncommand = "$(PY) -m model.bench --sweep $(CURDIR)/$(MSWEEP)/model_sweep_tt.csv"\ncell = ["gilbert_core", "tail_mirror", "if_buffer"]\n' > $(MSWEEP)/sweep.toml
 	signoff sim $(MSWEEP)/sweep.toml model_sweep --corner tt --out $(MSWEEP)/tt
 	test -s $(MSWEEP)/model_sweep_tt.csv
+
+# The transistors' two-tone over input power beside the model's (outside CI): the model
+# bench fits the model at tt, then runs the same pairs on the mixer path (core.sp's circuit,
+# as the worst of its mismatch samples, whose IIP2 the model is given) and on the model, from
+# -40 to -10 dBm a tone in 5 dB steps; the CSV holds both (the mixer path's columns ip_*).
+TWOTONE := build/two-tone
+two-tone: setup layout model
+	mkdir -p $(TWOTONE)
+	printf 'include = "signoff/bielt.toml"\n[[bench]]\nname = "two_tone"\ncommand = "$(PY) -m model.bench --two-tone $(CURDIR)/$(TWOTONE)/two_tone_tt.csv"\ncell = ["gilbert_core", "tail_mirror", "if_buffer"]\n' > $(TWOTONE)/two_tone.toml
+	signoff sim $(TWOTONE)/two_tone.toml two_tone --corner tt --out $(TWOTONE)/tt
+	test -s $(TWOTONE)/two_tone_tt.csv
 
 # The datasheet's plots (doc/*.png) from the run records: a whole `signoff run` of
 # signoff/bielt.toml (RUNS: its build folder), make crossings, make corners (the

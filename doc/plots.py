@@ -1,7 +1,7 @@
 """The datasheet's plots, from the run records (make plots).
 
     build/py/bin/python doc/plots.py [--runs DIR] [--crossings DIR] [--blocks DIR]
-                                     [--sweep CSV] [--out DIR]
+                                     [--sweep CSV] [--two-tone CSV] [--noise DIR] [--out DIR]
 
 Reads the figures that the benches printed ('name = number' in each run's post.log and
 run.log) under the folders that signoff leaves, and writes small PNGs into doc/:
@@ -15,8 +15,13 @@ run.log) under the folders that signoff leaves, and writes small PNGs into doc/:
   bench, the threshold from the rectifier_law block bench at that corner (make
   corners, --blocks);
 - two_tone.png: the model's IF tone, IM3 and IM2 against input power with the
-  intercepts that it returns (make model-sweep, --sweep), each curve saying that it is
-  the model's, and the transistors' IIP3 from the same signoff run's iip3 bench at tt.
+  intercepts that it returns (make model-sweep, --sweep; open markers where it is outside
+  its fit), the mixer path's transistors at the same tones beside it where make two-tone's
+  record is there (--two-tone; else the plot says that it holds the model alone), and the
+  IP's IIP3 from the same signoff run's iip3 bench at tt;
+- noise_figure.png: the noise bench's DSB noise figure at the IF points 1, 2, 5 and
+  10 MHz, its figure over the 1-10 MHz band as a line, against the stretch row's 14 dB,
+  from one noise run (--noise: its folder, by default the signoff run's spec/noise/tt).
 
 A missing run, a figure not printed, or an unreadable number stops the script (exit 1)
 and no plot is written from a guess.
@@ -145,24 +150,45 @@ def plot_margins(plt, runs, blocks, out):
     plt.close(fig)
 
 
-def plot_two_tone(plt, sweep, runs, out):
-    rows = read_sweep(sweep)
-    need = ["pin_dbm", "if_tone_dbm", "im3_dbm", "im2_dbm", "iip3_dbm", "iip2_dbm"]
+def sweep_columns(path, need):
+    """The named columns of a two-tone CSV as floats."""
+    rows = read_sweep(path)
     for key in need:
         if key not in rows[0]:
-            raise RecordError(f"{sweep}: no column {key}")
+            raise RecordError(f"{path}: no column {key}")
     try:
-        col = {key: [float(r[key]) for r in rows] for key in need}
-    except ValueError as error:
-        raise RecordError(f"{sweep}: {error}") from None
+        found = {key: [float(r[key]) for r in rows] for key in need}
+    except (TypeError, ValueError) as error:
+        raise RecordError(f"{path}: {error}") from None
+    if not all(math.isfinite(x) for values in found.values() for x in values):
+        raise RecordError(f"{path}: a value is not finite")
+    return found
+
+
+def plot_two_tone(plt, sweep, runs, out, two_tone=None):
+    col = sweep_columns(sweep, ["pin_dbm", "if_tone_dbm", "im3_dbm", "im2_dbm", "iip3_dbm", "iip2_dbm", "extrapolated"])
     pin, fund, im3, im2 = col["pin_dbm"], col["if_tone_dbm"], col["im3_dbm"], col["im2_dbm"]
+    inside = [flag == 0 for flag in col["extrapolated"]]
     # the model's intercepts as it returns them at the lowest input power
     iip3, iip2 = col["iip3_dbm"][0], col["iip2_dbm"][0]
     iip3_ip = figure(Path(runs) / "spec" / "iip3" / "tt", "iip3_dbm")
-    fig, ax = plt.subplots(figsize=(6.4, 4.0), dpi=100)
-    ax.plot(pin, fund, "o-", markersize=3, label="IF tone (model)")
-    ax.plot(pin, im3, "s-", markersize=3, label="IM3 (model)")
-    ax.plot(pin, im2, "^-", markersize=3, label="IM2 (model)")
+    ip = None
+    if two_tone and Path(two_tone).is_file():
+        ip = sweep_columns(two_tone, ["ip_pin_dbm", "ip_if_tone_dbm", "ip_im3_dbm", "ip_im2_dbm"])
+    elif two_tone:
+        print(f"plots: no {two_tone} (make two-tone): two_tone.png holds the model alone", file=sys.stderr)
+    fig, ax = plt.subplots(figsize=(6.4, 4.4), dpi=100)
+    for values, marker, color, name in ((fund, "o", "tab:blue", "IF tone"), (im3, "s", "tab:orange", "IM3"),
+                                        (im2, "^", "tab:green", "IM2")):
+        ax.plot(pin, values, "-", color=color, linewidth=1, label=f"{name} (model)")
+        ax.plot([x for x, ok in zip(pin, inside) if ok], [y for y, ok in zip(values, inside) if ok], marker,
+                color=color, markersize=3)
+        ax.plot([x for x, ok in zip(pin, inside) if not ok], [y for y, ok in zip(values, inside) if not ok], marker,
+                color=color, markersize=4, markerfacecolor="none")
+    if ip:
+        for key, marker, name in (("ip_if_tone_dbm", "o", "IF tone"), ("ip_im3_dbm", "s", "IM3"), ("ip_im2_dbm", "^", "IM2")):
+            ax.plot(ip["ip_pin_dbm"], ip[key], marker, color="black", markersize=5, markerfacecolor="none",
+                    label=f"{name} (transistors)")
     # extrapolations from the lowest input power, slopes 1, 3 and 2
     p0 = pin[0]
     top = max(iip2, iip3) + 2
@@ -172,15 +198,41 @@ def plot_two_tone(plt, sweep, runs, out):
     ax.axvline(iip3, color="tab:orange", linestyle="--", linewidth=0.8, label=f"model's IIP3 {iip3:+.1f} dBm")
     ax.axvline(iip2, color="tab:green", linestyle="--", linewidth=0.8, label=f"model's IIP2 {iip2:+.1f} dBm")
     ax.axvline(iip3_ip, color="black", linestyle="-.", linewidth=0.8,
-               label=f"transistors' IIP3 {iip3_ip:+.1f} dBm (iip3 bench, tt)")
-    ax.set_ylim(min(im3) - 5, fund[-1] + 25)
+               label=f"IP's IIP3 {iip3_ip:+.1f} dBm (iip3 bench, tt)")
+    lows = im3 + im2 + (ip["ip_im3_dbm"] + ip["ip_im2_dbm"] if ip else [])
+    ax.set_ylim(min(lows) - 5, max(fund) + 25)
     ax.set_xlabel("input power a tone at the RF port (dBm, 100 ohm)")
     ax.set_ylabel("IF output (dBm, 100 ohm)")
+    beside = "black: the mixer path's transistors, worst mismatch sample" if ip else "no transistors' record"
     ax.set_title("Two tones at 2.408 and 2.412 GHz: the Verilog-A model fitted at tt\n"
-                 "(its IIP3 is the transconductor's alone; the IP's is the transistors')", fontsize=8)
-    ax.legend(fontsize=7, loc="lower right")
+                 f"(open markers: outside its fit; {beside})", fontsize=8)
+    ax.legend(fontsize=6, loc="lower right")
     fig.tight_layout()
     fig.savefig(Path(out) / "two_tone.png")
+    plt.close(fig)
+
+
+def plot_noise(plt, noise, out):
+    points = [(mhz, figure(noise, f"nf_dsb_{mhz}mhz_db")) for mhz in (1, 2, 5, 10)]
+    band = figure(noise, "nf_dsb_db")
+    fig, ax = plt.subplots(figsize=(6.4, 3.4), dpi=100)
+    ax.plot([f for f, _ in points], [nf for _, nf in points], "o-", color="tab:blue", label="at the IF point")
+    ax.axhline(band, color="tab:blue", linestyle=":", label=f"over the 1-10 MHz band: {band:.2f} dB")
+    ax.axhline(14, color="red", linestyle="--", label="the stretch row's 14 dB")
+    for f, nf in points:
+        ax.text(f, nf + 0.15, f"{nf:.2f}", ha="center", fontsize=7)
+    ax.set_xscale("log")
+    ax.set_xticks([1, 2, 5, 10], ["1", "2", "5", "10"])
+    ax.set_xlim(0.8, 12.5)
+    nfs = [nf for _, nf in points] + [band, 14]
+    ax.set_ylim(min(nfs) - 1, max(nfs) + 1)
+    ax.set_xlabel("IF (MHz); RF at 2.4 GHz + IF")
+    ax.set_ylabel("DSB noise figure (dB)")
+    ax.set_title(f"DSB noise figure, an estimate from .noise with the quad frozen at its LO phases\n"
+                 f"(noise bench, {Path(noise).name})", fontsize=8)
+    ax.legend(fontsize=7, loc="lower right")
+    fig.tight_layout()
+    fig.savefig(Path(out) / "noise_figure.png")
     plt.close(fig)
 
 
@@ -190,6 +242,8 @@ def main(argv=None):
     parser.add_argument("--crossings", default="build/crossings")
     parser.add_argument("--blocks", default="build/blocks/corners")
     parser.add_argument("--sweep", default="build/model-sweep/model_sweep_tt.csv")
+    parser.add_argument("--two-tone", default="build/two-tone/two_tone_tt.csv")
+    parser.add_argument("--noise")
     parser.add_argument("--out", default="doc")
     args = parser.parse_args(argv)
     import matplotlib
@@ -200,7 +254,8 @@ def main(argv=None):
     try:
         plot_gain(plt, args.runs, args.crossings, args.out)
         plot_margins(plt, args.runs, args.blocks, args.out)
-        plot_two_tone(plt, args.sweep, args.runs, args.out)
+        plot_two_tone(plt, args.sweep, args.runs, args.out, args.two_tone)
+        plot_noise(plt, args.noise or Path(args.runs) / "spec" / "noise" / "tt", args.out)
     except (OSError, RecordError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

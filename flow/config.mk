@@ -19,12 +19,19 @@ export SYNTH_HDL_FRONTEND = slang
 # -period would hand ABC "20" as picoseconds. 50 MHz CLK.
 export ABC_CLOCK_PERIOD_IN_PS = 20000
 
-# The stock flow times and repairs one corner: give it the slow and the fast kit
-# corners (the Liberty that sign-off judges), so setup is repaired at ss and hold
-# at ff. Synthesis still maps against the platform's typical LIB_FILES.
-export CORNERS        = slow fast
-export SLOW_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
-export FAST_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+# The stock flow times and repairs one corner: give it both slow kit corners and the
+# fast one (the Liberty that sign-off judges), so setup is repaired at ss and hold at
+# ff. The IP runs from -40 C: at ss 1.60 V the flip-flops are slower cold than hot
+# (dfrtn_1's setup 0.44 ns at -40 C, 0.36 ns at 100 C), so the verdict's path binds
+# at ss -40 C, but the hot corner is timed too. The synchroniser's release meets the
+# clears' removal check with least room at ss -40 C too: the hold repair puts one delay
+# cell between sync[1] and the clears of DONE, PASS, SIG, bits and hist (TEST_EN's
+# fall reaches DONE 3.8 ns later at ss, `ten` 2.7 ns). Synthesis still maps against
+# the platform's typical LIB_FILES.
+export CORNERS             = slow_hot slow_cold fast
+export SLOW_HOT_LIB_FILES  = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export SLOW_COLD_LIB_FILES = $(SC_LIB_DIR)/sky130_fd_sc_hd__ss_n40C_1v60.lib
+export FAST_LIB_FILES      = $(SC_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Hold repaired to 100 ps past zero: the flow's own figure (both corners in one
 # session) and a one-corner session on the routed layout differ by a few tens of ps.

@@ -2,7 +2,7 @@
 # corner's Liberty loaded, as sign-off times it: the flow's final database and
 # extraction, the SDC read with the tree built. Run by flow/run.sh through the flow's
 # `make run`, which gives it the flow's variables; BIELT_CORNER names the corner
-# (slow or fast, from CORNERS) and BIELT_STA_REPORT the report to write.
+# (slow_hot, slow_cold or fast, from CORNERS) and BIELT_STA_REPORT the report to write.
 set corner $::env(BIELT_CORNER)
 set report $::env(BIELT_STA_REPORT)
 file delete -force $report

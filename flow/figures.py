@@ -3,8 +3,9 @@
     python3 flow/figures.py --route ROUTE_METRICS CORNER_REPORT [CORNER_REPORT ...]
 
 Each CORNER_REPORT is one corner's timing (flow/corners.tcl): a 'corner NAME' line,
-then OpenSTA's 'worst slack max X' and 'worst slack min X'. The least over the
-corners is printed as setup_slack_ns and hold_slack_ns. ROUTE_METRICS is the detailed
+then OpenSTA's 'worst slack max X' and 'worst slack min X'. Each corner's are printed
+as NAME_setup_slack_ns and NAME_hold_slack_ns, in the order given, and the least over
+the corners as setup_slack_ns and hold_slack_ns. ROUTE_METRICS is the detailed
 routing stage's metrics (ORFS logs/.../5_2_route.json), whose
 detailedroute__route__drc_errors is the count left when routing ended. A figure whose
 report is absent, or lacks or garbles its entry, is not printed, and the exit is 1.
@@ -16,6 +17,8 @@ import re
 import sys
 
 CORNER = re.compile(r"^corner (\S+)\s*$", re.M)
+# a corner's name becomes part of its figures' names
+CORNER_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
 SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$", re.M)
 # OpenSTA prints a huge number when no path reaches a check; no real slack is near it
 UNTIMED_NS = 1e6
@@ -39,6 +42,8 @@ def corner_report(text, where="report"):
     names = CORNER.findall(text)
     if len(names) != 1:
         raise FigureError(f"{where}: {len(names)} 'corner' lines, not one")
+    if not CORNER_NAME.match(names[0]):
+        raise FigureError(f"{where}: corner name {names[0]!r} is not a figure's name")
     found = {}
     for side, value in SLACK.findall(text):
         if side in found:
@@ -53,20 +58,29 @@ def corner_report(text, where="report"):
     return names[0], found
 
 
-def worst_slack(texts, side):
-    """The least 'worst slack SIDE' over [(where, text)], one report per corner, each
-    giving it."""
+def corner_slacks(texts):
+    """[(where, corner, slacks)] of [(where, text)], one report per corner, in order."""
     if not texts:
         raise FigureError("no corner report")
-    seen = {}
+    found, seen = [], set()
     for where, text in texts:
         corner, slacks = corner_report(text, where)
         if corner in seen:
             raise FigureError(f"{where}: corner {corner} again")
+        seen.add(corner)
+        found.append((where, corner, slacks))
+    return found
+
+
+def worst_slack(texts, side):
+    """The least 'worst slack SIDE' over [(where, text)], one report per corner, each
+    giving it."""
+    worst = None
+    for where, corner, slacks in corner_slacks(texts):
         if side not in slacks:
             raise FigureError(f"{where}: no 'worst slack {side}' line")
-        seen[corner] = slacks[side]
-    return min(seen.values())
+        worst = slacks[side] if worst is None else min(worst, slacks[side])
+    return worst
 
 
 def violations(text, where="route metrics"):
@@ -91,7 +105,16 @@ def figures(route, corners):
             texts.append((path, read(path)))
         except FigureError as e:
             errors.append(str(e))
-    for name, side in (("setup_slack_ns", "max"), ("hold_slack_ns", "min")):
+    sides = (("setup_slack_ns", "max"), ("hold_slack_ns", "min"))
+    try:
+        each = corner_slacks(texts) if len(texts) == len(corners) else []
+    except FigureError:
+        each = []  # the worst figures below name the fault
+    for where, corner, slacks in each:
+        for name, side in sides:
+            if side in slacks:
+                lines.append(f"{corner}_{name} = {slacks[side]:.4f}")
+    for name, side in sides:
         try:
             if len(texts) < len(corners):
                 raise FigureError("a corner report is missing")

@@ -1,6 +1,6 @@
 #!/bin/sh
-# The sequencer through the kit's stock OpenROAD flow (ORFS, sky130hd, corners slow
-# and fast, 5% derate), RTL to routed layout, from the project's root:
+# The sequencer through the kit's stock OpenROAD flow (ORFS, sky130hd, corners ss hot,
+# ss cold and ff, 5% derate), RTL to routed layout, from the project's root:
 #
 #   sh flow/run.sh                 run folder $SIGNOFF_DIR, or the project's build/flow
 #   NUM_CORES=2 sh flow/run.sh     the flow's threads (default: nproc)
@@ -8,8 +8,9 @@
 # Each run starts afresh. The flow's work folders (results, logs, reports, objects)
 # and each corner's timing (sta/) go under the run folder, never under $FLOW_HOME.
 # The last lines are the figures, read from the flow's own reports:
-#   setup_slack_ns, hold_slack_ns   worst over the slow and fast corners, each timed
-#                                   in a session of its own on the final database
+#   CORNER_setup_slack_ns,          each corner's own, timed in a session of its own
+#   CORNER_hold_slack_ns            on the final database
+#   setup_slack_ns, hold_slack_ns   worst over the corners slow_hot, slow_cold, fast
 #   violations                      routing violations left by the detailed router
 # A flow failure, or a report that is absent or unread, exits non-zero, and a figure
 # that could not be read is not printed.
@@ -43,7 +44,8 @@ fi
 
 # each corner of config.mk's CORNERS alone, through the flow's `make run`, which
 # gives flow/corners.tcl the flow's variables
-for corner in slow fast; do
+corners="slow_hot slow_cold fast"
+for corner in $corners; do
   if ! BIELT_CORNER=$corner BIELT_STA_REPORT="$out/sta/$corner.rpt" \
     orfs run RUN_SCRIPT="$root/flow/corners.tcl" RUN_LOG_NAME_STEM="bielt_sta_$corner" \
     > "$out/sta/$corner.log" 2>&1; then
@@ -56,4 +58,6 @@ end=$(date +%s)
 
 logs=$out/logs/sky130hd/sequencer/$variant
 echo "flow: $((end - start)) s on $cores cores; netlist $out/results/sky130hd/sequencer/$variant/1_2_yosys.v"
-exec python3 "$root/flow/figures.py" --route "$logs/5_2_route.json" "$out/sta/slow.rpt" "$out/sta/fast.rpt"
+set --
+for corner in $corners; do set -- "$@" "$out/sta/$corner.rpt"; done
+exec python3 "$root/flow/figures.py" --route "$logs/5_2_route.json" "$@"

@@ -1,10 +1,11 @@
 #!/bin/sh
 # The sequencer's self-checking bench and reset test in Icarus, on the RTL and on the
 # netlist that Yosys synthesises from it onto the kit's sky130_fd_sc_hd cells (typical
-# Liberty; the cells' functional Verilog models, zero delay). Prints each run's figures
-# (checks, failures, unknown_outputs) under rtl_ and gate_, then their sums as checks,
-# failures and unknown_outputs. Exits non-zero when Yosys or Icarus fails, or when a
-# run ends without printing both figures.
+# Liberty; the cells' functional Verilog models, zero delay), each powered up twice:
+# with RST_N low, and with RST_N high (+rst_n_high) so that TEST_EN low alone resets.
+# Prints each run's figures (checks, failures, unknown_outputs) under rtl_, rtl_rsth_,
+# gate_ and gate_rsth_, then their sums as checks, failures and unknown_outputs. Exits
+# non-zero when Yosys or Icarus fails, or when a run ends without printing its figures.
 set -eu
 out="${SIGNOFF_DIR:-build/rtl}"
 mkdir -p "$out"
@@ -15,6 +16,7 @@ lib="$hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 # the RTL
 iverilog -g2012 -Wall -o "$out/sequencer_tb.vvp" rtl/sequencer.sv rtl/sequencer_tb.sv
 vvp -n "$out/sequencer_tb.vvp" > "$out/rtl.log"
+vvp -n "$out/sequencer_tb.vvp" +rst_n_high > "$out/rtl_rsth.log"
 
 # the synthesised netlist
 yosys -q -l "$out/synth.log" -p "read_slang rtl/sequencer.sv; synth -flatten -top sequencer; \
@@ -28,9 +30,10 @@ fi
 iverilog -g2012 -DGATE_LEVEL -DFUNCTIONAL -DUNIT_DELAY= -o "$out/sequencer_gl_tb.vvp" \
   "$hd/verilog/primitives.v" "$hd/verilog/sky130_fd_sc_hd.v" "$out/sequencer_gl.v" rtl/sequencer_tb.sv
 vvp -n "$out/sequencer_gl_tb.vvp" > "$out/gate.log"
+vvp -n "$out/sequencer_gl_tb.vvp" +rst_n_high > "$out/gate_rsth.log"
 
 total_checks=0 total_failures=0 total_unknown=0
-for run in rtl gate; do
+for run in rtl rtl_rsth gate gate_rsth; do
   log="$out/$run.log"
   grep -v '^\(checks\|failures\|unknown_outputs\) = ' "$log" | sed "s/^/$run: /"
   for figure in checks failures unknown_outputs; do

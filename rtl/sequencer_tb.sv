@@ -10,9 +10,11 @@
 // CLK's rising edge, as the comparator's does. Each case checks SIG, PASS and DONE
 // against the pass rule, and the input orders of the design review (TEST_EN and RST_N
 // near a CLK edge, power-up with RST_N high, TEST_EN low in mid-run, the clock stopped
-// as TEST_EN falls). It prints `failures = N` and `unknown_outputs = N`: the number of
-// checks missed, and of output samples that were X or Z after the reset was first
-// asserted.
+// as TEST_EN falls). It powers up with RST_N low, or with +rst_n_high with RST_N high
+// from the start, so that TEST_EN low alone must reset it; either way every register
+// starts unknown. It prints `checks = N`, `failures = N` and `unknown_outputs = N`: the
+// checks made, those missed, and the output samples that were X or Z after the reset
+// was first asserted.
 `timescale 1ns / 10ps
 
 // Run on the RTL, or with GATE_LEVEL defined on the synthesised netlist (rtl/run_bench.sh),
@@ -89,13 +91,33 @@ module sequencer_tb #(
     repeat (3) @(posedge clk);
   endtask
 
+  bit rst_n_high;
   initial begin
-    // Power-up: RST_N and TEST_EN are unknown for the first 10 ps, then low; every
-    // output must be known from 0.1 ns on, before any CLK edge.
-    #0.01 rst_n = 1'b0;
+    // Power-up: every register unknown, RST_N and TEST_EN unknown for the first 10 ps,
+    // then TEST_EN low and RST_N low (released before TEST_EN rises) or, with
+    // +rst_n_high, high from then on. Either low asserts the reset: every output must
+    // be known from 0.1 ns on, before any CLK edge, and cleared.
+    rst_n_high = $test$plusargs("rst_n_high");
+    $display("power-up with RST_N %0s", rst_n_high ? "high" : "low");
+    #0.01 rst_n = rst_n_high;
     test_en = 1'b0;
     #0.09 watch = 1'b1;
-    #95 rst_n = 1'b1;
+    check("power-up: cleared before the first CLK edge",
+          {a0, a1, tone, ten, pass, done, sig} === 11'b0);
+    // CLK runs with TEST_EN low: the synchroniser holds the reset, `ten` stays low
+    repeat (4) @(posedge clk);
+    #1 check("power-up: held idle while TEST_EN is low",
+             {a0, a1, tone, ten, pass, done, sig} === 11'b0);
+    #55 rst_n = 1'b1;
+    // the first run from power-up: the synchroniser's release turns `ten` on
+    @(negedge clk);
+    test_en = 1'b1;
+    repeat (3) @(posedge clk);
+    #1 check("power-up: ten on after the synchroniser", ten === 1'b1 && done === 1'b0);
+    @(negedge clk);
+    test_en = 1'b0;
+    #1 check("power-up: cleared at TEST_EN fall", ten === 1'b0 && done === 1'b0);
+    repeat (3) @(posedge clk);
     // tone at the screen level: 0 and -3 dB above the threshold, -9 dB below
     run_test("screen level", 5'b01110, 1'b1);
     tone_db = 6.0;
@@ -180,7 +202,6 @@ module sequencer_tb #(
     #1 check("stopped mid-run: test hardware off", ten === 1'b0 && tone === 1'b0);
     clk_on = 1'b1;
 
-    // Power-up with RST_N high and TEST_EN low: held in reset, no output unknown.
     repeat (5) @(posedge clk);
     $display("checks = %0d", checks);
     $display("failures = %0d", failures);
