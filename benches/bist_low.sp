@@ -1,13 +1,4 @@
 * bist_low: the whole IP runs its self-test with a -35 dBm tone, RF pins open (signature_fail_low: the tone 10 dB lower)
-* The IP starts biased, from its operating point with the test off and RST_N low, with the
-* rectifier's AC-coupled gates (signal path and replica, floating while ten is low) at
-* VSS: of the two rails the worse start (at ss_hot from VSS the old sequence read SIG
-* 11110, from VDD it passed; docs/failures.md 21). RST_N is released at 40 ns and
-* TEST_EN rises at 60 ns; the sequencer (RTL by d_cosim) powers the rectifier and
-* comparator, lets them settle for 32 cycles with the tone off, then steps the
-* attenuator through tone-off, 0, -3, -6 and -9 dB and reads the comparator; DONE comes
-* about 1.9 us after TEST_EN. Nothing is connected to RFP/RFN (the tester's self-test
-* condition). Records the result pins from 1.9 us to the end (meas.signature).
 .param ib0=100u
 .include src/bielt.sp
 .include benches/common/pins.sp
@@ -23,12 +14,13 @@ Rtn tns tstn 50
 Vte tes 0 PWL(0 0 60n 0 60.1n {vdd})
 Rte tes test_en 50
 
-* the rectifier's floating gates at VSS at the start
+* the rectifier's floating gates at VSS at the start, the worse rail at ss_hot
 .ic v(xip.xan.xre.gas)=0 v(xip.xan.xre.gbs)=0 v(xip.xan.xre.gar)=0 v(xip.xan.xre.gbr)=0
 
 .control
 set wr_singlescale
 set wr_vecnames
+* DONE comes ~1.9 us after TEST_EN; meas.signature reads the pins from 1.9 us
 tran 10p 2.05u 1.9u 10p
 let vdd = v(vdd)
 wrdata signature.txt vdd v(done) v(pass) v(sig4) v(sig3) v(sig2) v(sig1) v(sig0)

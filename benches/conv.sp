@@ -1,24 +1,11 @@
 * conv: the whole IP down-converting, test mode off (function_typical, conversion_gain, supply_current)
-* RF 2.405 GHz at -30 dBm available from a 100 ohm differential source, LO 2.4 GHz, IF
-* 5 MHz at the loaded outputs. The test tone source sits at 0 V on TSTP/TSTN, TEST_EN is
-* low and the sequencer idles with CLK running. The transient starts from the operating
-* point (IBIAS at its 100 uA from t = 0), so the bench's RF coupling capacitors hold VRF
-* from the start; the IP's own start-up from 0 V is a record (make records:
-* bist from power-up). Records port
-* (RFP-RFN), vif (IFP-IFN) and idd from 0.05 us; meas.conv takes gain and mean current
-* over 0.05-0.25 us (one IF period, 481 RF periods).
-* Prints each stacked device's VDS - VDSAT (mt_*, D8): its least value over the window,
-* from the device's own VDS and VDSAT at each time point, LO and RF running. The drawn
-* core's devices are extracted finger by finger under other names, so its Gm and quad
-* margins come from sense devices: one finger of each, driven through ideal sources by
-* the core's own terminal voltages (bench instruments: they take no current from the IP).
 .param ib0=100u
 .include src/bielt.sp
 .include benches/common/pins.sp
 .include benches/common/outputs.sp
 Xip rfp rfn lop lon ifp ifn ibias tstp tstn test_en clk rst_n pass done sig0 sig1 sig2 sig3 sig4 vdd 0 bielt
 
-* RF: -30 dBm available = 28.3 mV peak differential open-circuit, 50 ohm a side, AC-coupled
+* RF: 2.405 GHz, -30 dBm available = 28.3 mV peak differential open-circuit, 50 ohm a side, AC-coupled
 Vrfp rfps 0 SIN(0 14.142m 2.405G)
 Vrfn rfns 0 SIN(0 -14.142m 2.405G)
 Rrfp rfps rfpr 50
@@ -28,12 +15,13 @@ Crfn rfnr rfn 100p
 * test tone input: its 100 ohm source, at 0 V in normal mode
 Rtstp tstp 0 50
 Rtstn tstn 0 50
-* TEST_EN low
+* TEST_EN low: the sequencer idles, CLK running
 Vte tes 0 0
 Rte tes test_en 50
 
-* sense devices: a Gm finger (drain csp, gate rfp, source sp) and a quad finger of M3
-* (drain ifp, gate lop's line glp, source csp), on the core's node voltages
+* SENSE DEVICES
+* Read the drawn core's margins on copies of one Gm finger and one quad finger, driven by
+* the core's node voltages: its extraction renames every finger. They take no current.
 Egd gd 0 xip.xan.xgc.csp 0 1
 Egg gg 0 rfp 0 1
 Egs gs 0 xip.xan.sp 0 1
@@ -46,7 +34,7 @@ XMsq qd qg qs 0 sky130_fd_pr__nfet_01v8_lvt W=5 L=0.15 nf=1 ad=1.45 as=1.45 pd=1
 .control
 set wr_singlescale
 set wr_vecnames
-* save only what the record and the margins need (the sequencer's image runs once: one analysis)
+* save only what the record and the margins need: the sequencer's image runs one analysis
 save v(rfp) v(rfn) v(ifp) v(ifn) i(vdd) v(xip.xan.vrf) v(xip.xan.vlo) v(xip.xan.ifcp)
 save @m.xip.xan.xtm.xmtbp.msky130_fd_pr__nfet_01v8[vds] @m.xip.xan.xtm.xmtbp.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xip.xan.xtm.xmtcp.msky130_fd_pr__nfet_01v8[vds] @m.xip.xan.xtm.xmtcp.msky130_fd_pr__nfet_01v8[vdsat]
@@ -55,6 +43,8 @@ save @m.xmsq.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xmsq.msky130_fd_pr__nfet_01v8_
 save @m.xip.xan.xgc.xmbp.msky130_fd_pr__pfet_01v8[vds] @m.xip.xan.xgc.xmbp.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xip.xan.xib.xmfp.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xip.xan.xib.xmfp.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xip.xan.xib.xmsp.msky130_fd_pr__nfet_01v8[vds] @m.xip.xan.xib.xmsp.msky130_fd_pr__nfet_01v8[vdsat]
+* start from the operating point, so the 100 pF RF couplers hold VRF from t = 0;
+* meas.conv takes gain and mean current over 0.05-0.25 us, one IF period
 tran 10p 0.25u 0.05u 10p
 let port = v(rfp) - v(rfn)
 let vif = v(ifp) - v(ifn)
@@ -64,8 +54,7 @@ meas tran vrf_v avg v(xip.xan.vrf) from=0.05u to=0.25u
 meas tran vlo_v avg v(xip.xan.vlo) from=0.05u to=0.25u
 meas tran if_dc_v avg v(ifp) from=0.05u to=0.25u
 meas tran ifc_dc_v avg v(xip.xan.ifcp) from=0.05u to=0.25u
-* VDS - VDSAT of each stacked device, its least value over the window with the LO and RF
-* running (PMOS by magnitude), in volts
+* VDS - VDSAT of each stacked device, its least over the window (PMOS by magnitude), V
 let mt_tail_bot = vecmin(@m.xip.xan.xtm.xmtbp.msky130_fd_pr__nfet_01v8[vds] - @m.xip.xan.xtm.xmtbp.msky130_fd_pr__nfet_01v8[vdsat])
 let mt_tail_cas = vecmin(@m.xip.xan.xtm.xmtcp.msky130_fd_pr__nfet_01v8[vds] - @m.xip.xan.xtm.xmtcp.msky130_fd_pr__nfet_01v8[vdsat])
 let mt_gm = vecmin(@m.xmsg.msky130_fd_pr__nfet_01v8[vds] - @m.xmsg.msky130_fd_pr__nfet_01v8[vdsat])

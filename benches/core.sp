@@ -1,17 +1,9 @@
 * core: the mixer path alone with the Gilbert core as judged (core_conversion_gain)
-* tail_mirror, gilbert_cell and if_buffer as in the IP (bielt_analog), with the IP's
-* wire-load estimates between them and the loads that the IP puts on their pins: the
-* test hardware off (the attenuator's 59 fF on each RF pin, attenuator block bench, and
-* the rectifier's 0.47 pF on each IF pin with ten low, rectifier_law block bench, both
-* at tt), and the IF pins' 2 pF each and 10 kohm between. Driven as conv is: RF
-* 2.405 GHz at -30 dBm available from 100 ohm differential, AC-coupled; LO 2.4 GHz,
-* 0.6 V peak-to-peak differential from 50 ohm a side with 50 ps edges; IBIAS 100 uA
-* through 50 ohm. The transient starts from the operating point; meas.conv takes gain
-* and mean supply current over 0.05-0.25 us (one IF period, 481 RF periods).
 .include src/tail_mirror.sp
 .include src/gilbert_cell.sp
 .include src/if_buffer.sp
 
+* supply, IBIAS and LO as the whole IP's benches drive them
 Vdd vdd 0 {vdd}
 Ibias 0 ibs DC 100u
 Ribs ibs ibias 50
@@ -28,6 +20,7 @@ Rrfn rfns rfnr 50
 Crfp rfpr rfp 100p
 Crfn rfnr rfn 100p
 
+* the mixer path, as in bielt_analog
 Xtm ibias sp sn vrf vlo vbp vbn vdd 0 tail_mirror
 Xgc rfp rfn lop lon ifcp ifcn sp sn vrf vlo vbp vdd 0 gilbert_cell
 Xib ifcp ifcn ifp ifn vbn vdd 0 if_buffer
@@ -38,7 +31,7 @@ Cw_rfn rfn 0 15f
 Cw_ifp ifp 0 20f
 Cw_ifn ifn 0 20f
 Cw_vbn vbn 0 30f
-* the test hardware, off: attenuator on each RF pin, rectifier on each IF pin
+* the test hardware, off, at tt: the attenuator on each RF pin, the rectifier on each IF pin
 Clat_p rfp 0 59f
 Clat_n rfn 0 59f
 Clre_p ifp 0 0.47p
@@ -52,6 +45,7 @@ Rifl ifp ifn 10k
 set wr_singlescale
 set wr_vecnames
 save v(rfp) v(rfn) v(ifp) v(ifn) i(vdd)
+* from the operating point; meas.conv takes gain and mean current over 0.05-0.25 us
 tran 10p 0.25u 0.05u 10p
 let port = v(rfp) - v(rfn)
 let vif = v(ifp) - v(ifn)

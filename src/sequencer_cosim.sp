@@ -1,9 +1,7 @@
-* sequencer_cosim: rtl/sequencer.sv under Icarus in an XSPICE d_cosim (image: make rtl,
-* build/rtl/sequencer.vvp); every signal enters and leaves through a kit buffer.
+* sequencer_cosim
 .subckt sequencer_cosim clk rst_n test_en verdict a0 a1 tone ten pass done sig0 sig1 sig2 sig3 sig4 vdd vss
 
-* INPUTS: kit buffers, a real gate load on the pins and the comparator output; the
-* bridge switches at half the supply
+* INPUTS (kit buffers: a real gate load on the pins and the verdict)
 Xbi0 clk vss vss vdd vdd clk_b sky130_fd_sc_hd__buf_2 ; CLK: drives only the bridge
 Xbi1 rst_n vss vss vdd vdd rst_n_b sky130_fd_sc_hd__buf_1 ; RST_N
 Xbi2 test_en vss vss vdd vdd test_en_b sky130_fd_sc_hd__buf_1 ; TEST_EN
@@ -12,7 +10,7 @@ Xbi3 verdict vss vss vdd vdd verdict_b sky130_fd_sc_hd__buf_1 ; the verdict's wa
 Ain [clk_b rst_n_b test_en_b verdict_b] [d_clk d_rst_n d_test_en d_verdict] seq_adc
 .model seq_adc adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=1e-12 fall_delay=1e-12)
 
-* THE RTL: inputs clk rst_n test_en verdict; outputs a0 a1 tone ten pass done sig[4:0]
+* RTL (rtl/sequencer.sv under Icarus; image build/rtl/sequencer.vvp from make rtl)
 Aseq [d_clk d_rst_n d_test_en d_verdict] [d_a0 d_a1 d_tone d_ten d_pass d_done d_s4 d_s3 d_s2 d_s1 d_s0] seq_rtl
 .model seq_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 
@@ -20,8 +18,7 @@ Aout [d_a0 d_a1 d_tone d_ten d_pass d_done d_s4 d_s3 d_s2 d_s1 d_s0]
 + [b_a0 b_a1 b_tone b_ten b_pass b_done b_s4 b_s3 b_s2 b_s1 b_s0] seq_dac
 .model seq_dac dac_bridge(out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100e-12 t_fall=100e-12)
 
-* OUTPUTS: DAC bridges with 100 ps edges into kit buffers, so that every analog block and
-* pin is driven by transistors
+* OUTPUTS (100 ps bridges into kit buffers: transistors drive every block and pin)
 Xbo0 b_a0 vss vss vdd vdd a0 sky130_fd_sc_hd__buf_2 ; attenuator switch gates
 Xbo1 b_a1 vss vss vdd vdd a1 sky130_fd_sc_hd__buf_2 ; attenuator switch gates
 Xbo2 b_tone vss vss vdd vdd tone sky130_fd_sc_hd__buf_2 ; isolation switch gates

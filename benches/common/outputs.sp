@@ -1,4 +1,4 @@
-* Loads of the IP's digital outputs: 10 fF each (decks of the whole IP, bielt)
+* the IP's digital outputs: 10 fF each
 Clpass pass 0 10f
 Cldone done 0 10f
 Cls0 sig0 0 10f

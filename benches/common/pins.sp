@@ -1,13 +1,6 @@
-* Pin drive of the whole IP, as the plan's pin table: supply, IBIAS, LO, CLK, RST_N,
-* and the loads of IFP/IFN (the digital outputs' loads are in outputs.sp, for the
-* decks of the whole IP). TEST_EN, the RF source and the
-* test tone are each deck's own. Sources are the bench's; every one drives a pin
-* through a real impedance with real edges.
+* the IP's pin drive: supply, IBIAS, LO, CLK, RST_N and the IF loads; each through a real impedance with real edges
 Vdd vdd 0 {vdd}
-* IBIAS: 100 uA into the pin through 50 ohm, rising in 1 ns. Each deck sets ib0, the
-* current at t = 0: 100u for a deck that starts its transient from the operating point
-* (every bench of the rows: the ramp is then flat), 0 for a run that starts the IP up
-* from 0 V (uic; the start-up record of make records)
+* IBIAS: 100 uA through 50 ohm; ib0 at t = 0 is 100u from the operating point, 0 from power-up
 Ibias 0 ibs DC 100u PWL(0 {ib0} 1n 100u)
 Ribs ibs ibias 50
 * LO: 2.4 GHz trapezoid, 0.6 V peak-to-peak differential open-circuit, 50 ps edges,

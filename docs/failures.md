@@ -312,13 +312,15 @@ entries 1-21 are from the schematic (nothing was drawn yet); later ones say whic
     check that the AC point sits at the RF compared numbers that `echo` prints with five
     digits. Fix: a relative tolerance of 1e-4 (the next AC point is 2e-3 away); the fault
     then moves gain_error_db to 2.99-4.44 dB at the four corners.
-46. **The model's IIP3 is 8 dB above the IP's** (open). The model sets its IIP3 from the
+46. **The model's IIP3 was 8 dB above the IP's.** The model sets its IIP3 from the
     transconductor's fitted a1 and a3 (+5.0 to +7.6 dBm over the corners), as its
     equations say; the iip3 row reads -1.1 to -1.9 dBm on the transistors, and a two-tone
     run of the Gm pair alone at the RF reads +6.3 dBm at tt (model bench's circuit, drains
     held). So the IP's third-order distortion is made past the Gm pair, in the quad and the
-    loads, which the model does not carry. The datasheet's two-tone plot says so; a model
-    of the quad's compression is not built.
+    loads, which the model did not carry. Fix: the model carries an odd term at the IF
+    (c3 of v_x), fitted by the model bench from a two-tone run of the quad, loads and
+    followers driven by currents at the corner; the row model_iip3_error holds the
+    model's two-tone IIP3 to the transistors' mixer path (model/README.md; and 54).
 47. **The campaign counted every caught fault as "no result".** `signoff sim` exits 1 when
     a row misses, and a caught fault misses signature_pass on purpose. Fix: the campaign's
     benches run under names of their own (fault_dc, fault_bist, fault_conv) that no row
@@ -372,7 +374,8 @@ entries 1-21 are from the schematic (nothing was drawn yet); later ones say whic
     mixer does not convert it. Fix: every block after the IF nodes (the IF buffer, the
     rectifier, the comparator) is read in the IF band (meas.noise, AFTER_IF; known answer
     in tests/test_noise.py). The same CI records then give 16.03 dB.
-52. **The noise figure over the stretch row** (open; 16.03 dB after 51, against 14).
+52. **The noise figure over the stretch row** (16.03 dB after 51, against 14; met by the
+    design of 53, with the constraints that it states in place of the plan's budgets).
     A split tail's noise current at sp divides between the two Gm devices: the share
     Z/(Z + 2/gm) that crosses Rdeg (Z between sp and sn) reaches the IF as differential RF
     current, about half of it with Rdeg = 100 ohm and 1/gm ~ 48 ohm. On the CI records of
@@ -413,3 +416,48 @@ entries 1-21 are from the schematic (nothing was drawn yet); later ones say whic
     corners, the 50 mV of VDS - VDSAT at 1.62 V) none of the three reaches 14 dB: the row
     stays unmet at 16.03 dB. It is reachable by spending the current budget (attempt 3,
     x2), which is not done here.
+53. **The noise figure within the stretch row, and what it cost.** The channel was allowed
+    5 mA of supply at tt, 11 dB of gain at every corner and 9 dB at every crossing, IIP3
+    of -4 dBm at every corner and 50 mV of VDS - VDSAT at the corners (no bound over
+    typical gain, the self-test rows holding). Each trial below was run through signoff sim
+    on 2026-12-25 (noise at tt; conv at tt and at ff_cold with its crossing rows; iip3 at
+    ss_cold), the drawn core extracted:
+
+    - **All currents x1.3** (IBIAS 130 uA: the tails, the bleed and the quad together):
+      16.19 dB. The loads, the bleed and the quad grow with the Gm pair; no gain.
+    - **The tails' bottom devices at L = 0.5** (the reference and replicas with them, so
+      vdsat rises at the same current): 15.91 dB, 0.12 dB for 33 mV of tail margin at tt.
+      The tail's noise at the RF is set by its cascode pair, not by the bottom device's gm
+      alone.
+    - **A MIM across Rdeg with RL as it was:** 0.5 pF 14.54 dB, 0.7 pF 13.95 dB with
+      14.53 dB of gain at tt. With RL shortened to W=2 L=4.3 (0.7 pF) 14.01 dB, 13.20 dB
+      of gain, 9.38 dB at the fast, hot, low-supply crossing and IIP3 -3.94 dBm at ss_cold;
+      0.75 pF with L=4.2: 13.87 dB but -4.09 dBm at ss_cold. The noise and the IIP3 pull
+      against each other through the gain at ss_cold (15.5 dB), where the quad and the
+      loads compress.
+    - **2 pF LO couplers** in place of 1 pF (the LO at the quad gates about 5% higher):
+      IIP3 at ss_cold -3.85 dBm from -3.94, gain +0.04 to +0.14 dB; the frozen-quad
+      noise estimate does not see it.
+    - **The bleed at 15 x its replica** (0.78 mA a side from 0.88): the quad and RL carry
+      0.52 mA instead of 0.41, so the IF swings further before the quad's current runs
+      out; RL W=2 L=3.6 keeps the drop at 0.42 V, and the 0.9 pF MIM gives the gain back.
+      13.44 dB, 13.08 dB of gain at tt, IIP3 -2.91 dBm at tt and -3.73 dBm at ss_cold.
+
+    Kept: the 0.9 pF MIM across Rdeg, the bleed at 15 x, RL W=2 L=3.6, 2 pF LO couplers, and
+    the IF filter scaled with RL (0.77 pF across, 0.37 pF to VSS: its pole stays near
+    115 MHz; the figures above moved by under 0.02 dB). Over the corners (signoff sim):
+    gain 12.82 (ss_hot) to 15.38 dB (ss_cold), IIP3 -2.91 to -3.73 dBm, 3.97 mA at tt;
+    over the seven crossings (conv) 9.34 to 15.60 dB, the tail cascode 0.050 V at its
+    worst (ss devices, low resistors, 1.62 V, 125 C). bist passed at ss_hot and ss_cold
+    (SIG 01111) and bist_low was flagged at ss_cold (00000). The gain now spreads 2.3 dB
+    above typical at ss_cold, as the plan's budget of 1.5 dB did not allow: the self-test
+    rows hold it (see the datasheet's margins). CI's figures are in the README.
+54. **The model read 1.04 dB too linear once the bypass MIM came in.** model_iip3_error at
+    tt: the model -1.86 dBm against the transistors' -2.89 (model bench, signoff sim).
+    Cause: the Gm pair's polynomial came from a DC sweep, where Rdeg degenerates it in
+    full, and was scaled to the RF slope by one factor for a1, a2 and a3 alike; with the
+    MIM the RF slope is 1.50 times the DC one. A degenerated pair has a1 = g1/(1 + T),
+    a2 = g2/(1 + T)^3 and a3 = g3/(1 + T)^4, so a3 grows as the fourth power of that
+    factor. Fix: model.fit.at_rf (known answers in tests/test_model.py); the error is then
+    0.22 dB at tt, 0.15 at ss_cold and 0.01 at ss_hot (model bench, signoff sim).
+
