@@ -97,12 +97,15 @@ XBLOCKS := conv_cell if_buffer attenuator rectifier_law comparator sequencer_cos
 CROSSINGS := slow_cold_lo:ss_cold:1.62:-40 slow_cold_hi:ss_cold:1.98:-40 \
   fast_hot_lo:ff_cold:1.62:125 ffrh_hot_lo:ff_rhigh:1.62:125 ffrh_cold_hi:ff_rhigh:1.98:-40 \
   ssrl_hot_lo:ss_rlow:1.62:125 ssrl_cold_hi:ss_rlow:1.98:-40
+# Every point runs even when one bench fails there (a voided measure, a crash); the target
+# then lists the failed runs and exits 1.
 crossings: setup rtl layout
-	@for x in $(CROSSINGS); do IFS=: read n c v t <<< "$$x"; echo "== crossing $$n: $$c at $$v V, $$t C"; \
+	@failed=""; for x in $(CROSSINGS); do IFS=: read n c v t <<< "$$x"; echo "== crossing $$n: $$c at $$v V, $$t C"; \
 	  signoff sim benches/crossings.toml $(XBLOCKS) --schematic --corner $$c --at vdd=$$v --at temp=$$t -j $(J) \
-	    --out build/crossings/$$n || exit 1; \
+	    --out build/crossings/$$n || failed="$$failed $$n(blocks)"; \
 	  signoff sim benches/crossings.toml conv --corner $$c --at vdd=$$v --at temp=$$t \
-	    --out build/crossings/$$n-conv || exit 1; done
+	    --out build/crossings/$$n-conv || failed="$$failed $$n(conv)"; done; \
+	if [ -n "$$failed" ]; then echo "crossings: runs that failed:$$failed"; exit 1; fi
 
 # Each record is a bench of CI changed by one stated substitution (sed), written to
 # build/records/ with a first line that says so, listed in a configuration there that

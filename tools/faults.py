@@ -7,10 +7,19 @@ for every device of the core (both units a and b, and the two degeneration resis
 - bridge: 1 kohm across each pair of its terminals;
 - open:   each terminal but the body cut from its net and tied back through 1 Gohm in
           series. The 1 Gohm keeps the matrix solvable and carries no DC into a gate, so an
-          open gate keeps its net's DC and loses only the signal (1 Gohm with a gate's 0.03
-          to 0.15 pF is 30 to 150 us, against a 2 us run that starts from the operating
-          point): the optimistic end of a floating gate; a gate pulled to a rail is not
-          modelled.
+          open gate keeps its net's DC and loses only the signal: a floating gate's gentlest
+          case;
+- open_pull_vss, open_pull_vdd: each MOS gate cut as in open (the 1 Gohm kept) and its cut
+          end pulled to a rail through 100 kohm (PULL_OHM): a floating gate that has drifted
+          to VSS or to VDD. 100 kohm against the 1 Gohm holds the gate's DC within 0.2 mV of
+          the rail, and at 2.4 GHz it is far above the gate's own 0.03-0.15 pF (0.4-2 kohm),
+          so it adds no drive. The VSS pull goes to the core's port vss. The core has no
+          supply port, and gilbert_cell instantiates it with fixed ports, so the VDD pull
+          goes to the node vdd made global (a .global vdd card in the faulted copy): every
+          deck that the campaign runs (fault_dc, bist, conv) names its supply vdd
+          (Vdd vdd 0 {vdd}) and every cell of src/ takes it on a port named vdd from there,
+          so the global node is the supply and changes no other connection. The dc run
+          checks it: the pulled gate must sit within PULL_CHECK_V of its rail.
 
 The body (the 4th terminal of a MOS, the 3rd of res_high_po) is the p-substrate, tied to
 VSS by taps all over the core: a short or bridge to it (a junction or an oxide pinhole to
@@ -27,26 +36,38 @@ on, and the units a and b are identical devices on identical nodes.
 
 For each class, in build/faults/CLASS/: copies of the library cells (only gilbert_core
 changed), a signoff configuration that points [library] schematic at them and includes
-the locked limits, and three runs through `signoff sim --schematic` at tt, one ngspice
-thread each (the benches under names of their own, BENCHES, so that no row judges them):
+the locked limits, and runs through `signoff sim --schematic`, one ngspice thread each
+(the benches under names of their own, BENCHES, so that no row judges them):
 
-- dc:   the analog IP (bielt_analog) at its operating point, test mode off (a0 a1 tone ten
-        clkc at VSS, IBIAS 100 uA, LO pins at 0 V through 50 ohm, the IF pins' loads);
-        flagged when any node of the IP moves by more than DC_WINDOW_V from the fault-free
-        run or the supply current by more than IDD_WINDOW of it. A second, tester-like
-        column uses the IP's pins and the supply current only.
-- bist: the whole IP's self-test (benches/bist.sp with a 20 ps largest step, BIST_TRAN;
-        meas.signature); caught when PASS is
-        low at the end (pass = 0), whether or not DONE rose.
+- dc:   at tt, the analog IP (bielt_analog) at its operating point, test mode off (a0 a1
+        tone ten clkc at VSS, IBIAS 100 uA, LO and test pins at 0 V through 50 ohm, the IF
+        pins' loads). The tester's DC test: flagged when a pin of the IP (PINS) or the
+        supply current falls outside its window (WINDOWS). The internal-node diagnostic,
+        not a test a tester can run: any node of the IP more than DC_WINDOW_V from the
+        fault-free run at tt, or the supply current more than IDD_WINDOW of it.
+- bist: at tt, the whole IP's self-test (benches/bist.sp with a 20 ps largest step,
+        BIST_TRAN; meas.signature); caught when PASS is low at the end (pass = 0), whether
+        or not DONE rose.
 - conv: for each class that the signature misses (and for the fault-free and named
-        classes): conversion gain (meas.conv) and the IF level, the 5 MHz tone at the IF
-        pins in mV peak differential, from the -30 dBm RF of benches/conv.sp.
+        classes), at tt: conversion gain (meas.conv) and the IF level, the 5 MHz tone at
+        the IF pins in mV peak differential, from the -30 dBm RF of benches/conv.sp; then,
+        for the misses and the fault-free class, conv at ss_hot (ESCAPE_CORNER). A miss
+        whose gain there is under the conversion_gain row's minimum is an escape.
 
-Every run's cells.spice is read back and its gilbert_core must be the class's faulted
-netlist. A run that crashes or leaves a figure unread makes its class "no result", never
-caught or missed; the command then exits non-zero after writing the summary. A class
-whose result.json matches its netlist and the rest of the circuit and benches (CONTEXT)
-is not run again (the campaign can be resumed).
+WINDOWS: the fault-free class's dc bench at the four corners (tt, ss_hot, ss_cold, ff_cold)
+and at tt with 20 mismatch samples (signoff sim --samples 20, its fixed seeds 1 to 20),
+in build/faults/windows/. Each pin's and the supply current's window is the good parts'
+least .. greatest over those 24 runs, widened by a tester's resolution only (GUARD_V,
+GUARD_MA), with no statistical guard band (see GUARD_V).
+
+Every run's cells.spice is read back and its gilbert_core (and its .global cards) must be
+the class's faulted netlist. A run that crashes, leaves a figure unread or a result
+incomplete makes its class "no result", never caught or missed; the command then exits
+non-zero after writing the summary. A class whose result.json matches its netlist and the
+rest of the circuit and benches (CONTEXT) is not run again (the campaign can be resumed);
+the windows likewise. The parents (gilbert_cell, bielt) and the benches are read from the
+tree at each run, so a class or the windows whose CONTEXT changed during their runs get no
+result: run the campaign on a tree that nobody edits meanwhile.
 
     python tools/faults.py list                 every fault with its class, and the counts
     python tools/faults.py run [-j 4] [--limit N] [--only CLASS,...]
@@ -85,6 +106,18 @@ BRIDGE_OHM = 1e3
 OPEN_OHM = 1e9
 OPEN_NODE = "flt_open"
 FAULT_R = "Rflt"
+# The gate pulls (see the docstring): the cut gate to a rail through PULL_OHM, the open's
+# 1 Gohm kept. VSS is the core's own port; the supply is reached as the global node SUPPLY.
+PULL_OHM = 100e3
+PULL_R = "Rpull"
+SUPPLY = "vdd"
+GROUND = "vss"
+PULLS = {"open_pull_vss": GROUND, "open_pull_vdd": SUPPLY}
+GATE = "g"
+KINDS = ("short", "bridge", "open", "open_pull_vss", "open_pull_vdd", "named")
+# the dc run's check that a pull reached its rail: the cut gate within this of the rail
+PULL_CHECK_V = 0.01
+PULL_PROBE = f"v(xan.xgc.xcore.{OPEN_NODE})"  # the cut gate in the dc deck (Xan > Xgc > Xcore)
 
 # The named fault: the resistive short across the transconductor that costs 10 dB of
 # gain and moves no DC node. csp and csn, the Gm pair's outputs, sit at one DC by
@@ -99,17 +132,33 @@ NAMED = [{"name": "named_bridge_csp_csn", "a": "csp", "b": "csn", "ohm": 115.0,
           "about": "the resistive short across the transconductor's outputs (10 dB of gain, no DC move)"}]
 NAMED_TARGET_DB = 10.0
 
-# The DC test's windows, against the fault-free run at the same corner. At tt with no
-# mismatch the fault-free operating point repeats to the microvolt, so any window is a
-# choice: 50 mV and 5% sit above the mismatch of the matched pairs (a few mV at the IF
-# nodes) and far inside what a production DC test must allow across process, supply and
-# temperature (the IF pins' DC alone spans 0.35 to 0.90 V over the corners and crossings,
-# datasheet, IF output common mode). With every internal node read, the DC column is an
-# upper bound of what a DC test could catch; the pins' column is closer to a tester's.
+# The internal-node diagnostic (not a tester's test): any node of the IP against the
+# fault-free run at tt. At tt with no mismatch the fault-free operating point repeats to
+# the microvolt, so the 50 mV and 5% are a choice above the matched pairs' mismatch.
 DC_WINDOW_V = 0.05  # every node of the IP
 IDD_WINDOW = 0.05   # relative change of the supply current
-# The IP's pins (bielt_analog's ports at the top of the dc deck) for the tester-like DC column
-PINS = ["rfp", "rfn", "lop", "lon", "ifp", "ifn", "ibias", "tstp", "tstn", "verdict"]
+
+# The tester's DC test: the IP's pins that the dc deck reaches (bielt's pins: RF, LO, IF,
+# IBIAS and the test tone's; the supply's current is IDD) against windows from the good
+# parts: the fault-free dc at the four corners and 20 mismatch samples at tt.
+PINS = ["rfp", "rfn", "lop", "lon", "ifp", "ifn", "ibias", "tstp", "tstn"]
+IDD = "idd_ma"
+WINDOW_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+WINDOW_SAMPLES = 20
+# Guard band: none for spread. Each window is the good parts' least .. greatest, widened
+# only by a tester's resolution, 1 mV on a pin and 10 uA on IDD, so that a pin that no
+# good part moves (the LO and test pins at 0 V through 50 ohm) is not judged on
+# microvolts. The windows hold the supply (1.62 to 1.98 V) and temperature (-40 to 125 C)
+# corners, which a tester at one supply and temperature does not see; 20 samples do not
+# reach the mismatch's tails, which matters only for a pin whose spread the samples set
+# (the summary names the run that set each edge).
+GUARD_V = 1e-3
+GUARD_MA = 0.01
+
+# The escapes: a signature miss at tt whose conversion gain at ESCAPE_CORNER is under the
+# locked row GAIN_ROW's minimum.
+ESCAPE_CORNER = "ss_hot"
+GAIN_ROW = "conversion_gain"
 
 # Terminal names of each device model; the body is "b".
 TERMINALS = {
@@ -275,7 +324,7 @@ def parse_element(tokens, first, last):
 class Fault:
     id: str            # DEVICE.KIND.TERMINALS
     device: str
-    kind: str          # short, bridge, open, named
+    kind: str          # one of KINDS
     terminals: tuple
     nodes: tuple
     ohm: float
@@ -289,6 +338,7 @@ class FaultClass:
     text: str          # the faulted copy of the core's file
     about: str
     members: list = field(default_factory=list)
+    pull: str = ""     # the rail of a gate pull (GROUND or SUPPLY), else ""
 
     @property
     def digest(self):
@@ -296,16 +346,32 @@ class FaultClass:
 
 
 # What a class's runs read besides its faulted core: the other cells, the parents, the
-# benches and the sequencer. A result is reused only while all of these are unchanged.
-CONTEXT = ["src/*.sp", "benches/bist.sp", "benches/conv.sp", "benches/common/*", "rtl/*.sv",
-           "meas/*.py", "signoff/bielt.toml", "signoff/bielt.limits.toml"]
+# benches, the sequencer's RTL (d_cosim), the measures, and the limits (corners, the gain
+# row). A result is reused only while all of these are unchanged. Of the project's
+# configuration only what the campaign copies counts (CONFIG_PARTS), so that a row's
+# wording elsewhere in it does not void the campaign.
+RESULT_FORMAT = "dc, bist and conv at tt; conv at ss_hot for a miss and the fault-free; pull checked"
+CONTEXT = ["src/*.sp", "benches/bist.sp", "benches/conv.sp", "benches/common/*", "rtl/sequencer.sv",
+           "meas/*.py", "signoff/bielt.limits.toml"]
+CONFIG_BENCHES = ("bist", "conv")
+
+
+def config_parts(cfg):
+    """What write_class takes from the project's configuration: [library], [spice] and the
+    entries of the benches that the campaign copies."""
+    benches = {b.get("name"): b for b in cfg.get("bench", [])}
+    missing = [name for name in CONFIG_BENCHES if name not in benches]
+    if missing or "library" not in cfg:
+        raise NetlistError(f"{CONFIG} has no [library] or no bench {', '.join(missing)}")
+    return {"library": cfg["library"], "spice": cfg.get("spice", {}),
+            "bench": {name: benches[name] for name in CONFIG_BENCHES}}
 
 
 def context_digest(root=None):
-    """sha1 of the files in CONTEXT (the faulted core's own file left out) and of the
-    campaign's own decks."""
+    """sha1 of the files in CONTEXT (the faulted core's own file left out), of the
+    configuration's parts that the campaign copies, and of the campaign's own decks."""
     root = root or ROOT
-    h = hashlib.sha1((DC_DECK + "".join(BIST_TRAN)).encode())
+    h = hashlib.sha1((DC_DECK + "".join(BIST_TRAN) + RESULT_FORMAT).encode())
     files = sorted({path for pattern in CONTEXT for path in root.glob(pattern) if path.is_file()})
     if not files:
         raise NetlistError(f"no file of the campaign's context under {root}")
@@ -313,6 +379,9 @@ def context_digest(root=None):
         if path.name == f"{CORE}.sp" and path.parent.name == "src":
             continue
         h.update(str(path.relative_to(root)).encode() + b"\0" + path.read_bytes())
+    if (root / CONFIG).is_file():
+        with open(root / CONFIG, "rb") as f:
+            h.update(json.dumps(config_parts(tomllib.load(f)), sort_keys=True).encode())
     return h.hexdigest()
 
 
@@ -335,6 +404,9 @@ def enumerate_faults(sub, named=()):
         for t, n in terms:
             if t != BODY:
                 faults.append(Fault(f"{dev.name}.open.{t}", dev.name, "open", (t,), (n,), OPEN_OHM))
+            if t == GATE:
+                for kind in PULLS:
+                    faults.append(Fault(f"{dev.name}.{kind}.{t}", dev.name, kind, (t,), (n,), PULL_OHM))
     nets = {n for d in sub.devices for n in d.nodes} | set(sub.ports)
     for item in named:
         if not {item["a"], item["b"]} <= nets or item["a"] == item["b"]:
@@ -353,38 +425,71 @@ def faulted(sub, fault):
     lines = list(sub.lines)
     names = {d.name.lower() for d in devices}
     nodes = {n for d in devices for n in d.nodes} | set(sub.ports)
-    if FAULT_R.lower() in names or OPEN_NODE in nodes:
-        raise NetlistError(f"{FAULT_R} or {OPEN_NODE} is already used in .subckt {sub.name}")
+    if FAULT_R.lower() in names or PULL_R.lower() in names or OPEN_NODE in nodes:
+        raise NetlistError(f"{FAULT_R}, {PULL_R} or {OPEN_NODE} is already used in .subckt {sub.name}")
     note = f"* FAULT {fault.id} (generated by tools/faults.py): "
-    if fault.kind == "open":
+    had = cards = global_nodes("\n".join(sub.lines))
+    if fault.kind == "open" or fault.kind in PULLS:
         k = [i for i, d in enumerate(devices) if d.name == fault.device][0]
         dev = devices[k]
         t = dev.terminals.index(fault.terminals[0])
         moved = tuple(OPEN_NODE if i == t else n for i, n in enumerate(dev.nodes))
         new = Device(dev.name, dev.kind, dev.model, moved, dev.params, dev.terminals, dev.span)
-        added = fault_resistor(OPEN_NODE, dev.nodes[t], OPEN_OHM)
+        added = [fault_resistor(OPEN_NODE, dev.nodes[t], OPEN_OHM)]
+        what = f"{dev.name}'s {fault.terminals[0]} cut from {dev.nodes[t]}, {ohm_text(OPEN_OHM)} in series"
+        if fault.kind in PULLS:
+            rail = PULLS[fault.kind]
+            if rail == SUPPLY:
+                if SUPPLY in nodes:
+                    raise NetlistError(f".subckt {sub.name} has a node {SUPPLY}, which the supply's global would join")
+                cards += (SUPPLY,)
+            elif rail not in sub.ports:
+                raise NetlistError(f".subckt {sub.name} has no port {rail} for {fault.id}")
+            added.append(Device(PULL_R, "r", "r", (OPEN_NODE, rail), (f"{PULL_OHM:g}",), ("p", "n")))
+            what += f", pulled to {rail} through {ohm_text(PULL_OHM)}"
         devices[k] = new
         first, last = dev.span
-        lines[first:last + 1] = [note + f"{dev.name}'s {fault.terminals[0]} cut from {dev.nodes[t]}, {ohm_text(OPEN_OHM)} in series",
-                                 new.line(), added.line()]
-        ends = sub.ends + 3 - (last - first + 1)
+        lines[first:last + 1] = [note + what, new.line(), *(a.line() for a in added)]
+        ends = sub.ends + 2 + len(added) - (last - first + 1)
     else:
-        added = fault_resistor(*fault.nodes, fault.ohm)
-        lines[sub.ends:sub.ends] = [note + f"{ohm_text(fault.ohm)} between {fault.nodes[0]} and {fault.nodes[1]}", added.line()]
+        added = [fault_resistor(*fault.nodes, fault.ohm)]
+        lines[sub.ends:sub.ends] = [note + f"{ohm_text(fault.ohm)} between {fault.nodes[0]} and {fault.nodes[1]}", added[0].line()]
         ends = sub.ends + 2
-    devices.append(added)
+    devices += added
     assert lines[ends].strip().lower().startswith(".ends")
+    if SUPPLY in cards and SUPPLY not in had:
+        lines[0:0] = ["* the supply's node, reached by name from the decks (generated by tools/faults.py)",
+                      f".global {SUPPLY}"]
+    return netlist_key(devices, cards), "\n".join(lines)
+
+
+def netlist_key(devices, globals_=()):
+    """A netlist's canonical form: its elements without their names, and its .global nodes."""
     key = tuple(sorted((d.signature() for d in devices), key=repr))
-    return key, "\n".join(lines)
+    return key + ((("global",) + tuple(sorted(globals_)),) if globals_ else ())
+
+
+def global_nodes(text):
+    """The nodes of every .global card of a netlist's text."""
+    _, logical = logical_lines(text)
+    return tuple(sorted({n.lower() for _, _, t in logical if t[0].lower() == ".global" for n in t[1:]}))
+
+
+def text_key(text):
+    """netlist_key of the core in a netlist's text (a faulted copy, or a run's cells.spice)."""
+    return netlist_key(parse_subckt(text, CORE).devices, global_nodes(text))
 
 
 def fault_free_key(sub):
-    return tuple(sorted((d.signature() for d in sub.devices), key=repr))
+    return netlist_key(sub.devices, global_nodes("\n".join(sub.lines)))
 
 
 def describe(fault):
     if fault.kind == "open":
         return f"{fault.device}'s {fault.terminals[0]} ({fault.nodes[0]}) open: {ohm_text(OPEN_OHM)} in series"
+    if fault.kind in PULLS:
+        return (f"{fault.device}'s {fault.terminals[0]} ({fault.nodes[0]}) open, {ohm_text(OPEN_OHM)} in series, "
+                f"pulled to {PULLS[fault.kind]} through {ohm_text(PULL_OHM)}")
     what = {"short": "short", "bridge": "bridge", "named": "named bridge"}[fault.kind]
     return f"{what}: {ohm_text(fault.ohm)} between {fault.nodes[0]} and {fault.nodes[1]}"
 
@@ -392,8 +497,8 @@ def describe(fault):
 def class_name(fault):
     if fault.kind == "named":
         return fault.id
-    if fault.kind == "open":
-        return f"open_{fault.device}_{fault.terminals[0]}"
+    if fault.kind == "open" or fault.kind in PULLS:
+        return f"{fault.kind}_{fault.device}_{fault.terminals[0]}"
     a, b = sorted(fault.nodes)
     return f"{fault.kind}_{a}_{b}"
 
@@ -407,7 +512,7 @@ def collapse(sub, faults):
         if key == clean:
             raise NetlistError(f"{fault.id} leaves the circuit unchanged")
         if key not in classes:
-            classes[key] = FaultClass(class_name(fault), key, text, describe(fault))
+            classes[key] = FaultClass(class_name(fault), key, text, describe(fault), pull=PULLS.get(fault.kind, ""))
         classes[key].members.append(fault.id)
         fault.klass = classes[key].name
     names = [c.name for c in classes.values()]
@@ -427,23 +532,31 @@ def campaign(core_text, named=NAMED):
 # ---- coverage -------------------------------------------------------------------------
 
 def coverage(rows):
-    """Counts over faults. Each row has "sig" and "dc": 1 caught, 0 missed, None no result.
+    """Counts over faults. Each row has "sig" (the signature), "tester" (the tester's DC) and
+    "diag" (the internal-node diagnostic): 1 flagged, 0 missed, None no result; and "escape"
+    (1, 0, or None where a miss has no gain at the escape corner).
 
-    sig_n/dc_n count the faults with that test's result; the cross counts (both, sig_only,
-    dc_only, neither) count those with both results."""
-    sig = [r["sig"] for r in rows if r["sig"] is not None]
-    dc = [r["dc"] for r in rows if r["dc"] is not None]
-    pair = [(r["sig"], r["dc"]) for r in rows if r["sig"] is not None and r["dc"] is not None]
-    return {
-        "faults": len(rows),
-        "sig_n": len(sig), "sig_caught": sum(sig),
-        "dc_n": len(dc), "dc_caught": sum(dc),
-        "both": sum(1 for s, d in pair if s and d),
-        "sig_only": sum(1 for s, d in pair if s and not d),
-        "dc_only": sum(1 for s, d in pair if d and not s),
-        "neither": sum(1 for s, d in pair if not s and not d),
-        "no_result": sum(1 for r in rows if r["sig"] is None or r["dc"] is None),
-    }
+    *_n count the faults with that test's result; either, both, sig_only, tester_only and
+    neither count those with both the signature's and the tester's result."""
+    def count(key):
+        got = [r[key] for r in rows if r[key] is not None]
+        return len(got), sum(got)
+
+    pair = [(r["sig"], r["tester"]) for r in rows if r["sig"] is not None and r["tester"] is not None]
+    misses = [r for r in rows if r["sig"] == 0]
+    out = {"faults": len(rows), "pair_n": len(pair),
+           "either": sum(1 for s, t in pair if s or t),
+           "both": sum(1 for s, t in pair if s and t),
+           "sig_only": sum(1 for s, t in pair if s and not t),
+           "tester_only": sum(1 for s, t in pair if t and not s),
+           "neither": sum(1 for s, t in pair if not s and not t),
+           "misses": len(misses), "escapes": sum(1 for r in misses if r["escape"] == 1),
+           "escape_unknown": sum(1 for r in misses if r["escape"] is None),
+           "no_result": sum(1 for r in rows if r["sig"] is None or r["tester"] is None
+                            or (r["sig"] == 0 and r["escape"] is None))}
+    for key in ("sig", "tester", "diag"):
+        out[f"{key}_n"], out[f"{key}_caught"] = count(key)
+    return out
 
 
 def pct(caught, n):
@@ -479,6 +592,90 @@ def dc_compare(ref, run, window=DC_WINDOW_V, idd_window=IDD_WINDOW, pins=None):
             move, node = d, k[2:-1]
     didd = (run["idd_ma"] - ref["idd_ma"]) / ref["idd_ma"]
     return int(move > window or abs(didd) > idd_window), move, node, didd
+
+
+def quantities(pins=PINS):
+    """What the tester's DC reads: each pin's voltage as the raw file names it, and IDD."""
+    return [f"v({p})" for p in pins] + [IDD]
+
+
+def make_windows(runs, pins=PINS, guard_v=GUARD_V, guard_ma=GUARD_MA):
+    """{quantity: [low, high, the run of the least, the run of the greatest]} from the good
+    parts' runs ({run: {quantity: value}}): their least .. greatest, widened by the guard."""
+    if not runs:
+        raise RunError("no good part's run for the windows")
+    out = {}
+    for q in quantities(pins):
+        values = []
+        for label, run in runs.items():
+            if q not in run or not isinstance(run[q], (int, float)) or not math.isfinite(run[q]):
+                raise RunError(f"the good part's run {label} has no finite {q}")
+            values.append((run[q], label))
+        (lo, lo_run), (hi, hi_run) = min(values), max(values)
+        guard = guard_ma if q == IDD else guard_v
+        out[q] = [lo - guard, hi + guard, lo_run, hi_run]
+    return out
+
+
+def tester_dc(windows, run):
+    """(flagged, outside): the tester's DC verdict on a run at tt, and each quantity outside
+    its window as (quantity, value, low, high), the farthest out first (relative to its guard)."""
+    outside = []
+    for q, (lo, hi, *_) in windows.items():
+        if q not in run or not math.isfinite(run[q]):
+            raise RunError(f"the run has no finite {q}")
+        v = run[q]
+        if v < lo or v > hi:
+            outside.append((q, v, lo, hi))
+    outside.sort(key=lambda o: -max(o[2] - o[1], o[1] - o[3]) / (GUARD_MA if o[0] == IDD else GUARD_V))
+    return int(bool(outside)), outside
+
+
+def outside_text(outside, limit=3):
+    def one(q, v, lo, hi):
+        unit, scale = ("mA", 1.0) if q == IDD else ("mV", 1e3)
+        edge = lo if v < lo else hi
+        return f"{q.removeprefix('v(').removesuffix(')')} {(v - edge) * scale:+.4g} {unit}"
+
+    words = [one(*o) for o in outside[:limit]]
+    return ", ".join(words) + (f" and {len(outside) - limit} more" if len(outside) > limit else "")
+
+
+def escape_of(caught, gain_db, limit_db):
+    """1 when a fault that the signature misses (caught = 0) converts under limit_db at the
+    escape corner, 0 when it does not or when the signature catches it (caught = 1)."""
+    if caught not in (0, 1):
+        raise RunError(f"the signature's verdict {caught!r} is neither 0 nor 1")
+    if caught:
+        return 0
+    if not isinstance(gain_db, (int, float)) or not math.isfinite(gain_db):
+        raise RunError(f"a miss without its gain at {ESCAPE_CORNER} ({gain_db!r})")
+    return int(gain_db < limit_db)
+
+
+def limits():
+    """(the escape's gain limit, the limits' corner names) from the locked limits file."""
+    with open(ROOT / LIMITS, "rb") as f:
+        lim = tomllib.load(f)
+    corners = [c["name"] for c in lim.get("corner", [])]
+    rows = [r for r in lim.get("spec", []) if r.get("name") == GAIN_ROW]
+    if len(rows) != 1 or not isinstance(rows[0].get("min"), (int, float)):
+        raise NetlistError(f"{LIMITS} has no single row {GAIN_ROW} with a min")
+    missing = [c for c in (*WINDOW_CORNERS, ESCAPE_CORNER, CORNER) if c not in corners]
+    if missing:
+        raise NetlistError(f"{LIMITS} has no corner {', '.join(missing)}")
+    return float(rows[0]["min"]), corners
+
+
+def pull_check(fc, dc):
+    """A gate pull's dc must hold the cut gate at its rail; RunError otherwise."""
+    if not fc.pull:
+        return
+    rail_v = 0.0 if fc.pull == GROUND else dc.get(f"v({SUPPLY})")
+    if PULL_PROBE not in dc or rail_v is None:
+        raise RunError(f"dc: the operating point lacks {PULL_PROBE} or v({SUPPLY}), so the pull is not checked")
+    if abs(dc[PULL_PROBE] - rail_v) > PULL_CHECK_V:
+        raise RunError(f"dc: the pulled gate sits at {dc[PULL_PROBE]:.4f} V, not at {fc.pull} ({rail_v:.4f} V)")
 
 
 # ---- files of a class ----------------------------------------------------------------
@@ -610,19 +807,21 @@ def check_netlist(run_dir, fc):
     if not cells.is_file():
         raise RunError(f"no {cells}")
     try:
-        got = fault_free_key(parse_subckt(cells.read_text(), CORE))
+        got = text_key(cells.read_text())
     except NetlistError as error:
         raise RunError(f"{cells}: {error}") from None
     if got != fc.key:
         raise RunError(f"{cells}: its {CORE} is not the netlist of class {fc.name}")
 
 
-def sim(cfg_path, step, fc, corner):
-    """Runs one step (dc, bist, conv) of a class; returns (run folder, seconds)."""
+def sim(cfg_path, step, fc, corner, name=None):
+    """Runs one step (dc, bist, conv) of a class at a corner, in the folder `name` (default
+    the step); returns (run folder, seconds)."""
     folder = class_dir(fc.name)
     bench = BENCHES[step]
-    out = folder / step
-    log = folder / f"{step}.log"
+    name = name or step
+    out = folder / name
+    log = folder / f"{name}.log"
     cmd = ["signoff", "sim", str(cfg_path.relative_to(ROOT)), bench, "--schematic", "--corner", corner,
            "-j", "1", "--out", str(out.relative_to(ROOT))]
     t0 = time.time()
@@ -634,7 +833,8 @@ def sim(cfg_path, step, fc, corner):
     run_dir = out / "spec" / bench / corner
     if rc != 0:
         said = [l.strip() for l in log.read_text().splitlines() if l.startswith(f"{bench} {corner}:")]
-        raise RunError(f"{bench}: signoff sim exited {rc}: {said[0] if said else ''} (see {log.relative_to(ROOT)})")
+        raise RunError(f"{bench} at {corner}: signoff sim exited {rc}: {said[0] if said else ''} "
+                       f"(see {log.relative_to(ROOT)})")
     check_netlist(run_dir, fc)
     return run_dir, seconds
 
@@ -650,15 +850,17 @@ def if_level_mv(run_dir):
         raise RunError(f"conv: {error}") from None
 
 
-def run_class(fc, cfg_path, corner, always_conv):
-    """dc, bist and (for a miss) conv of one class; writes and returns its result."""
+def run_class(fc, cfg_path, corner, always_conv, reference=False):
+    """dc, bist and (for a miss) conv at tt and at ESCAPE_CORNER of one class; writes and returns its result."""
     folder = class_dir(fc.name)
     commit, dirty = git_state()
     result = {"class": fc.name, "digest": fc.digest, "corner": corner, "members": fc.members, "seconds": {},
               "commit": commit + ("+" if dirty else ""), "date": datetime.date.today().isoformat()}
     run_dir, s = sim(cfg_path, "dc", fc, corner)
     result["seconds"]["dc"] = s
-    (folder / "dc.json").write_text(json.dumps(read_raw(run_dir / "dc.raw")))
+    dc = read_raw(run_dir / "dc.raw")
+    pull_check(fc, dc)
+    (folder / "dc.json").write_text(json.dumps(dc))
     run_dir, s = sim(cfg_path, "bist", fc, corner)
     result["seconds"]["bist"] = s
     fig = read_figures(run_dir / "post.log")
@@ -667,23 +869,116 @@ def run_class(fc, cfg_path, corner, always_conv):
             raise RunError(f"bist: meas.signature printed no {name}")
     result["bist"] = {"pass": int(fig["pass"]), "flagged": int(fig["flagged"]), "sig": int(fig["sig"]),
                       "done": int("done_us" in fig)}
-    if always_conv or fig["pass"] == 1:
-        run_dir, s = sim(cfg_path, "conv", fc, corner)
-        result["seconds"]["conv"] = s
+    miss = fig["pass"] == 1
+    steps = [(corner, "conv")] * (always_conv or miss or reference)
+    steps += [(ESCAPE_CORNER, f"conv_{ESCAPE_CORNER}")] * (miss or reference)
+    for at, name in steps:
+        run_dir, s = sim(cfg_path, "conv", fc, at, name)
+        result["seconds"][name] = s
         fig = read_figures(run_dir / "post.log")
         if "gain_db" not in fig or "idd_ma" not in fig:
-            raise RunError("conv: meas.conv printed no gain_db or idd_ma")
-        result["conv"] = {"gain_db": fig["gain_db"], "idd_ma": fig["idd_ma"], "if_mv": if_level_mv(run_dir)}
+            raise RunError(f"conv at {at}: meas.conv printed no gain_db or idd_ma")
+        result[name] = {"gain_db": fig["gain_db"], "idd_ma": fig["idd_ma"], "if_mv": if_level_mv(run_dir)}
+    if fc.digest != result["digest"]:
+        raise RunError("the circuit or the benches around the core changed during the class's runs (CONTEXT)")
     (folder / "result.json").write_text(json.dumps(result, indent=1))
     return result
 
 
-def finished(fc):
+def result_problem(res, reference=False):
+    """What a class's result lacks ("" when whole): the signature, the dc, and for a miss
+    (and the fault-free class) the gain at tt and at ESCAPE_CORNER."""
+    try:
+        b = res["bist"]
+        if b["pass"] not in (0, 1) or not isinstance(b["sig"], int):
+            return f"a garbled signature {b}"
+        if not isinstance(res.get("dc"), dict) or IDD not in res["dc"]:
+            return "no operating point"
+        for name in ["conv", f"conv_{ESCAPE_CORNER}"] * (b["pass"] == 1 or reference):
+            g = res.get(name, {}).get("gain_db")
+            if not isinstance(g, (int, float)) or not math.isfinite(g):
+                return f"no gain from {name}"
+    except (KeyError, TypeError, AttributeError) as error:
+        return f"a garbled result ({error!r})"
+    return ""
+
+
+def finished(fc, reference=False):
+    """The class's whole result of its present netlist and context, or None."""
     path = class_dir(fc.name) / "result.json"
-    if not path.is_file() or not (class_dir(fc.name) / "dc.json").is_file():
+    dc = class_dir(fc.name) / "dc.json"
+    if not path.is_file() or not dc.is_file():
         return None
-    result = json.loads(path.read_text())
-    return result if result.get("digest") == fc.digest else None
+    try:
+        result = json.loads(path.read_text())
+        result["dc"] = json.loads(dc.read_text())
+    except (json.JSONDecodeError, OSError):
+        return None
+    if result.get("digest") != fc.digest or result_problem(result, reference):
+        return None
+    return result
+
+
+def run_windows(free, cfg_path, jobs):
+    """The good parts' dc: the fault-free class at WINDOW_CORNERS and WINDOW_SAMPLES samples
+    at tt (build/faults/windows/); returns and writes windows.json. Reused while its digest holds."""
+    folder = ROOT / OUT / "windows"
+    path = folder / "windows.json"
+    if path.is_file():
+        try:
+            old = json.loads(path.read_text())
+            if old.get("digest") == free.digest and old.get("format") == window_format():
+                return old
+        except json.JSONDecodeError:
+            pass
+    folder.mkdir(parents=True, exist_ok=True)
+    bench = BENCHES["dc"]
+    commit, dirty = git_state()
+    record = {"digest": free.digest, "format": window_format(), "runs": {}, "seeds": [], "seconds": {},
+              "commit": commit + ("+" if dirty else ""), "date": datetime.date.today().isoformat()}
+    for part, extra in (("corners", ["--corner", ",".join(WINDOW_CORNERS)]),
+                        ("samples", ["--corner", CORNER, "--samples", str(WINDOW_SAMPLES)])):
+        out = folder / part
+        log = folder / f"{part}.log"
+        cmd = ["signoff", "sim", str(cfg_path.relative_to(ROOT)), bench, "--schematic", *extra,
+               "-j", str(jobs), "--out", str(out.relative_to(ROOT))]
+        t0 = time.time()
+        with open(log, "w") as f:
+            f.write("$ " + " ".join(cmd) + "\n")
+            f.flush()
+            rc = subprocess.run(cmd, cwd=ROOT, stdout=f, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL).returncode
+        record["seconds"][part] = time.time() - t0
+        if rc != 0:
+            raise RunError(f"windows, {part}: signoff sim exited {rc} (see {log.relative_to(ROOT)})")
+        spec = out / "spec" / bench
+        for run_dir in sorted(spec.iterdir()) if spec.is_dir() else []:
+            check_netlist(run_dir, free)
+            raw = read_raw(run_dir / "dc.raw")
+            record["runs"][run_dir.name] = {q: raw.get(q, float("nan")) for q in quantities()}
+    check_window_runs(record)
+    if free.digest != record["digest"]:
+        raise RunError("the circuit or the benches around the core changed during the window runs (CONTEXT)")
+    path.write_text(json.dumps(record, indent=1))
+    return record
+
+
+def window_format():
+    return f"{','.join(WINDOW_CORNERS)} and {WINDOW_SAMPLES} samples at {CORNER}; {','.join(quantities())}"
+
+
+def check_window_runs(record):
+    """The window runs must be every corner and every sample, the samples differing; sets
+    record["seeds"] (signoff names a sample's run by its seed: tt_sample_SEED)."""
+    runs = record.get("runs", {})
+    corners = [c for c in WINDOW_CORNERS if c in runs]
+    samples = {label: int(m.group(1)) for label in runs if (m := re.fullmatch(rf"{CORNER}_sample_(\d+)", label))}
+    if len(corners) != len(WINDOW_CORNERS) or len(samples) != WINDOW_SAMPLES or len(runs) != len(corners) + len(samples):
+        raise RunError(f"the window runs are {', '.join(sorted(runs)) or 'none'}: not the {len(WINDOW_CORNERS)} "
+                       f"corners and {WINDOW_SAMPLES} samples")
+    if len({runs[label][IDD] for label in samples}) < 2:
+        raise RunError("every mismatch sample gave the same IDD: mismatch did not act")
+    record["seeds"] = sorted(samples.values())
+    return record
 
 
 def validate(cfg_path):
@@ -706,10 +1001,13 @@ def git_state():
     def git(*args):
         return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True).stdout.strip()
 
-    return git("rev-parse", "--short", "HEAD"), bool(git("status", "--porcelain", "--untracked-files=no"))
+    commit = git("rev-parse", "--short", "HEAD")
+    if not commit:
+        return "unknown (not a git work tree)", False
+    return commit, bool(git("status", "--porcelain", "--untracked-files=no"))
 
 
-def fault_rows(faults, classes, results, ref_dc):
+def fault_rows(faults, classes, results, ref_dc, windows, limit_db):
     """One row per fault with its class's figures (None where there is no result)."""
     by_name = {c.name: c for c in classes}
     rows = []
@@ -718,25 +1016,34 @@ def fault_rows(faults, classes, results, ref_dc):
         res = results.get(fc.name)
         row = {"fault": f.id, "kind": f.kind, "device": f.device, "terminals": "-".join(f.terminals),
                "nodes": "-".join(f.nodes), "ohm": f"{f.ohm:g}", "class": fc.name, "class_size": len(fc.members),
-               "status": res["status"] if res else "not run", "sig": None, "dc": None, "dc_pins": None,
-               "SIG": "", "done": "", "dc_move_mv": "", "dc_node": "", "idd_change_pct": "",
-               "gain_db": "", "if_mv": "", "why": res.get("why", "") if res else ""}
+               "status": res["status"] if res else "not run", "sig": None, "tester": None, "diag": None,
+               "escape": None, "SIG": "", "done": "", "tester_outside": "", "diag_move_mv": "", "diag_node": "",
+               "idd_change_pct": "", "gain_db": "", "if_mv": "", f"gain_{ESCAPE_CORNER}_db": "",
+               "why": res.get("why", "") if res else ""}
         if res and res["status"] == "done":
-            b = res["bist"]
-            row.update(sig=1 - b["pass"], SIG=sig_bits(b["sig"]), done=b["done"])
-            flag, move, node, didd = dc_compare(ref_dc, res["dc"])
-            row.update(dc=flag, dc_move_mv=float(f"{move * 1e3:.4g}"), dc_node=node,
-                       idd_change_pct=float(f"{didd * 100:.4g}"))
-            row["dc_pins"] = dc_compare(ref_dc, res["dc"], pins=PINS)[0]
-            if "conv" in res:
-                row.update(gain_db=round(res["conv"]["gain_db"], 3), if_mv=round(res["conv"]["if_mv"], 3))
+            try:
+                b = res["bist"]
+                sig = 1 - b["pass"]
+                tester, outside = tester_dc(windows, res["dc"])
+                flag, move, node, didd = dc_compare(ref_dc, res["dc"])
+                ss = res.get(f"conv_{ESCAPE_CORNER}", {}).get("gain_db")
+                row.update(sig=sig, SIG=sig_bits(b["sig"]), done=b["done"], tester=tester,
+                           tester_outside=outside_text(outside), diag=flag, diag_move_mv=float(f"{move * 1e3:.4g}"),
+                           diag_node=node, idd_change_pct=float(f"{didd * 100:.4g}"),
+                           escape=escape_of(sig, ss, limit_db))
+                if "conv" in res:
+                    row.update(gain_db=round(res["conv"]["gain_db"], 3), if_mv=round(res["conv"]["if_mv"], 3))
+                if ss is not None:
+                    row[f"gain_{ESCAPE_CORNER}_db"] = round(ss, 3)
+            except RunError as error:
+                row.update(status="no result", sig=None, tester=None, diag=None, escape=None, why=str(error))
         rows.append(row)
     return rows
 
 
 COLUMNS = ["fault", "kind", "device", "terminals", "nodes", "ohm", "class", "class_size", "status", "sig_flagged",
-           "SIG", "done", "dc_flagged", "dc_pins_flagged", "dc_move_mv", "dc_node", "idd_change_pct", "gain_db",
-           "if_mv", "why"]
+           "SIG", "done", "tester_dc_flagged", "tester_dc_outside", "either_flagged", f"gain_{ESCAPE_CORNER}_db",
+           "escape", "gain_db", "if_mv", "diag_dc_flagged", "diag_move_mv", "diag_node", "idd_change_pct", "why"]
 
 
 def write_table(path, rows, stamp):
@@ -745,30 +1052,47 @@ def write_table(path, rows, stamp):
         w = csv.writer(f)
         w.writerow(COLUMNS)
         for r in rows:
-            cells = dict(r, sig_flagged="" if r["sig"] is None else r["sig"],
-                         dc_flagged="" if r["dc"] is None else r["dc"],
-                         dc_pins_flagged="" if r["dc_pins"] is None else r["dc_pins"])
+            both = r["sig"] is not None and r["tester"] is not None
+            cells = dict(r, sig_flagged=flag_text(r["sig"]), tester_dc_flagged=flag_text(r["tester"]),
+                         tester_dc_outside=r["tester_outside"], diag_dc_flagged=flag_text(r["diag"]),
+                         either_flagged=int(bool(r["sig"] or r["tester"])) if both else "",
+                         escape=flag_text(r["escape"]))
             w.writerow([cells[c] for c in COLUMNS])
+
+
+def flag_text(flag):
+    return "" if flag is None else flag
 
 
 def cov_line(label, caught, n):
     return f"| {label} | {caught} | {n} | {pct_text(caught, n)} |"
 
 
-def write_summary(path, faults, classes, excluded, results, rows, stamp, corner):
+def quantity_text(q, value):
+    return f"{value:.4f} mA" if q == IDD else f"{value * 1e3:.2f} mV"
+
+
+def write_summary(path, faults, classes, excluded, results, rows, stamp, corner, windows, limit_db):
     free = results.get(FREE, {})
-    lines = [f"Generated by tools/faults.py (make faults): the spot-defect campaign on {CORE} at {corner}. {stamp}.", ""]
+    ss = f"conv_{ESCAPE_CORNER}"
+    lines = [f"Generated by tools/faults.py (make faults): the spot-defect campaign on {CORE}, the faults at "
+             f"{corner}. {stamp}.", ""]
     made = sorted({(r.get("commit", "?"), r.get("date", "?")) for r in results.values() if r.get("status") == "done"})
-    lines += ["Runs made at: " + ", ".join(f"commit {c} on {d}" if c != "?" else "a commit not recorded" for c, d in made)
-              + " (a + marks uncommitted changes in the work tree).", ""]
-    kinds = {k: sum(1 for f in faults if f.kind == k) for k in ("short", "bridge", "open", "named")}
+    lines += ["Made by these runs: the classes' at " + ", ".join(
+        f"commit {c} on {d}" if c != "?" else "a commit not recorded" for c, d in made)
+        + f"; the windows' at commit {windows.get('commit', '?')} on {windows.get('date', '?')} (a + marks a work tree "
+        f"with uncommitted changes); the circuit and benches as digest {free.get('digest', '?')} of the fault-free "
+        "class (tools/faults.py, CONTEXT).", ""]
+    kinds = {k: sum(1 for f in faults if f.kind == k) for k in KINDS}
     reasons = {}
     for n, why in excluded:
         reasons.setdefault(why, []).append(n)
     lines += [f"Faults: {len(faults)} ({kinds['short']} shorts of {ohm_text(SHORT_OHM)}, {kinds['bridge']} bridges of "
-              f"{ohm_text(BRIDGE_OHM)}, {kinds['open']} opens of {ohm_text(OPEN_OHM)} in series, {kinds['named']} named) "
-              f"in {len(classes)} classes of identical faulted netlists, from src/{CORE}.sp. Left out: "
-              + "; ".join(f"{' '.join(ns)} ({why})" for why, ns in reasons.items()) + ".", ""]
+              f"{ohm_text(BRIDGE_OHM)}, {kinds['open']} opens of {ohm_text(OPEN_OHM)} in series, "
+              f"{kinds['open_pull_vss'] + kinds['open_pull_vdd']} gate opens pulled to a rail (the 1 Gohm open and "
+              f"{ohm_text(PULL_OHM)} to VSS, {kinds['open_pull_vss']}, or to VDD, {kinds['open_pull_vdd']}), "
+              f"{kinds['named']} named) in {len(classes)} classes of identical faulted netlists, from src/{CORE}.sp. "
+              "Left out: " + "; ".join(f"{' '.join(ns)} ({why})" for why, ns in reasons.items()) + ".", ""]
     run = [c for c in classes if results.get(c.name, {}).get("status") == "done"]
     bad = [c for c in classes if results.get(c.name, {}).get("status") == "no result"]
     notrun = [c for c in classes if c.name not in results]
@@ -776,104 +1100,170 @@ def write_summary(path, faults, classes, excluded, results, rows, stamp, corner)
               f"no result: {len(bad)}; not run yet: {len(notrun)}"
               + (" (a partial campaign: the coverages below are over the faults run)" if notrun else "") + ".", ""]
     if free.get("status") == "done":
-        lines += [f"Fault-free: SIG {sig_bits(free['bist']['sig'])}, PASS {free['bist']['pass']}, conversion gain "
-                  f"{free['conv']['gain_db']:.2f} dB, IF {free['conv']['if_mv']:.2f} mV peak differential, IDD "
-                  f"(test mode off, operating point) {free['dc']['idd_ma']:.3f} mA.", ""]
+        lines += [f"Fault-free: SIG {sig_bits(free['bist']['sig'])}, PASS {free['bist']['pass']}; conversion gain "
+                  f"{free['conv']['gain_db']:.2f} dB at {corner} and {free[ss]['gain_db']:.2f} dB at {ESCAPE_CORNER}; "
+                  f"IF {free['conv']['if_mv']:.2f} mV peak differential at {corner}; IDD (test mode off, operating "
+                  f"point) {free['dc'][IDD]:.3f} mA.", ""]
     all_rows, rows = rows, [r for r in rows if r["status"] != "not run"]
     cov = coverage(rows)
-    lines += [f"Caught by the self-test: PASS low at the end of bist. DC: the analog IP's operating point with the "
-              f"test mode off, flagged when a node of the IP moves more than {DC_WINDOW_V * 1e3:g} mV from the "
-              f"fault-free run or the supply current more than {IDD_WINDOW * 100:g}%; the pins' column compares "
-              f"only the IP's pins ({', '.join(PINS)}) and the supply current, as a tester would. At {corner} "
-              f"with no mismatch the fault-free point repeats to the microvolt; the windows sit above the matched "
-              f"pairs' mismatch (a few mV) and far inside what a production test must allow over the corners (the "
-              f"IF pins' DC spans 0.35 to 0.90 V there), so the DC columns are an upper bound of a DC test's reach.", "",
-              "| test | caught | of | coverage |", "|---|---|---|---|",
+    lines += [f"The tests. Signature: the self-test (bist) at {corner}, flagged when PASS is low at its end. Tester "
+              f"DC: the analog IP's operating point at {corner} with the test mode off, flagged when a pin "
+              f"({', '.join(PINS)}) or IDD falls outside its window, the good parts' least .. greatest over the "
+              f"fault-free dc at {', '.join(WINDOW_CORNERS)} and {len(windows['seeds'])} mismatch samples at "
+              f"{CORNER} (signoff sim --samples {WINDOW_SAMPLES}, seeds {windows['seeds'][0]} to "
+              f"{windows['seeds'][-1]}), widened by a tester's resolution only ({GUARD_V * 1e3:g} mV, "
+              f"{GUARD_MA * 1e3:g} uA), with no statistical guard band. Escape: a fault that the signature misses "
+              f"and that converts under the {GAIN_ROW} row's {limit_db:g} dB at {ESCAPE_CORNER} (conv there). The "
+              f"internal-node diagnostic is no tester's test: any node of the IP more than {DC_WINDOW_V * 1e3:g} mV "
+              f"from the fault-free run at {corner}, internal nodes included, or IDD more than "
+              f"{IDD_WINDOW * 100:g}% from it, with no allowance for a good part's spread.", "",
+              "| test | flagged | of | coverage |", "|---|---|---|---|",
               cov_line("self-test signature (PASS low)", cov["sig_caught"], cov["sig_n"]),
-              cov_line(f"DC, every node ({DC_WINDOW_V * 1e3:g} mV) or IDD ({IDD_WINDOW * 100:g}%)", cov["dc_caught"], cov["dc_n"]),
-              cov_line("DC, the pins or IDD", sum(r["dc_pins"] or 0 for r in rows), sum(r["dc_pins"] is not None for r in rows)),
-              cov_line("signature and DC", cov["both"], cov["sig_n"]),
-              cov_line("signature, not DC", cov["sig_only"], cov["sig_n"]),
-              cov_line("DC, not signature", cov["dc_only"], cov["sig_n"]),
-              cov_line("neither", cov["neither"], cov["sig_n"]), ""]
-    lines += ["| kind | faults run | signature | DC |", "|---|---|---|---|"]
-    for k in ("short", "bridge", "open", "named"):
+              cov_line("tester DC (a pin or IDD outside its window)", cov["tester_caught"], cov["tester_n"]),
+              cov_line("either of the two", cov["either"], cov["pair_n"]),
+              cov_line("signature, not tester DC", cov["sig_only"], cov["pair_n"]),
+              cov_line("tester DC, not signature", cov["tester_only"], cov["pair_n"]),
+              cov_line("neither", cov["neither"], cov["pair_n"]),
+              cov_line(f"escapes: signature misses under {limit_db:g} dB at {ESCAPE_CORNER}", cov["escapes"],
+                       cov["misses"]),
+              cov_line(f"diagnostic, not a tester's: any node {DC_WINDOW_V * 1e3:g} mV or IDD "
+                       f"{IDD_WINDOW * 100:g}%", cov["diag_caught"], cov["diag_n"]), ""]
+    lines += ["| kind | faults run | signature | tester DC | either | escapes |", "|---|---|---|---|---|---|"]
+    for k in KINDS:
         c = coverage([r for r in rows if r["kind"] == k])
-        lines.append(f"| {k} | {c['sig_n']} | {c['sig_caught']} ({pct_text(c['sig_caught'], c['sig_n'])}) | "
-                     f"{c['dc_caught']} ({pct_text(c['dc_caught'], c['dc_n'])}) |")
+        lines.append(f"| {k} | {c['faults']} | {c['sig_caught']} ({pct_text(c['sig_caught'], c['sig_n'])}) | "
+                     f"{c['tester_caught']} ({pct_text(c['tester_caught'], c['tester_n'])}) | "
+                     f"{c['either']} ({pct_text(c['either'], c['pair_n'])}) | {c['escapes']} of {c['misses']} |")
     aim = pct(cov["sig_caught"], cov["sig_n"])
-    lines += ["", f"Aim: 80% of the faults caught by the signature (an aim, not a gate); "
-              f"{pct_text(cov['sig_caught'], cov['sig_n'])} here" + (" (met)" if aim >= 80 else " (not met)") + ".", ""]
+    lines += ["", f"Aim: 80% of the faults flagged by the signature (an aim, not a gate); "
+              f"{pct_text(cov['sig_caught'], cov['sig_n'])} here" + (" (met)" if aim >= 80 else " (not met)")
+              + f"; by the signature or the tester DC, {pct_text(cov['either'], cov['pair_n'])}.", ""]
+    lines += [f"The tester DC's windows (build/faults/windows: the fault-free dc, {len(windows['runs'])} runs), "
+              "each edge with the run that set it, before the guard:", "",
+              "| quantity | fault-free at tt | least | run | greatest | run |", "|---|---|---|---|---|---|"]
+    for q, (lo, hi, lo_run, hi_run) in windows["windows"].items():
+        guard = GUARD_MA if q == IDD else GUARD_V
+        ref = free.get("dc", {}).get(q)
+        lines.append(f"| {q} | {quantity_text(q, ref) if ref is not None else '-'} | {quantity_text(q, lo + guard)} | "
+                     f"{lo_run} | {quantity_text(q, hi - guard)} | {hi_run} |")
+    lines.append("")
     for item in NAMED:
         r = next((r for r in rows if r["fault"] == item["name"]), None)
         if r and r["status"] == "done" and free.get("status") == "done":
             lines += [f"Named case, {item['about']}: {ohm_text(item['ohm'])} between {item['a']} and {item['b']}: "
                       f"conversion gain {r['gain_db']} dB ({r['gain_db'] - free['conv']['gain_db']:+.2f} dB from "
-                      f"the fault-free), largest DC move {r['dc_move_mv']} mV ({r['dc_node']}), IDD "
-                      f"{r['idd_change_pct']:+}%, DC flagged {r['dc']}; signature SIG {r['SIG']}, "
-                      + ("caught." if r["sig"] else "missed."), ""]
+                      f"the fault-free) at {corner}; tester DC flagged {r['tester']}; diagnostic's largest move "
+                      f"{r['diag_move_mv']} mV ({r['diag_node']}), IDD {r['idd_change_pct']:+}%; signature SIG "
+                      f"{r['SIG']}, " + ("flagged." if r["sig"] else "missed."), ""]
     misses = [r for r in rows if r["sig"] == 0]
-    lines += ["Misses (every fault that the signature does not flag; conversion gain and IF level from conv at "
-              "-30 dBm RF: the 5 MHz tone at the IF pins, mV peak differential):", "",
-              "| fault | class | SIG | DC flagged | DC move (mV, node) | gain (dB) | IF (mV pk diff) |",
-              "|---|---|---|---|---|---|---|"]
-    lines += [f"| {r['fault']} | {r['class']} | {r['SIG']} | {r['dc']} | {r['dc_move_mv']} ({r['dc_node']}) | "
-              f"{r['gain_db']} | {r['if_mv']} |" for r in misses] or ["| none | | | | | | |"]
+    escapes = [r for r in misses if r["escape"] == 1]
+    lines += [f"Escapes ({len(escapes)}): faults that the signature misses at {corner} and that convert under "
+              f"{limit_db:g} dB at {ESCAPE_CORNER}:", "",
+              f"| fault | class | SIG | tester DC | gain at {corner} (dB) | gain at {ESCAPE_CORNER} (dB) |",
+              "|---|---|---|---|---|---|"]
+    lines += [f"| {r['fault']} | {r['class']} | {r['SIG']} | {r['tester']} | {r['gain_db']} | "
+              f"{r[f'gain_{ESCAPE_CORNER}_db']} |" for r in escapes] or ["| none | | | | | |"]
+    lines += ["", f"Misses ({len(misses)}): every fault that the signature does not flag; conversion gain from conv "
+              f"at -30 dBm RF at {corner} and at {ESCAPE_CORNER}, IF level at {corner} (the 5 MHz tone at the IF "
+              "pins, mV peak differential); the tester DC's quantities outside their windows, by how far:", "",
+              f"| fault | class | SIG | tester DC | outside | escape | gain {corner} (dB) | gain {ESCAPE_CORNER} (dB) "
+              "| IF (mV pk diff) | diagnostic move (mV, node) |", "|---|---|---|---|---|---|---|---|---|---|"]
+    lines += [f"| {r['fault']} | {r['class']} | {r['SIG']} | {r['tester']} | {r['tester_outside'] or '-'} | "
+              f"{r['escape']} | {r['gain_db']} | {r[f'gain_{ESCAPE_CORNER}_db']} | {r['if_mv']} | "
+              f"{r['diag_move_mv']} ({r['diag_node']}) |" for r in misses] or ["| none | | | | | | | | | |"]
     lines.append("")
-    if bad:
-        lines += ["No result (a crashed or unread run; neither caught nor missed):", ""]
-        lines += [f"- {c.name} ({len(c.members)} faults): {results[c.name]['why']}" for c in bad]
+    nores = [r for r in rows if r["status"] == "no result"]
+    if nores:
+        lines += ["No result (a crashed, unread or incomplete run; neither flagged nor missed):", ""]
+        lines += [f"- {c} ({sum(1 for r in nores if r['class'] == c)} faults): "
+                  f"{next(r['why'] for r in nores if r['class'] == c)}" for c in dict.fromkeys(r["class"] for r in nores)]
         lines.append("")
     if notrun:
         lines += [f"Not run yet: {', '.join(c.name for c in notrun)}.", ""]
-    lines += ["Classes:", "", "| class | faults | members | SIG | DC move (mV) | IDD change | gain (dB) |",
-              "|---|---|---|---|---|---|---|"]
+    lines += ["Classes:", "", f"| class | faults | members | SIG | tester DC | gain {corner} (dB) | "
+              f"gain {ESCAPE_CORNER} (dB) |", "|---|---|---|---|---|---|---|"]
     for c in classes:
         r = next(r for r in all_rows if r["class"] == c.name)
         lines.append(f"| {c.name} | {len(c.members)} | {' '.join(c.members)} | {r['SIG'] or r['status']} | "
-                     f"{r['dc_move_mv']} | {r['idd_change_pct']}{'%' if r['idd_change_pct'] != '' else ''} | {r['gain_db']} |")
-    est = cpu_estimate(results, len(classes))
+                     f"{flag_text(r['tester'])} | {r['gain_db']} | {r[f'gain_{ESCAPE_CORNER}_db']} |")
+    est = cpu_estimate(results, len(classes), windows)
     if est:
         lines += ["", est]
     path.write_text("\n".join(lines) + "\n")
 
 
-def cpu_estimate(results, n_classes):
-    """A sentence: the one-thread run time so far and that of every class, from the finished ones."""
+def cpu_estimate(results, n_classes, windows=None):
+    """A sentence: the one-thread run time so far and the whole campaign's, from the finished classes."""
     done = [r for r in results.values() if r.get("status") == "done"]
     if not done:
         return ""
-    per = {b: [r["seconds"][b] for r in done if b in r["seconds"]] for b in ("dc", "bist", "conv")}
+    steps = ("dc", "bist", "conv", f"conv_{ESCAPE_CORNER}")
+    per = {b: [r["seconds"][b] for r in done if b in r["seconds"]] for b in steps}
     mean = {b: sum(v) / len(v) for b, v in per.items() if v}
     total = sum(sum(r["seconds"].values()) for r in done)
-    # every class runs dc and bist; conv runs for the misses, here counted for all (an upper bound)
-    whole = (n_classes + 1) * sum(mean.values())
-    return (f"Run time so far: {total / 3600:.2f} h of one-thread runs over {len(done)} classes (dc "
-            f"{mean.get('dc', 0):.0f} s, bist {mean.get('bist', 0) / 60:.1f} min, conv {mean.get('conv', 0) / 60:.1f} min "
-            f"a run). All {n_classes} classes and the fault-free one: at most {whole / 3600:.1f} h of CPU "
-            f"(conv counted for every class), {whole / 3600 / 4:.1f} h at 4 jobs.")
+    win = sum((windows or {}).get("seconds", {}).values())
+    # every class and the fault-free run dc and bist; conv at both corners runs for the misses:
+    # none beyond the fault-free and named (the least) or every class (the most)
+    base = (n_classes + 1) * (mean.get("dc", 0) + mean.get("bist", 0))
+    conv = mean.get("conv", 0) + mean.get(f"conv_{ESCAPE_CORNER}", 0)
+    least = base + 2 * conv
+    most = base + (n_classes + 1) * conv
+    return (f"Run time so far: {total / 3600:.2f} h of one-thread runs over {len(done)} classes, and the windows' "
+            f"{win / 60:.1f} min wall-clock (dc {mean.get('dc', 0):.0f} s, bist {mean.get('bist', 0) / 60:.1f} min, "
+            f"conv {mean.get('conv', 0) / 60:.1f} min at {CORNER} and "
+            f"{mean.get(f'conv_{ESCAPE_CORNER}', 0) / 60:.1f} min at {ESCAPE_CORNER}, a run). All {n_classes} "
+            f"classes and the fault-free one: {least / 3600:.1f} to {most / 3600:.1f} h of CPU (conv at both corners "
+            f"for no miss, or for every class), the windows besides.")
 
 
 def load_results(classes, free_class):
     results = {}
     for fc in [free_class, *classes]:
-        res = finished(fc)
+        reference = fc is free_class
+        res = finished(fc, reference)
         folder = class_dir(fc.name)
         if res is not None:
             res["status"] = "done"
-            res["dc"] = json.loads((folder / "dc.json").read_text())
             results[fc.name] = res
-        elif (folder / "error.txt").is_file():
-            err = json.loads((folder / "error.txt").read_text())
-            if err.get("digest") == fc.digest:
-                results[fc.name] = {"status": "no result", "why": err["why"]}
+            continue
+        try:
+            if (folder / "error.txt").is_file():
+                err = json.loads((folder / "error.txt").read_text())
+                if err.get("digest") == fc.digest:
+                    results[fc.name] = {"status": "no result", "why": err["why"]}
+                    continue
+            if (folder / "result.json").is_file():
+                old = json.loads((folder / "result.json").read_text())
+                if old.get("digest") == fc.digest:
+                    dc = folder / "dc.json"
+                    old["dc"] = json.loads(dc.read_text()) if dc.is_file() else None
+                    why = result_problem(old, reference) or "unreadable"
+                    results[fc.name] = {"status": "no result", "why": f"an incomplete result: {why}"}
+        except (json.JSONDecodeError, OSError, KeyError) as error:
+            results[fc.name] = {"status": "no result", "why": f"a garbled result file ({error})"}
     return results
+
+
+def load_windows(free):
+    """The windows of the present fault-free class (windows.json, whole), or RunError."""
+    path = ROOT / OUT / "windows" / "windows.json"
+    if not path.is_file():
+        raise RunError(f"no {path.relative_to(ROOT)}: the tester DC's windows were not run")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise RunError(f"{path.relative_to(ROOT)}: garbled ({error})") from None
+    if record.get("digest") != free.digest or record.get("format") != window_format():
+        raise RunError(f"{path.relative_to(ROOT)} is of another circuit or form: run the campaign again")
+    check_window_runs(record)
+    record["windows"] = make_windows(record["runs"])
+    return record
 
 
 def stamp_of(corner):
     commit, dirty = git_state()
-    return (f"Written at commit {commit}{'+' if dirty else ''} on {datetime.date.today().isoformat()}; the runs at "
-            f"{corner} through signoff sim --schematic, one ngspice thread a run")
+    return (f"Written at commit {commit}{'+' if dirty else ''} on {datetime.date.today().isoformat()}; the runs "
+            f"through signoff sim --schematic, one ngspice thread a run")
 
 
 # ---- commands -------------------------------------------------------------------------
@@ -892,18 +1282,23 @@ def cmd_list(args):
         print(f"{f.id:28s} {f.klass}")
     for name, why in excluded:
         print(f"left out: {name}: {why}")
-    kinds = {k: sum(1 for f in faults if f.kind == k) for k in ("short", "bridge", "open", "named")}
+    kinds = {k: sum(1 for f in faults if f.kind == k) for k in KINDS}
     print(f"faults = {len(faults)}")
     print(f"classes = {len(classes)}")
     print("by kind: " + ", ".join(f"{k} {n}" for k, n in kinds.items()))
     print(f"devices = {len(sub.devices) - len([e for e in excluded if '.' not in e[0]])} of {len(sub.devices)}")
-    est = cpu_estimate(load_results(classes, free), len(classes))
+    try:
+        windows = load_windows(free)
+    except RunError:
+        windows = None
+    est = cpu_estimate(load_results(classes, free), len(classes), windows)
     print(est or "run time: no class finished yet")
     return 0
 
 
 def cmd_run(args):
     cfg, sub, faults, classes, excluded, free = load()
+    limits()
     corner = CORNER
     (ROOT / OUT).mkdir(parents=True, exist_ok=True)
     (ROOT / OUT / "dc.sp").write_text(DC_DECK)
@@ -920,12 +1315,22 @@ def cmd_run(args):
     if args.limit is not None:
         rest = rest[:args.limit]
     queue = [free, *named, *rest]
-    print(f"faults: {len(faults)} faults in {len(classes)} classes; this run: {len(queue)} classes "
+    print(f"faults: {len(faults)} faults in {len(classes)} classes; this run: the windows, then {len(queue)} classes "
           f"(the fault-free and named ones, {len(rest)} more), {args.jobs} at a time", flush=True)
+    try:
+        free_cfg = write_class(free, cfg, corner)
+        validate(free_cfg)
+        w = run_windows(free, free_cfg, args.jobs)
+        print(f"windows: {len(w['runs'])} good parts' dc runs (corners {', '.join(WINDOW_CORNERS)}; seeds "
+              f"{w['seeds'][0]} to {w['seeds'][-1]} at {CORNER})", flush=True)
+    except (RunError, NetlistError, OSError) as error:
+        print(f"faults: the windows have no result: {error}", file=sys.stderr)
+        return 1
     lock = threading.Lock()
 
     def job(fc):
-        if finished(fc) is not None:
+        reference = fc is free
+        if finished(fc, reference) is not None:
             return fc, "finished before", None
         err = class_dir(fc.name) / "error.txt"
         if err.exists():
@@ -933,9 +1338,10 @@ def cmd_run(args):
         try:
             path = write_class(fc, cfg, corner)
             validate(path)
-            res = run_class(fc, path, corner, always_conv=fc is free or fc in named)
+            res = run_class(fc, path, corner, always_conv=reference or fc in named, reference=reference)
             return fc, "done", res
         except (RunError, NetlistError, OSError) as error:
+            err.parent.mkdir(parents=True, exist_ok=True)
             err.write_text(json.dumps({"digest": fc.digest, "why": str(error)}))
             return fc, "no result", str(error)
 
@@ -946,7 +1352,8 @@ def cmd_run(args):
             with lock:
                 if status == "done":
                     b = res["bist"]
-                    extra = f", gain {res['conv']['gain_db']:.2f} dB" if "conv" in res else ""
+                    extra = "".join(f", gain {res[k]['gain_db']:.2f} dB at {at}"
+                                    for k, at in (("conv", corner), (f"conv_{ESCAPE_CORNER}", ESCAPE_CORNER)) if k in res)
                     print(f"{fc.name}: SIG {sig_bits(b['sig'])} PASS {b['pass']}{extra} "
                           f"({sum(res['seconds'].values()) / 60:.1f} min)", flush=True)
                 elif status == "no result":
@@ -958,7 +1365,8 @@ def cmd_run(args):
 
 
 def write_record(faults, classes, excluded, free, corner):
-    """summary.md and table.csv from the results on disk; 1 when a class has no result."""
+    """summary.md and table.csv from the results on disk; 1 when a class or the windows have no result."""
+    limit_db, _ = limits()
     results = load_results(classes, free)
     if results.get(FREE, {}).get("status") != "done":
         print("faults: the fault-free class has no result; no table", file=sys.stderr)
@@ -966,17 +1374,29 @@ def write_record(faults, classes, excluded, free, corner):
     if results[FREE]["bist"]["pass"] != 1:
         print("faults: the fault-free self-test does not pass; no table", file=sys.stderr)
         return 1
+    try:
+        windows = load_windows(free)
+        flag, outside = tester_dc(windows["windows"], results[FREE]["dc"])
+    except RunError as error:
+        print(f"faults: {error}; no table", file=sys.stderr)
+        return 1
+    if flag:
+        print(f"faults: the fault-free part at {corner} is outside its own windows ({outside_text(outside)}); no table",
+              file=sys.stderr)
+        return 1
     stamp = stamp_of(corner)
-    rows = fault_rows(faults, classes, results, results[FREE]["dc"])
+    rows = fault_rows(faults, classes, results, results[FREE]["dc"], windows["windows"], limit_db)
     write_table(ROOT / OUT / "table.csv", rows, stamp)
-    write_summary(ROOT / OUT / "summary.md", faults, classes, excluded, results, rows, stamp, corner)
+    write_summary(ROOT / OUT / "summary.md", faults, classes, excluded, results, rows, stamp, corner, windows, limit_db)
     cov = coverage([r for r in rows if r["status"] != "not run"])
-    print(f"signature: {cov['sig_caught']} of {cov['sig_n']} faults ({pct(cov['sig_caught'], cov['sig_n']):.1f}%); "
-          f"DC: {cov['dc_caught']} of {cov['dc_n']} ({pct(cov['dc_caught'], cov['dc_n']):.1f}%); "
-          f"no result: {cov['no_result']}; written {OUT}/summary.md and {OUT}/table.csv")
-    nores = [name for name, r in results.items() if r["status"] == "no result"]
+    print(f"signature: {cov['sig_caught']} of {cov['sig_n']} faults ({pct_text(cov['sig_caught'], cov['sig_n'])}); "
+          f"tester DC: {cov['tester_caught']} of {cov['tester_n']} ({pct_text(cov['tester_caught'], cov['tester_n'])}); "
+          f"either: {cov['either']} of {cov['pair_n']} ({pct_text(cov['either'], cov['pair_n'])}); escapes at "
+          f"{ESCAPE_CORNER}: {cov['escapes']} of {cov['misses']} misses; diagnostic: {cov['diag_caught']} of "
+          f"{cov['diag_n']}; no result: {cov['no_result']}; written {OUT}/summary.md and {OUT}/table.csv")
+    nores = sorted({r["class"] for r in rows if r["status"] == "no result"})
     if nores:
-        print(f"faults: NO RESULT for {', '.join(sorted(nores))}", file=sys.stderr)
+        print(f"faults: NO RESULT for {', '.join(nores)}", file=sys.stderr)
         return 1
     return 0
 

@@ -1,4 +1,4 @@
-* tiny with unit b's drain and source swapped: the same 38 faults, but its opens are its own (20 classes)
+* tiny with unit b's drain and source swapped: the same 42 faults, but its opens and gate pulls are its own (24 classes)
 .subckt gilbert_core a b c vss
 XMa a b c vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
 XMb c b a vss sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1
