@@ -268,9 +268,9 @@ def test_pull_check():
 
 # ---- the tester's DC windows ---------------------------------------------------------------
 
-def good(ifp, idd):
+def good(ifp, idd, ifn=None):
     run = {f"v({p})": 0.0 for p in F.PINS}
-    run.update({"v(ifp)": ifp, F.IDD: idd})
+    run.update({"v(ifp)": ifp, "v(ifn)": ifp if ifn is None else ifn, F.IDD: idd})
     return run
 
 
@@ -290,10 +290,10 @@ def test_windows_known_answers_both_orders():
         assert F.tester_dc(w, good(0.7, value))[0] == flagged, value
     # two out: the farthest (by its guard) first, whichever is first in the run
     flag, out = F.tester_dc(w, good(0.9415, 3.0))
-    assert flag == 1 and [o[0] for o in out] == [F.IDD, "v(ifp)"]
+    assert flag == 1 and [o[0] for o in out] == [F.IDD, "v(ifp)", "v(ifn)"]  # good() moves both IF pins
     flag, out = F.tester_dc(w, good(0.2, 4.111))
-    assert [o[0] for o in out] == ["v(ifp)", F.IDD]
-    assert F.outside_text(out) == "ifp -169 mV, idd_ma +0.001 mA"
+    assert [o[0] for o in out] == ["v(ifp)", "v(ifn)", F.IDD]
+    assert F.outside_text(out) == "ifp -169 mV, ifn -169 mV, idd_ma +0.001 mA"
 
 
 def test_windows_of_a_missing_or_garbled_run_fail():
@@ -455,3 +455,32 @@ def test_a_context_change_during_a_class_voids_it(tmp_path, monkeypatch):
     with pytest.raises(F.RunError, match="changed during"):
         F.run_class(fc, None, "tt", always_conv=False)
     assert not (tmp_path / "result.json").exists()
+
+
+def test_if_difference_window_both_orders():
+    # good parts: the pair's difference -12.8 .. +8.5 mV while each pin spans 0.37 .. 0.94 V
+    runs = {"tt": good(0.70, 3.96, 0.7128), "s19": good(0.70, 3.96, 0.6915), "ss_cold": good(0.37, 3.78),
+            "ff_cold": good(0.94, 4.10)}
+    for order in (runs, dict(reversed(list(runs.items())))):
+        w = F.make_windows(order)
+        lo, hi, lo_run, hi_run = w[F.DIFF]
+        assert (lo, hi) == (pytest.approx(-0.0138), pytest.approx(0.0095)) and (lo_run, hi_run) == ("tt", "s19")
+        # both pins inside their windows, 341 mV apart: only the difference flags it, either way round
+        for ifp, ifn in ((0.856, 0.515), (0.515, 0.856)):
+            flag, out = F.tester_dc(w, good(ifp, 3.96, ifn))
+            assert flag == 1 and [o[0] for o in out] == [F.DIFF]
+        eps = 1e-6
+        for diff, flagged in ((-0.0138 + eps, 0), (-0.0138 - eps, 1), (0.0095 - eps, 0), (0.0095 + eps, 1)):
+            assert F.tester_dc(w, good(0.7 + diff, 3.96, 0.7))[0] == flagged, diff
+    out = F.tester_dc(F.make_windows(runs), good(0.856, 3.96, 0.515))[1]
+    assert F.outside_text(out) == "ifp-ifn +331.5 mV"
+
+
+def test_if_difference_needs_both_pins():
+    run = good(0.7, 3.96)
+    del run["v(ifn)"]
+    with pytest.raises(F.RunError, match="ifn"):
+        F.make_windows({"tt": good(0.7, 3.96), "ss_hot": run})
+    w = F.make_windows({"tt": good(0.7, 3.96)})
+    with pytest.raises(F.RunError, match="ifn"):
+        F.tester_dc(w, run)

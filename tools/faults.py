@@ -41,8 +41,8 @@ the locked limits, and runs through `signoff sim --schematic`, one ngspice threa
 
 - dc:   at tt, the analog IP (bielt_analog) at its operating point, test mode off (a0 a1
         tone ten clkc at VSS, IBIAS 100 uA, LO and test pins at 0 V through 50 ohm, the IF
-        pins' loads). The tester's DC test: flagged when a pin of the IP (PINS) or the
-        supply current falls outside its window (WINDOWS). The internal-node diagnostic,
+        pins' loads). The tester's DC test: flagged when a pin of the IP (PINS), the IF
+        pins' difference (DIFF) or the supply current falls outside its window (WINDOWS). The internal-node diagnostic,
         not a test a tester can run: any node of the IP more than DC_WINDOW_V from the
         fault-free run at tt, or the supply current more than IDD_WINDOW of it.
 - bist: at tt, the whole IP's self-test (benches/bist.sp with a 20 ps largest step,
@@ -599,15 +599,33 @@ def quantities(pins=PINS):
     return [f"v({p})" for p in pins] + [IDD]
 
 
+# The IF pins' differential DC, V(ifp) - V(ifn), read across the pair: a tester sees it on
+# the same two pins, and it spreads less over the good parts (mismatch alone) than either
+# pin (process, supply and temperature), so a fault that unbalances the two halves shows
+# there first.
+DIFF = "v(ifp)-v(ifn)"
+
+
+def tester_values(run):
+    """The run's quantities and the IF pins' difference (DIFF); fails without both IF pins."""
+    for q in ("v(ifp)", "v(ifn)"):
+        if q not in run or not isinstance(run[q], (int, float)) or not math.isfinite(run[q]):
+            raise RunError(f"the run has no finite {q}, so no {DIFF}")
+    return {**run, DIFF: run["v(ifp)"] - run["v(ifn)"]}
+
+
 def make_windows(runs, pins=PINS, guard_v=GUARD_V, guard_ma=GUARD_MA):
     """{quantity: [low, high, the run of the least, the run of the greatest]} from the good
-    parts' runs ({run: {quantity: value}}): their least .. greatest, widened by the guard."""
+    parts' runs ({run: {quantity: value}}): their least .. greatest, widened by the guard;
+    the IF pins' difference (DIFF) among them."""
     if not runs:
         raise RunError("no good part's run for the windows")
     out = {}
-    for q in quantities(pins):
+    for q in quantities(pins) + [DIFF]:
         values = []
         for label, run in runs.items():
+            if q == DIFF:
+                run = tester_values(run)
             if q not in run or not isinstance(run[q], (int, float)) or not math.isfinite(run[q]):
                 raise RunError(f"the good part's run {label} has no finite {q}")
             values.append((run[q], label))
@@ -621,6 +639,7 @@ def tester_dc(windows, run):
     """(flagged, outside): the tester's DC verdict on a run at tt, and each quantity outside
     its window as (quantity, value, low, high), the farthest out first (relative to its guard)."""
     outside = []
+    run = tester_values(run) if DIFF in windows else run
     for q, (lo, hi, *_) in windows.items():
         if q not in run or not math.isfinite(run[q]):
             raise RunError(f"the run has no finite {q}")
@@ -635,7 +654,8 @@ def outside_text(outside, limit=3):
     def one(q, v, lo, hi):
         unit, scale = ("mA", 1.0) if q == IDD else ("mV", 1e3)
         edge = lo if v < lo else hi
-        return f"{q.removeprefix('v(').removesuffix(')')} {(v - edge) * scale:+.4g} {unit}"
+        name = "ifp-ifn" if q == DIFF else q.removeprefix('v(').removesuffix(')')
+        return f"{name} {(v - edge) * scale:+.4g} {unit}"
 
     words = [one(*o) for o in outside[:limit]]
     return ", ".join(words) + (f" and {len(outside) - limit} more" if len(outside) > limit else "")
@@ -1108,7 +1128,8 @@ def write_summary(path, faults, classes, excluded, results, rows, stamp, corner,
     cov = coverage(rows)
     lines += [f"The tests. Signature: the self-test (bist) at {corner}, flagged when PASS is low at its end. Tester "
               f"DC: the analog IP's operating point at {corner} with the test mode off, flagged when a pin "
-              f"({', '.join(PINS)}) or IDD falls outside its window, the good parts' least .. greatest over the "
+              f"({', '.join(PINS)}), the IF pins' difference ifp-ifn or IDD falls outside its window, the good "
+              f"parts' least .. greatest over the "
               f"fault-free dc at {', '.join(WINDOW_CORNERS)} and {len(windows['seeds'])} mismatch samples at "
               f"{CORNER} (signoff sim --samples {WINDOW_SAMPLES}, seeds {windows['seeds'][0]} to "
               f"{windows['seeds'][-1]}), widened by a tester's resolution only ({GUARD_V * 1e3:g} mV, "
