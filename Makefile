@@ -131,11 +131,14 @@ records: setup rtl layout
 	signoff sim $(REC)/records.toml $(RECORDS) --corner $(CORNER) -j $(J) --out $(REC)/$(CORNER)
 
 # The spot-defect campaign (tools/faults.py): from src/gilbert_core.sp, a 1 ohm short and a
-# 1 kohm bridge across each terminal pair of each core device and an open (1 Gohm in series)
-# at each terminal, collapsed into classes of identical faulted netlists; each class on
-# copies in build/faults/CLASS/ through signoff sim at tt (--schematic): the analog IP's
-# operating point (test mode off), bist, and conv where the signature misses. J classes at
-# a time, one ngspice thread each; a finished class is not run again. FAULTS_LIMIT=N runs
+# 1 kohm bridge across each terminal pair of each core device, an open (1 Gohm in series)
+# at each terminal, and each gate open also pulled to VSS and to VDD through 100 kohm,
+# collapsed into classes of identical faulted netlists; each class on copies in
+# build/faults/CLASS/ through signoff sim (--schematic): the analog IP's operating point at
+# tt (test mode off) against the good parts' windows (four corners, 20 mismatch samples),
+# bist at tt, and conv at tt and ss_hot where the signature misses. J classes at a time, one
+# ngspice thread each; a finished class is not run again. Run it in a tree that nobody
+# edits meanwhile: a class whose circuit changed during its runs gets no result. FAULTS_LIMIT=N runs
 # N classes beyond the fault-free and named ones, FAULTS_ONLY=A,B those classes. Writes
 # build/faults/summary.md and table.csv; exits non-zero if a run gave no result.
 FAULTS_LIMIT ?=

@@ -2,8 +2,8 @@ Design review table
 ===================
 
 The project's one review table: every finding of the review of the plan (D1-D11),
-of the second reading of the plan (R1-R3) and of the review of the first whole circuit
-(W1-W8), each with its failing case, severity, fix (or the reason for none), the test or
+of the second reading of the plan (R1-R3), of the review of the first whole circuit
+(W1-W8) and of the review of the signed-off IP (X1-X11), each with its failing case, severity, fix (or the reason for none), the test or
 run that shows it, and its status. "CI" means the test or bench runs in ``.ci/run``;
 "recorded" means a run made outside CI whose figures are in docs/. Circuit figures name
 the run that made them and whether they come from the schematic or the extracted core.
@@ -76,8 +76,8 @@ the run that made them and whether they come from the schematic or the extracted
      - the noise budget failed
      - NF 15-16 dB against the 14 dB stretch row
      - medium
-     - Rdeg/2 = 50 ohm, RL 1.1 kohm, degenerated bleed; three further attempts (a MIM across Rdeg, one tail at Rdeg's mid point, the Gm stage's current doubled) reach or near 14 dB only by breaking a budget of the plan: the gain's spread over the corners, the tails' headroom, the 4.5 mA of current (docs/failures.md 52)
-     - noise (stretch row, CI): 16.03 dB at tt in the CI run of a8f2c61, the drawn core extracted, the self-test's rectifier read at the IF (docs/failures.md 51; 16.78 dB before, with it read in the RF band). Missed, out of reach within the plan's budgets; on the pending list (noise_figure_stretch)
+     - Rdeg/2 = 50 ohm, degenerated bleed; then a 0.9 pF MIM across Rdeg (the degeneration lowered at the RF alone), the bleed at 15 x its replica so that the quad and the loads carry 0.52 mA, RL ~0.8 kohm and 2 pF LO couplers, against constraints that replace the plan's gain-spread budget: 5 mA at tt, 11 dB at every corner and 9 dB at every crossing, IIP3 -4 dBm at every corner (docs/failures.md 52 and 53)
+     - noise (stretch row, CI): @D10@ at tt, the drawn core extracted (16.03 dB before, CI run of a8f2c61). Met; the gain now spreads about 2.3 dB over typical at ss_cold, which the self-test rows hold
    * - D11
      - asynchronous inputs and stale state in the sequencer
      - TEST_EN near a CLK edge, power-up without reset, stale DONE and PASS, the comparator firing on the sampled edge
@@ -95,7 +95,7 @@ the run that made them and whether they come from the schematic or the extracted
      - the model shows an unbounded IIP2 whatever a2 is, and ships with every row met
      - medium
      - an uncommutated second-order term at the IF, sized from IIP2, with IIP2 and offset from the mismatch run, and a two-tone model run that returns them
-     - model/bielt_mixer.va carries b2 v^2 uncommutated, sized from the worst IIP2 of the iip2 row's 20 fixed-seed samples (+39.05 dBm, sample 19) with that sample's IF offset (-11.85 mV); the model bench's two-tone run returns the set IIP2 within 0.073 dB and the set IIP3 within 0.069 dB at every corner (rows model_two_tone_iip2 and model_two_tone_iip3, CI run of 5594a3f). Done
+     - model/bielt_mixer.va carries b2 v^2 uncommutated, sized from the worst IIP2 of the iip2 row's 20 fixed-seed samples (+39.05 dBm, sample 19) with that sample's IF offset (-11.85 mV); the model bench's two-tone run returns the set IIP2 within 0.073 dB and the set IIP3 within 0.069 dB at every corner (rows model_two_tone_iip2 and model_two_tone_iip3, CI run of 5594a3f). Superseded by X1 and X2: the typed IIP2 and offset are gone, and the rows that compared the model with its own parameters are replaced
    * - R3
      - CLK stopped as TEST_EN falls leaves the old PASS, and the next test never runs
      - a stale PASS reads as a fresh one
@@ -150,3 +150,70 @@ the run that made them and whether they come from the schematic or the extracted
      - low
      - stated in doc/datasheet.md over the corners and the crossings; the followers' sinks' margin kept in the crossing runs
      - doc/datasheet.md table; if_buffer and conv_cell at the crossings (docs/blocks.md). Done
+   * - X1
+     - the model's IIP3 was the Gm pair's alone, and its row compared the model with its own a1 and a3
+     - the model read +5.0 to +7.6 dBm where the transistors read -1.1 to -1.9 dBm; no circuit could fail model_two_tone_iip3
+     - high
+     - the model carries an odd term at the IF (c3 of v_x), fitted at each corner by the model bench from a two-tone run of the quad, loads and followers driven by currents; the Gm pair's DC polynomial is taken to the RF by the degeneration's feedback law (a3 with the fourth power of the RF/DC slope: docs/failures.md 54)
+     - row model_iip3_error <= 1 dB at every corner: the model's two-tone IIP3 against the transistors' mixer path under the iip3 bench's tones (CI: @X1@). Done
+   * - X2
+     - IIP2 and the IF offset were typed into the model from one run at tt
+     - a circuit change leaves them stale at every corner and nothing notices
+     - high
+     - the model bench runs a fixed-seed mismatch set of the mixer path at each corner (seeds 1 to 6, named in model/bench.py) and gives the model the worst sample's IIP2 and its IF offset; no typed constants
+     - row model_iip2_error <= 1 dB at every corner against that run (CI: @X2@). Done
+   * - X3
+     - every open was 1 Gohm in series, so an open gate kept its net's DC
+     - 36 of 40 opens missed, 12 of them gates; a floating gate drifts to a rail
+     - medium
+     - each gate open also runs with the gate pulled to VSS and to VDD through 100 kohm (with the 1 Gohm kept), as faults of their own: 24 more faults
+     - make faults (@CAMP@). Done
+   * - X4
+     - misses were called harmless because each kept 8 dB at tt
+     - a 1 kohm bridge across a quad device passes the signature at tt and falls under 8 dB at ss_hot
+     - medium
+     - every fault that the signature misses at tt also runs conv at ss_hot; a miss under the conversion_gain row's 8 dB there is an escape, listed with its count
+     - make faults, the ss_hot column (@ESC@). Done
+   * - X5
+     - the DC check flagged 50 mV at any node with no allowance for a good part's spread, and read the internal ``verdict`` as a pin
+     - 83.2% is not a test that a tester could run
+     - medium
+     - the tester's DC reads the IP's pins (RF, LO, IF, IBIAS, test tone), the IF pins' difference and IDD against windows from the good parts over the four corners and 20 mismatch samples at tt; the every-node check stays as a diagnostic, labelled so
+     - make faults (@DC@). Done
+   * - X6
+     - the campaign's pending line counted re-readings of its table as attempts, and gave one count
+     - 66 of 80 misses at the corners and crossings, 46 at the corners alone; no attempt was a simulated change
+     - low
+     - the pending line gives both counts, and counts as attempts only simulated design changes
+     - signoff/pending (fault_campaign_aim). Done
+   * - X7
+     - the files read far from the house style
+     - a quarter of the comments bare labels, paragraphs above bare device lines, summaries of 7 to 26 lines, two files with two subcircuits, citations of notes and review ids
+     - medium
+     - every file in src/ and every row bench rewritten to the house style: labels, a size's reason on the device's line, a title line, one subcircuit a file (rectifier_path and bielt_analog split out); the facts that left the netlists are in the datasheet's block sections. Elements unchanged, compared line by line; conv, rectifier_law and thr_mm reran identical
+     - read when each file was rewritten. Done for src/ and the row benches; the block benches (benches/blocks) keep their summaries
+   * - X8
+     - the datasheet's only linearity curve was the model's, and make model-sweep ran past the fit
+     - the curve sat 8 dB off the transistors' IIP3, to 0 dBm a tone against a fit of +-0.15 V at the port
+     - medium
+     - make two-tone (tt, outside CI) records the transistors' mixer path and the model together over -40 to -10 dBm a tone; make model-sweep stops at -10 dBm and marks the points past the fit (from -17.5 dBm)
+     - doc/two_tone.png from make two-tone (@TT@). Done
+   * - X9
+     - the flow's slow corner was ss at 100 C, while the flip-flops are slower at ss -40 C
+     - a setup path that closes at ss 100 C can fail cold, and the IP runs from -40 C
+     - low
+     - the flow repairs and times both slow corners (ss 100 C 1.60 V and ss -40 C 1.60 V) and the fast one, each with the 5% derate; logic_setup_slack is the worst of the two slow ones. ss -40 C is the slower (the same path, verdict to its flip-flop: the setup time 0.44 ns against 0.36 ns)
+     - the flow bench (CI: @X9@). Done
+   * - X10
+     - the logic bench named a power-up case with RST_N high that it never ran
+     - RST_N was driven low at 10 ps in every run
+     - low
+     - the bench runs a second time with RST_N high from power-up (every register unknown): TEST_EN low alone must clear every output before the first CLK edge, then the idle state, ``ten`` after the synchroniser and its clear; on the RTL and on the synthesised netlist
+     - the logic bench, four runs of 55 checks (CI: @X10@). Done
+   * - X11
+     - ``make conv``, the README's first command, exited 1 on a fresh clone
+     - the run worked, but the recipe grepped for lines that signoff sim does not print
+     - high
+     - make conv reads gain_db and idd_ma from the run's own record (the conv bench's post step) and prints them, failing if either is missing
+     - ``.ci/run`` runs make conv in its clean clone with an empty HOME (CI: @X11@). Done
+

@@ -11,11 +11,12 @@ a file; the sequencer is `rtl/sequencer.sv`, acting in every whole-IP run throug
 ngspice's d_cosim with Icarus.
 
 The technique: split-tail degeneration (each Gm device has its own cascode tail and
-Rdeg joins the two sources, so it carries no DC and costs no headroom) with a PMOS
-bleed that is a fixed ratio of the tail, so the loads carry about a third of the Gm
-current; LVT followers in isolated p-wells; and a self-test threshold referred to the
-tone through a replica of the rectifier path, so that gain, detector law and
-temperature act alike on signal and threshold.
+Rdeg joins the two sources, so it carries no DC and costs no headroom), bypassed at the
+RF by a MIM between the sources so that the tails' noise closes through it; a PMOS
+bleed that is a fixed ratio of the tail, so the loads carry 40% of the Gm current; LVT
+followers in isolated p-wells; and a self-test threshold referred to the tone through a
+replica of the rectifier path, so that gain, detector law and temperature act alike on
+signal and threshold.
 
 ## Block diagram
 
@@ -23,7 +24,7 @@ temperature act alike on signal and threshold.
  TSTP/TSTN ─► attenuator: 3 dB (a0), 6 dB (a1) pi sections ─► isolation nfet ─► 3.2 pF MIM ─┐
                                                                                            ▼
  RFP/RFN ────────────────────────────────────► gilbert_cell: 2 × 50 Ω to VRF, LO couplers,
-                                                RL loads, PMOS bleed, IF filter
+                                                Rdeg bypass MIM, RL loads, PMOS bleed, IF filter
                                                 └ gilbert_core: Gm pair, split tails + Rdeg, LVT quad
  LOP/LON ─► (MIM, 5 kΩ from VLO) ────────────────┘            │ IF nodes
  IBIAS ─► tail_mirror: cascode tails SP/SN, VRF, VLO, VBP, VBN  ▼
@@ -111,10 +112,13 @@ Other verbs:
 - `make layout`: draws the Gilbert core in Magic into build/layout/ and extracts it for
   the rows (capacitance only, each device's fingers joined).
 - `make model`: compiles the behavioural model (OpenVAF); `make model-sweep`: the model's
-  two-tone over input power at tt (outside CI).
+  two-tone over input power at tt, marking the points past its fit (outside CI); `make
+  two-tone`: the transistors' mixer path and the model side by side under two tones over
+  input power at tt (outside CI, the datasheet's two-tone plot).
 - `make blocks` and `make corners` (the block benches, through `signoff sim`), `make
-  crossings` (the blocks' shortest benches and conv at the crossings), `make records` (the
-  review's whole-IP runs: no LO, no IBIAS, RF pins terminated, power-up).
+  crossings` (the blocks' shortest benches and conv at the crossings; every point runs,
+  and the failed runs are listed at the end), `make records` (the review's whole-IP runs:
+  no LO, no IBIAS, RF pins terminated, power-up).
 - `make faults`: the spot-defect campaign on the Gilbert core (outside CI, hours).
 - `make plots`: the datasheet's plots from the run records.
 - `make signoff` (the whole sign-off), `make clean`.
@@ -145,8 +149,9 @@ outside CI; their results are in the datasheet and docs/blocks.md.
 
 ## Where things are
 
-- `src/`: the blocks (gilbert_core, gilbert_cell, tail_mirror, if_buffer, attenuator,
-  rectifier, comparator, sequencer_cosim, bielt), hand-written.
+- `src/`: the blocks, one subcircuit a file (gilbert_core, gilbert_cell, tail_mirror,
+  if_buffer, attenuator, rectifier_path, rectifier, comparator, sequencer_cosim,
+  bielt_analog, bielt), hand-written.
 - `layout/`: the Gilbert core's Magic script (kit generators), its extraction script and
   the finger-joining step (merge_fingers.py), and the script that draws its PNG.
 - `rtl/`: the sequencer, its self-checking bench and the bench's runner (RTL and

@@ -96,7 +96,7 @@ Takes the 100 µA IBIAS reference in a low-voltage cascode and makes:
   DC), with a compliance of about 0.3 V;
 - VBP: a 50 µA NMOS tail replica (1/26 of a tail, cascoded like it) drawn through a
   degenerated PMOS replica whose drain is level-shifted so that its VSD matches the
-  bleed's; the bleed (17×) is then about 0.88 mA, a fixed 17/26 of each tail;
+  bleed's; the bleed (15×) is then about 0.78 mA, a fixed 15/26 of each tail;
 - VRF: a 50 µA PMOS copy into a diode replica of the Gm device (its current density) on a
   res_high_po drop of about 0.39 V: VRF = Vgs(M1) + 0.39 V (1.16 V at tt), so the tails
   keep about 0.36 V;
@@ -110,14 +110,29 @@ IBIAS leaves by VSS.
 ### gilbert_cell (rfp rfn lop lon ifp ifn sp sn vrf vlo vbp vdd vss) and gilbert_core (rfp rfn lop lon ifp ifn csp csn sp sn vss)
 
 gilbert_cell terminates the RF port in 2 × 50 Ω to the centre tap VRF, AC-couples the LO
-onto the quad gates biased at VLO, loads the quad with RL = 1.1 kΩ from VDD, and feeds a
-PMOS bleed (gate VBP) into the quad's source nodes so that RL carries only the rest of
-the Gm current; a MIM across the IF nodes (and a small one from each to VSS) filters the
-LO and RF products. gilbert_core is the transconductor M1/M2 (split-tail degeneration,
-Rdeg = 2 × 50 Ω between the sources) and the LVT switching quad M3..M6, each device two
-equal units on a common centroid, drawn in layout/gilbert_core.tcl.
-Currents at tt: 1.29 mA a Gm device, 0.88 mA of it from the bleed, 0.41 mA a side
-through RL; no DC into the RF, LO, VRF, VLO or VBP nodes.
+onto the quad gates biased at VLO (2 pF MIMs, 20 times the gates and their wire), loads
+the quad with RL ≈ 0.8 kΩ from VDD, and feeds a PMOS bleed (gate VBP) into the quad's
+source nodes so that RL carries only the rest of the Gm current; a MIM across the IF
+nodes (and a small one from each to VSS) sets the IF pole near 115 MHz and filters the LO
+and RF products. A 0.9 pF MIM between the Gm pair's sources bypasses Rdeg at the RF
+(74 Ω against its 100 Ω at 2.4 GHz) and not at DC: each split tail's noise current then
+closes through it instead of turning differential in the pair, and the degeneration's own
+noise with it (see Noise). gilbert_core is the transconductor M1/M2 (split-tail
+degeneration, Rdeg = 2 × 50 Ω between the sources) and the LVT switching quad M3..M6, each
+device two equal units on a common centroid, drawn in layout/gilbert_core.tcl.
+Currents at tt: 1.29 mA a Gm device, 0.78 mA of it from the bleed, 0.52 mA a side
+through RL (a 0.42 V drop); no DC into the RF, LO, VRF, VLO or VBP nodes.
+
+Sizes and their reasons beyond the netlists' comments: the Gm pair is 2 × 104 µm
+(4 µm fingers, L = 0.15) at 1.29 mA, gm ≈ 20.6 mS and Vgs ≈ 0.79 V with its sources at
+0.35 V; a narrower pair would raise VRF, a wider one would load csp (its drains bring
+about 0.11 of the 0.23 pF there). Gm = 1/(1/gm + Rdeg/2) ≈ 10 mS at DC; the bypass MIM
+takes it to about 14 mS at the RF (the model bench's fit: 9.27 mS at DC, 13.93 mS at
+2.405 GHz at tt). The quad carries 0.26 mA a device at the LO's crossing with
+Vgs ≈ 0.73 V (its sources at 0.85 V; conv_cell, schematic, tt): moderate inversion near
+its threshold, so the LO's ±0.15 V a side commutates about 0.78 of a hard switch (the
+model bench's k_sw at tt); 2 × 12 and 2 × 30 µm gave the same gain in the first design.
+One dummy finger closes each end of each row in each half.
 
 ### if_buffer (inp inn outp outn vbn vdd vss)
 

@@ -127,36 +127,50 @@ corner table for these runs only.
 
 ### The whole IP's conversion, the drawn core extracted (conv)
 
+From `make crossings` on 2026-12-25, on the tree of commit 38e0102 (the circuit that src/
+holds: the bypass MIM, the bleed at 15 x, RL W=2 L=3.6, 2 pF LO couplers; later commits
+changed comments and file layout only), J=3:
+
 | point | gain (dB) | supply (mA) | tail bottom | tail cascode | Gm | quad | bleed | follower | sink |
 |---|---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, −40 °C | 13.82 | 3.78 | 0.143 | 0.058 | 0.219 | 0.240 | 0.645 | 1.155 | 0.105 |
-| ss, 1.98 V, −40 °C | 13.97 | 3.97 | 0.146 | 0.119 | 0.498 | 0.269 | 0.663 | 1.151 | 0.454 |
-| ff, 1.62 V, 125 °C | **9.38** | 4.02 | 0.075 | 0.083 | 0.400 | 0.227 | 0.371 | 0.793 | 0.319 |
-| ff, R/C high, 1.62 V, 125 °C | 10.02 | 3.99 | 0.132 | 0.106 | 0.252 | 0.179 | 0.380 | 0.893 | 0.215 |
-| ff, R/C high, 1.98 V, −40 °C | 13.40 | 4.07 | 0.153 | 0.152 | 0.576 | 0.222 | 0.564 | 1.069 | 0.543 |
-| ss, R/C low, 1.62 V, 125 °C | 10.65 | 3.91 | 0.066 | **0.047** | 0.313 | 0.248 | 0.495 | 0.896 | 0.207 |
-| ss, R/C low, 1.98 V, −40 °C | 13.11 | 3.97 | 0.093 | 0.083 | 0.646 | 0.351 | 0.652 | 1.029 | 0.589 |
+| ss, 1.62 V, −40 °C | 15.38 | 3.80 | 0.143 | 0.061 | 0.211 | 0.309 | 0.638 | 1.067 | 0.178 |
+| ss, 1.98 V, −40 °C | 15.60 | 3.98 | 0.146 | 0.122 | 0.490 | 0.335 | 0.656 | 1.065 | 0.524 |
+| ff, 1.62 V, 125 °C | **9.35** | 4.02 | 0.074 | 0.080 | 0.386 | 0.254 | 0.378 | 0.764 | 0.347 |
+| ff, R/C high, 1.62 V, 125 °C | 11.45 | 4.00 | 0.132 | 0.103 | 0.235 | 0.209 | 0.386 | 0.855 | 0.243 |
+| ff, R/C high, 1.98 V, −40 °C | 15.27 | 4.08 | 0.153 | 0.149 | 0.567 | 0.276 | 0.561 | 0.995 | 0.599 |
+| ss, R/C low, 1.62 V, 125 °C | 10.57 | 3.91 | 0.066 | **0.050** | 0.303 | 0.292 | 0.496 | 0.847 | 0.255 |
+| ss, R/C low, 1.98 V, −40 °C | 13.02 | 3.98 | 0.093 | 0.086 | 0.641 | 0.407 | 0.647 | 0.967 | 0.651 |
 
 Margins in volts, as conv prints them (least over the window, LO and RF running). The
-least gain, 9.38 dB at fast devices, 1.62 V and 125 °C, meets the specification's 8 dB
-and misses the plan's 10 dB budget; that point is kept as two rows of the project's
-configuration (crossing_gain_fast_hot, crossing_tail_margin_fast_hot). Before the tail
-mirror was mended (docs/failures.md 25) the tail's bottom device kept 0.027 V (ss, R/C
-low, hot) and 0.036 V (ff, hot) there; the cascode's 0.047 V is on the pending list.
+least gain, 9.35 dB at fast devices, 1.62 V and 125 °C, meets the specification's 8 dB and
+the 9 dB asked of the noise design at the crossings, and misses the plan's 10 dB budget;
+that point is kept as two rows of the project's configuration (crossing_gain_fast_hot,
+crossing_tail_margin_fast_hot). The tail cascode keeps 0.050 V at ss, low resistors,
+1.62 V, 125 °C (0.047 V before the noise design, whose bleed change left the tails as they
+were: the difference is the quad's source node). With the degeneration bypassed at the RF
+the gain follows gm more: 9.35 to 15.60 dB over the points, against 9.38 to 13.97 dB before.
+Before the tail mirror was mended the tail's bottom device kept 0.027 V (ss, R/C low, hot)
+and 0.036 V (ff, hot) there.
 
 ### The blocks (schematic)
 
-conv_cell (mixer chain alone):
+conv_cell (mixer chain alone; same run):
 
 | point | gain (dB) | tail bottom | tail cascode | Gm | quad | sink | VRF PMOS | IF DC (V) |
 |---|---|---|---|---|---|---|---|---|
-| ss, 1.62 V, −40 °C | 14.19 | 0.143 | 0.057 | 0.221 | 0.241 | 0.162 | 0.139 | 0.371 |
-| ss, 1.98 V, −40 °C | 14.34 | 0.146 | 0.117 | 0.502 | 0.269 | 0.512 | 0.423 | 0.731 |
-| ff, 1.62 V, 125 °C | 9.91 | 0.075 | 0.080 | 0.402 | 0.239 | 0.368 | 0.218 | 0.708 |
-| ff, R/C high, 1.62 V, 125 °C | 10.57 | 0.132 | 0.100 | 0.256 | 0.192 | 0.272 | 0.083 | 0.610 |
-| ff, R/C high, 1.98 V, −40 °C | 13.80 | 0.153 | 0.144 | 0.581 | 0.223 | 0.621 | 0.484 | 0.840 |
-| ss, R/C low, 1.62 V, 125 °C | 11.18 | 0.066 | 0.049 | 0.314 | 0.260 | 0.244 | 0.185 | 0.584 |
-| ss, R/C low, 1.98 V, −40 °C | 13.45 | 0.093 | 0.084 | 0.648 | 0.351 | 0.637 | 0.565 | 0.856 |
+| ss, 1.62 V, −40 °C | 15.74 | 0.143 | 0.057 | 0.213 | 0.311 | 0.236 | 0.139 | 0.445 |
+| ss, 1.98 V, −40 °C | 15.95 | 0.146 | 0.118 | 0.492 | 0.335 | 0.583 | 0.423 | 0.802 |
+| ff, 1.62 V, 125 °C | 9.79 | 0.075 | 0.079 | 0.387 | 0.268 | 0.386 | 0.218 | 0.726 |
+| ff, R/C high, 1.62 V, 125 °C | 11.93 | 0.132 | 0.100 | 0.238 | 0.220 | 0.293 | 0.083 | 0.632 |
+| ff, R/C high, 1.98 V, −40 °C | 15.61 | 0.153 | 0.145 | 0.572 | 0.273 | 0.671 | 0.484 | 0.891 |
+| ss, R/C low, 1.62 V, 125 °C | 11.06 | 0.066 | 0.049 | 0.301 | 0.309 | 0.288 | 0.185 | 0.628 |
+| ss, R/C low, 1.98 V, −40 °C | 13.32 | 0.093 | 0.084 | 0.640 | 0.411 | 0.694 | 0.565 | 0.913 |
+
+The blocks below do not hold the Gilbert cell; the same run gave their figures again as
+recorded here from the run of 2026-12-24 (the attenuator's insertion loss and the
+rectifier's thresholds, read at every point, are equal to the digits shown). At
+ss, 1.62 V, −40 °C the comparator bench's voided run (see below) made `make crossings`
+exit 1, after every point had run.
 
 if_buffer: out DC 0.475–0.889 V, sink margin 0.196 V (ss, 1.62 V, 125 °C) to 0.680 V,
 gain at 5 MHz −0.476 to −0.325 dB over the points (its bench has no kit passives, so the
