@@ -50,6 +50,7 @@ LOAD = (".xgc.xrlp", ".xgc.xrln")  # the RL loads on the IF nodes
 AFTER_IF = ("xib", "xre", "xcmp")  # the blocks after the IF nodes: IF buffer, rectifier, comparator
 IF_LOAD = ("rifl",)  # the bench's 10 kohm between the IF pins
 DSB = 2 * (2 / math.pi) ** 2
+DEVICES = 24  # the largest contributors printed one by one: every device above about 0.5% at tt
 LO = 2.4e9
 SPOTS_MHZ = (1, 2, 5, 10)  # IF points of the spot figures
 TIE = 0.02  # a spectral record's integral against its integrated record's total power
@@ -227,7 +228,7 @@ def figures(runs):
         blocks[block] = blocks.get(block, 0.0) + value
     for block, value in sorted(blocks.items(), key=lambda item: -item[1]):
         out["share_" + re.sub(r"\W", "_", block) + "_pct"] = 100 * value / totals
-    for key, value in sorted(shares.items(), key=lambda item: -item[1])[:12]:
+    for key, value in sorted(shares.items(), key=lambda item: -item[1])[:DEVICES]:
         out["device_" + re.sub(r"\W", "_", key) + "_pct"] = 100 * value / totals
     return out
 

@@ -435,25 +435,43 @@ differential, from conv at −30 dBm RF), as tools/faults.py's summary lists the
 The stretch row's DSB noise figure over 1 to 10 MHz at tt is an estimate from `.noise`
 (the noise bench): ngspice has no periodic noise analysis, so the quad is frozen at the
 LO's two peaks, one switching pair on and then the other, and the two states' output
-noise is averaged and referred to the DSB signal.
-It reads 16.03 dB at tt (CI run of a8f2c61, the drawn core extracted),
-15.12 dB with the quad frozen before the DSB referral, against the stretch row's 14 dB:
-missed, and on the pending list. The contributors to the IF noise over the band:
-the Gilbert cell 63.1% (the Gm pair 9.9% a device, the Rdeg halves 7.3% each, the bleed's
-degeneration resistors 3.2% each, the quad 2.8% a device), the tail mirror 32.1% (the split
-tails' bottom devices 11.2% each, their cascodes 4.8% each), the source 3.1%, the followers
-1.7%, the rectifier and comparator under 0.0001%. Blocks after the IF nodes (the followers, the self-test's rectifier and
-comparator) are read in the IF band: their noise in the RF band stays at the RF at the IF
-pins (docs/failures.md 51; the rectifier's off input pair read 15.9% before).
+noise is averaged and referred to the DSB signal (meas/noise.py). It reads @NF@ dB at tt
+(@NFRUN@, the drawn core extracted), 12.53 dB with the quad frozen before the DSB referral,
+against the stretch row's 14 dB: met. At single IF frequencies:
 
-Three attempts at the stretch row (docs/failures.md 52, signoff sim at tt, 2026-12-25):
-a 0.9 pF MIM across Rdeg (the degeneration lowered at the RF alone) read 13.59 dB, but
-the gain then follows gm over the corners: 2.41 dB over typical at ss_cold, against the
-plan's 1.5 dB, and 8.52 dB at the fast, hot, low-supply crossing; one tail at Rdeg's mid
-point, whose noise is then common mode, read 14.31 dB and took the tail cascode out of
-saturation at ss_cold; the Gm stage's current doubled read 13.28 dB at 6.54 mA of supply
-(the plan's budget 4.5 mA) with twice the drawn core. Within the plan's budgets the row
-is out of reach; it is reachable by spending the current budget, which is not done.
+| IF (MHz) | 1 | 2 | 5 | 10 | 1 to 10 (the row) |
+|---|---|---|---|---|---|
+| DSB noise figure (dB) | 13.55 | 13.48 | 13.43 | 13.41 | 13.44 |
+
+![DSB noise figure against the IF](noise_figure.png)
+
+The contributors to the IF noise over the band, each device's share of the total (the
+bench prints every device above about 0.8%):
+
+| contributor | share |
+|---|---|
+| Gm pair M1, M2 | 18.8% a device |
+| split tails: bottom devices, cascodes | 6.3% and 2.7% each |
+| Rdeg halves | 4.1% each |
+| quad M3..M6 | 2.5% a device |
+| RF termination (2 × 50 Ω) | 2.8% each |
+| the source's 2 × 50 Ω (the reference) | 2.8% each |
+| bleed: degeneration resistors, PMOS | 2.5% and 1.5% each |
+| loads RL | 2.3% each |
+| followers' sinks | 0.8% each |
+| the rest (followers, self-test's off blocks, bias) | under 1.5% in all |
+
+The design that took it there from 16.03 dB (docs/failures.md 52 and 53): a 0.9 pF MIM
+between the Gm pair's sources bypasses Rdeg at the RF, so each split tail's noise current
+closes through it instead of turning differential in the pair (the tails fell from 32% of
+the noise to 18%) and Rdeg's own noise with it (15% to 8%); with less degeneration the
+pair's Gm at the RF rose from about 9.8 to 13.9 mS (the model bench's fit at tt), so every
+contributor after it counts for less. That alone cost IIP3 at the corner of most gain
+(ss_cold), where the quad and the loads compress; the bleed was cut to 15 × its replica
+so that the quad and RL carry 0.52 mA instead of 0.41 mA (RL W=2 L=3.6 keeps the drop at
+0.42 V), and the LO couplers went from 1 to 2 pF. The price: the gain follows gm more
+over the corners and crossings, 9.35 to 15.60 dB against 9.38 to 13.97 dB before (make
+crossings), which the self-test rows hold.
 
 What the estimate leaves out: the noise of the quad while it switches (both pairs
 conducting near each LO crossing, where the quad's own noise reaches the IF), noise of

@@ -5,14 +5,16 @@ row. They run through `signoff sim` on the schematics (`--schematic`): `make blo
 tt, `make corners` at the four corners, `make crossings` at the crossings. Each figure
 below names the bench and the point that made it; all are from the schematic unless a
 line says the drawn core was extracted. Runs not listed were not made. The figures are of
-the circuit now in src/ (the tail mirror of docs/failures.md 25, the comparator of
-docs/failures.md 29, the followers' well junction of W7), from runs made on 2026-12-24.
+the circuit now in src/: the blocks' corner runs of 2026-12-24 (every block but the Gilbert
+cell is as it was then), conv_cell at the corners and every crossing run of 2026-12-25,
+after the Gilbert cell's noise design (docs/failures.md 53).
 
 ## The corners (make corners)
 
 ### Mixer chain: tail_mirror, gilbert_cell, if_buffer (conv_cell)
 
-conv_cell: the mixer chain alone on the IP's pin drive, RF 2.405 GHz at −30 dBm from
+conv_cell (signoff sim --schematic at the four corners, 2026-12-25, the circuit that src/
+holds): the mixer chain alone on the IP's pin drive, RF 2.405 GHz at −30 dBm from
 100 Ω differential, LO 0.6 V peak-to-peak from 50 Ω a side, IF loaded with 2 pF each,
 10 kΩ between and the rectifier's 0.2 pF (estimate). Margins are each stacked device's
 least VDS − VDSAT over the window with LO and RF running (tails, Gm, quad) or at the
@@ -20,10 +22,10 @@ operating point (bleed, follower, sink, VRF's PMOS), in volts.
 
 | corner | gain (dB) | core only (dB) | supply (mA) | VRF (V) | IF DC at the pins (V) | tail bottom | tail cascode | Gm | quad | bleed | follower | sink | VRF PMOS |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 12.76 | 13.13 | 3.96 | 1.162 | 0.703 | 0.112 | 0.090 | 0.455 | 0.248 | 0.618 | 1.004 | 0.435 | 0.343 |
-| ss_hot | 11.84 | 12.42 | 3.88 | 1.227 | 0.454 | 0.123 | 0.080 | 0.159 | 0.180 | 0.579 | 1.044 | 0.114 | **0.036** |
-| ss_cold | 14.19 | 14.63 | 3.78 | 1.214 | 0.371 | 0.143 | 0.057 | 0.221 | 0.241 | 0.727 | 1.180 | 0.162 | 0.139 |
-| ff_cold | 13.23 | 13.57 | 4.10 | 1.109 | 0.936 | 0.100 | 0.121 | 0.718 | 0.276 | 0.632 | 0.970 | 0.715 | 0.609 |
+| tt | 13.46 | 13.83 | 3.97 | 1.162 | 0.753 | 0.112 | 0.090 | 0.444 | 0.301 | 0.624 | 0.953 | 0.485 | 0.343 |
+| ss_hot | 13.35 | 13.86 | 3.90 | 1.227 | 0.512 | 0.123 | 0.080 | 0.145 | 0.237 | 0.589 | 0.985 | 0.172 | **0.036** |
+| ss_cold | 15.74 | 16.13 | 3.80 | 1.214 | 0.445 | 0.143 | 0.057 | 0.213 | 0.311 | 0.731 | 1.105 | 0.236 | 0.139 |
+| ff_cold | 13.27 | 13.60 | 4.11 | 1.109 | 0.982 | 0.100 | 0.121 | 0.711 | 0.329 | 0.636 | 0.923 | 0.761 | 0.609 |
 
 The whole IP with the drawn core extracted (conv, a row bench) gives its own figures in
 the sign-off run (README). VRF's PMOS, a bias source into a diode, keeps 0.036 V at
@@ -243,14 +245,16 @@ VSS, as in CI (signoff sim benches/crossings.toml):
 | bist_low | ss, 1.98 V, −40 °C | 00000 | flagged |
 | bist_low | ff, R/C high, 1.98 V, −40 °C | 00000 | flagged |
 
-At the two hot, low-supply points the −6 dB step reads 0 (at the corners it reads 1):
-the pass margin is smaller there, and b1, which PASS needs, still reads 1.
+Run on 2026-12-25 on the tree of commit 38e0102 (the circuit that src/ holds), where the
+noise design moved the gain most: up to 15.60 dB at the cold, high-supply points, against
+13.97 dB before. At the two hot, low-supply points the −6 dB step reads 0 (at the corners
+it reads 1): the pass margin is smaller there, and b1, which PASS needs, still reads 1.
 
 ## Whole-IP records (make records)
 
 Benches of CI changed by one stated substitution (the Makefile's records target writes
 them to build/records/ and says so in their first line), run through signoff sim with
-the drawn core extracted; SIG = {b_off, b0, b1, b2, b3}.
+the drawn core extracted; SIG = {b_off, b0, b1, b2, b3}. @RECORDS@
 
 | record | corner | SIG | verdict | what it shows |
 |---|---|---|---|---|
