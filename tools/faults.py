@@ -123,12 +123,13 @@ PULL_PROBE = f"v(xan.xgc.xcore.{OPEN_NODE})"  # the cut gate in the dc deck (Xan
 # gain and moves no DC node. csp and csn, the Gm pair's outputs, sit at one DC by
 # symmetry (each side its own tail and bleed, the same currents), so a resistor between
 # them carries no DC current and moves nothing; it shunts the differential RF current
-# away from the quad. 115 ohm: `faults.py named` (core bench at tt, bisection on
-# the resistance) gave 10.0 dB of loss there. The other pairs at one DC do not serve:
+# away from the quad. 99.1 ohm: `faults.py named` (core bench at tt, bisection on
+# the resistance, 2026-12-25, the Gilbert cell with its Rdeg bypass and 0.52 mA in the
+# quad) gave 10.02 dB of loss there (115 ohm gave 10.0 dB before the bypass). The other pairs at one DC do not serve:
 # across sp-sn it parallels Rdeg and raises the gain; across rfp-rfn it loads the port,
 # whose own voltage is the gain's reference; across the core's ifp-ifn it is a load
 # shunt, not a short across the transconductor.
-NAMED = [{"name": "named_bridge_csp_csn", "a": "csp", "b": "csn", "ohm": 115.0,
+NAMED = [{"name": "named_bridge_csp_csn", "a": "csp", "b": "csn", "ohm": 99.1,
           "about": "the resistive short across the transconductor's outputs (10 dB of gain, no DC move)"}]
 NAMED_TARGET_DB = 10.0
 
