@@ -77,7 +77,7 @@ the run that made them and whether they come from the schematic or the extracted
      - NF 15-16 dB against the 14 dB stretch row
      - medium
      - Rdeg/2 = 50 ohm, degenerated bleed; then a 0.9 pF MIM across Rdeg (the degeneration lowered at the RF alone), the bleed at 15 x its replica so that the quad and the loads carry 0.52 mA, RL ~0.8 kohm and 2 pF LO couplers, against constraints that replace the plan's gain-spread budget: 5 mA at tt, 11 dB at every corner and 9 dB at every crossing, IIP3 -4 dBm at every corner (docs/failures.md 52 and 53)
-     - noise (stretch row, CI): @D10@ at tt, the drawn core extracted (16.03 dB before, CI run of a8f2c61). Met; the gain now spreads about 2.3 dB over typical at ss_cold, which the self-test rows hold
+     - noise (stretch row, CI): 13.44 dB (13.41 to 13.55 dB at 1, 2, 5 and 10 MHz), CI run of bd3a8d4, at tt, the drawn core extracted (16.03 dB before, CI run of a8f2c61). Met; the gain now spreads about 2.3 dB over typical at ss_cold, which the self-test rows hold
    * - D11
      - asynchronous inputs and stale state in the sequencer
      - TEST_EN near a CLK edge, power-up without reset, stale DONE and PASS, the comparator firing on the sampled edge
@@ -107,7 +107,7 @@ the run that made them and whether they come from the schematic or the extracted
      - from power-up, or with the rectifier's floating gates at VSS, the tone-off step reads 1 at ss_hot (SIG 11110, FAIL)
      - high
      - the sequencer holds ``ten`` high with the tone off for 32 cycles (640 ns) before the tone-off step, sized from the slowest start (from VSS, out - thr is back under 0 by 600 ns after ``ten`` at ss_hot and ss_cold and within 1.5 mV of settled by 800 ns); the logic bench has a settling detector case and an unsettled one (docs/failures.md 22)
-     - bist and bist_low start with the four floating gates at VSS, the worse rail (CI, every corner; before the fix, from VSS at ss_hot: SIG 11110, FAIL); make records: bist from power-up (every node at 0 V, TEST_EN 1 us later) SIG 01110 / 01110 / 01111 / 01110 and PASS at tt / ss_hot / ss_cold / ff_cold (signoff sim of the record, schematic with the extracted core). Done
+     - bist and bist_low start with the four floating gates at VSS, the worse rail (CI, every corner; before the fix, from VSS at ss_hot: SIG 11110, FAIL); make records: bist from power-up (every node at 0 V, TEST_EN 1 us later) SIG 01111 / 01111 / 01111 / 01110 and PASS at tt / ss_hot / ss_cold / ff_cold (signoff sim of the record on the final circuit, 2026-12-25, schematic with the extracted core). Done
    * - W2
      - the comparator does not always resolve at low common mode
      - at ss_cold and 0.6 V, 11 evaluations unresolved and CLK to out 6.6 ns
@@ -155,31 +155,31 @@ the run that made them and whether they come from the schematic or the extracted
      - the model read +5.0 to +7.6 dBm where the transistors read -1.1 to -1.9 dBm; no circuit could fail model_two_tone_iip3
      - high
      - the model carries an odd term at the IF (c3 of v_x), fitted at each corner by the model bench from a two-tone run of the quad, loads and followers driven by currents; the Gm pair's DC polynomial is taken to the RF by the degeneration's feedback law (a3 with the fourth power of the RF/DC slope: docs/failures.md 54)
-     - row model_iip3_error <= 1 dB at every corner: the model's two-tone IIP3 against the transistors' mixer path under the iip3 bench's tones (CI: @X1@). Done
+     - row model_iip3_error <= 1 dB at every corner: the model's two-tone IIP3 against the transistors' mixer path under the iip3 bench's tones (CI: 0.22 / 0.01 / 0.15 / 0.10 dB at tt / ss_hot / ss_cold / ff_cold, CI run of bd3a8d4, the model against the extracted core's mixer path). Done
    * - X2
      - IIP2 and the IF offset were typed into the model from one run at tt
      - a circuit change leaves them stale at every corner and nothing notices
      - high
      - the model bench runs a fixed-seed mismatch set of the mixer path at each corner (seeds 1 to 6, named in model/bench.py) and gives the model the worst sample's IIP2 and its IF offset; no typed constants
-     - row model_iip2_error <= 1 dB at every corner against that run (CI: @X2@). Done
+     - row model_iip2_error <= 1 dB at every corner against that run (CI: 0.12 / 0.10 / 0.09 / 0.09 dB; the worst sample's IIP2 +47.2 / +37.6 / +41.4 / +52.9 dBm, CI run of bd3a8d4). Done
    * - X3
      - every open was 1 Gohm in series, so an open gate kept its net's DC
      - 36 of 40 opens missed, 12 of them gates; a floating gate drifts to a rail
      - medium
      - each gate open also runs with the gate pulled to VSS and to VDD through 100 kohm (with the 1 Gohm kept), as faults of their own: 24 more faults
-     - make faults (@CAMP@). Done
+     - make faults (once, 2026-12-25, on the final circuit: of the 24 pulled gates the signature flags 4 (pulled to VDD), the tester's DC 16, either 20; none escapes). Done
    * - X4
      - misses were called harmless because each kept 8 dB at tt
      - a 1 kohm bridge across a quad device passes the signature at tt and falls under 8 dB at ss_hot
      - medium
      - every fault that the signature misses at tt also runs conv at ss_hot; a miss under the conversion_gain row's 8 dB there is an escape, listed with its count
-     - make faults, the ss_hot column (@ESC@). Done
+     - make faults, the ss_hot column (8 escapes of 124 misses, every one a 1 kohm bridge from a quad drain to VSS: 7.1 dB at tt, 5.3 dB at ss_hot, SIG 01100 PASS; listed in doc/datasheet.md; docs/failures.md 55). Done
    * - X5
      - the DC check flagged 50 mV at any node with no allowance for a good part's spread, and read the internal ``verdict`` as a pin
      - 83.2% is not a test that a tester could run
      - medium
      - the tester's DC reads the IP's pins (RF, LO, IF, IBIAS, test tone), the IF pins' difference and IDD against windows from the good parts over the four corners and 20 mismatch samples at tt; the every-node check stays as a diagnostic, labelled so
-     - make faults (@DC@). Done
+     - make faults (tester's DC 65.2%, either with the signature 76.5%, the diagnostic 72.4%; the windows' runs named in doc/datasheet.md). Done
    * - X6
      - the campaign's pending line counted re-readings of its table as attempts, and gave one count
      - 66 of 80 misses at the corners and crossings, 46 at the corners alone; no attempt was a simulated change
@@ -197,23 +197,23 @@ the run that made them and whether they come from the schematic or the extracted
      - the curve sat 8 dB off the transistors' IIP3, to 0 dBm a tone against a fit of +-0.15 V at the port
      - medium
      - make two-tone (tt, outside CI) records the transistors' mixer path and the model together over -40 to -10 dBm a tone; make model-sweep stops at -10 dBm and marks the points past the fit (from -17.5 dBm)
-     - doc/two_tone.png from make two-tone (@TT@). Done
+     - doc/two_tone.png from make two-tone (make two-tone, 2026-12-25, the final circuit: the transistors' IIP3 -3.49 to -2.76 dBm and the model's -3.13 to -2.91 dBm from -40 to -20 dBm a tone). Done
    * - X9
      - the flow's slow corner was ss at 100 C, while the flip-flops are slower at ss -40 C
      - a setup path that closes at ss 100 C can fail cold, and the IP runs from -40 C
      - low
      - the flow repairs and times both slow corners (ss 100 C 1.60 V and ss -40 C 1.60 V) and the fast one, each with the 5% derate; logic_setup_slack is the worst of the two slow ones. ss -40 C is the slower (the same path, verdict to its flip-flop: the setup time 0.44 ns against 0.36 ns)
-     - the flow bench (CI: @X9@). Done
+     - the flow bench (CI: setup +0.603 ns at ss -40 C and +0.654 ns at ss 100 C, hold +0.143 ns at ff, CI run of bd3a8d4). Done
    * - X10
      - the logic bench named a power-up case with RST_N high that it never ran
      - RST_N was driven low at 10 ps in every run
      - low
      - the bench runs a second time with RST_N high from power-up (every register unknown): TEST_EN low alone must clear every output before the first CLK edge, then the idle state, ``ten`` after the synchroniser and its clear; on the RTL and on the synthesised netlist
-     - the logic bench, four runs of 55 checks (CI: @X10@). Done
+     - the logic bench, four runs of 55 checks (CI: 220 checks, no failure and no unknown output, CI run of bd3a8d4; a test copy whose reset ignores TEST_EN gives about 2,300 unknown outputs in the RST_N-high runs and none in the others (run once while building the case, not in CI)). Done
    * - X11
      - ``make conv``, the README's first command, exited 1 on a fresh clone
      - the run worked, but the recipe grepped for lines that signoff sim does not print
      - high
      - make conv reads gain_db and idd_ma from the run's own record (the conv bench's post step) and prints them, failing if either is missing
-     - ``.ci/run`` runs make conv in its clean clone with an empty HOME (CI: @X11@). Done
+     - ``.ci/run`` runs make conv in its clean clone with an empty HOME (CI: conversion gain 13.08 dB, supply current 3.966 mA in the CI run of bd3a8d4). Done
 

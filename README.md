@@ -43,56 +43,55 @@ Figures from ngspice runs of the transistors: every analog block as a hand-writt
 schematic, except the Gilbert core, which is drawn (layout/gilbert_core.tcl) and
 simulated as its extraction (Magic, capacitance only, each device's fingers joined); in
 the whole-IP benches the sequencer's RTL acts through d_cosim. Run: `.ci/run` on a clean
-clone of commit a8f2c61 (2026-12-25; the figures are those of 5594a3f's run again, the
-circuit being the same, but the noise figure) with an empty HOME, which ran `signoff run` on
-signoff/bielt.toml and signoff/gilbert_core.toml; the worst of the corners the row names
-(tt, ss_hot, ss_cold, ff_cold), or of its 20 fixed-seed mismatch samples. signoff's
-tables call the rows of kind models "schematic"; their decks took the extracted core
-(its netlist in place of the schematic's), as its notes say.
+clone of commit bd3a8d4 (2026-12-25) with an empty HOME and ../shared beside it, which ran
+`signoff run` on signoff/bielt.toml and signoff/gilbert_core.toml; the worst of the corners
+the row names (tt, ss_hot, ss_cold, ff_cold), or of its 20 fixed-seed mismatch samples.
+signoff's tables call the rows of kind models "schematic"; their decks took the extracted
+core (its netlist in place of the schematic's), as its notes say.
 
 | row | figure | limit | worst | at | least .. greatest | source |
 |---|---|---|---|---|---|---|
-| function_typical | conv.gain_db | ≥ 8 dB | 12.32 dB | tt | — | met; extracted core |
-| conversion_gain | conv.gain_db | ≥ 8 dB | 11.26 dB | ss_hot | 11.26 .. 13.79 | met; extracted core |
-| core_conversion_gain (gilbert_core) | core.gain_db | ≥ 8 dB | 11.26 dB | ss_hot | 11.26 .. 13.79 | met; extracted core, mixer path alone |
+| function_typical | conv.gain_db | ≥ 8 dB | 13.08 dB | tt | — | met; extracted core |
+| conversion_gain | conv.gain_db | ≥ 8 dB | 12.82 dB | ss_hot | 12.82 .. 15.38 | met; extracted core |
+| core_conversion_gain (gilbert_core) | core.gain_db | ≥ 8 dB | 12.82 dB | ss_hot | 12.82 .. 15.38 | met; extracted core, mixer path alone |
 | gilbert_core DRC, LVS, pex | KLayout and Magic DRC, netgen LVS | 0 errors, match | 0, 0; match | — | — | met (1894 µm²) |
-| iip3 | iip3.iip3_dbm | ≥ −8 dBm | −1.86 dBm | ss_hot | −1.86 .. −1.11 | met; extracted core |
-| iip2 | iip2.iip2_dbm | ≥ +20 dBm | +39.05 dBm | tt, sample 19 of 20 | 39.05 .. 63.04 | met; extracted core |
-| supply_current | conv.idd_ma | ≤ 7 mA | 3.96 mA | tt | — | met |
-| attenuator_steps | atten.step_error_db | ≤ 0.75 dB | 0.219 dB | ss_cold | 0.133 .. 0.219 | met; extracted core |
-| signature_pass | bist.pass | 1 | 1 (SIG 01110; 01111 at ss_cold) | every corner | — | met, from the worse start (floating gates at VSS) |
+| iip3 | iip3.iip3_dbm | ≥ −8 dBm | −3.73 dBm | ss_cold | −3.73 .. −2.91 | met; extracted core |
+| iip2 | iip2.iip2_dbm | ≥ +20 dBm | +45.41 dBm | tt, sample 13 of 20 | 45.41 .. 83.14 | met; extracted core |
+| supply_current | conv.idd_ma | ≤ 7 mA | 3.97 mA | tt | — | met |
+| attenuator_steps | atten.step_error_db | ≤ 0.75 dB | 0.249 dB | ss_cold | 0.151 .. 0.249 | met; extracted core |
+| signature_pass | bist.pass | 1 | 1 (SIG 01111; 01110 at ff_cold) | every corner | — | met, from the worse start (floating gates at VSS) |
 | signature_fail_low | bist_low.flagged | 1 | 1 (SIG 00000) | every corner | — | met, from the worse start |
-| model_gain | model.gain_error_db | ≤ 1 dB | 0.27 dB | ss_hot | 0.16 .. 0.27 | met; the model against the extracted core's mixer path |
-| logic_bench | logic.failures | 0 | 0 (51 checks on the RTL, 51 on the synthesised netlist) | — | — | met (Icarus) |
+| model_gain | model.gain_error_db | ≤ 1 dB | 0.32 dB | ss_hot | 0.18 .. 0.32 | met; the model against the extracted core's mixer path |
+| logic_bench | logic.failures | 0 | 0 (4 runs of 55 checks: RTL and synthesised netlist, RST_N low and high at power-up) | — | — | met (Icarus) |
 | logic_reset | logic.unknown_outputs | 0 | 0 | — | — | met (Icarus, RTL and netlist) |
-| logic_setup_slack | flow.setup_slack_ns | ≥ 0 ns | +0.657 ns | slow corner | — | met (ORFS, routed, 5% derate) |
-| logic_hold_slack | flow.hold_slack_ns | ≥ 0 ns | +0.106 ns | fast corner | — | met (ORFS, routed, 5% derate) |
+| logic_setup_slack | flow.setup_slack_ns | ≥ 0 ns | +0.603 ns | ss −40 °C 1.60 V (of ss −40 °C and ss 100 °C) | — | met (ORFS, routed, 5% derate) |
+| logic_hold_slack | flow.hold_slack_ns | ≥ 0 ns | +0.143 ns | ff −40 °C 1.95 V | — | met (ORFS, routed, 5% derate) |
 | logic_routed | flow.violations | 0 | 0 | — | — | met (ORFS) |
-| noise_figure (stretch) | noise.nf_dsb_db | ≤ 14 dB | 16.03 dB | tt | — | missed (stretch: gates nothing; an estimate from .noise with the quad frozen); out of reach within the plan's budgets after three attempts (docs/failures.md 52); on the pending list |
+| noise_figure (stretch) | noise.nf_dsb_db | ≤ 14 dB | 13.44 dB | tt | 13.41 .. 13.55 at 1, 2, 5, 10 MHz | met (an estimate from .noise with the quad frozen); extracted core |
 | selftest_threshold_mismatch (project) | thr_mm.thr_err_abs_db | ≤ 1 dB | 0.768 dB | tt, worst of 20 samples | 0.024 .. 0.768 | met |
-| crossing_gain_fast_hot (project) | conv.gain_db | ≥ 8 dB | 9.37 dB | ff, 1.62 V, 125 °C | — | met; extracted core |
+| crossing_gain_fast_hot (project) | conv.gain_db | ≥ 8 dB | 9.35 dB | ff, 1.62 V, 125 °C | — | met; extracted core |
 | crossing_tail_margin_fast_hot (project) | conv.mt_tail_bot | ≥ 0.05 V | 0.074 V | ff, 1.62 V, 125 °C | — | met |
-| model_two_tone_iip2 (project) | model.iip2_error_db | ≤ 1 dB | 0.073 dB | tt | 0.060 .. 0.073 | met (the model) |
-| model_two_tone_iip3 (project) | model.iip3_error_db | ≤ 1 dB | 0.069 dB | tt | 0.062 .. 0.069 | met (the model) |
+| model_iip3_error (project) | model.iip3_error_db | ≤ 1 dB | 0.22 dB | tt | 0.01 .. 0.22 | met; the model's two-tone IIP3 against the extracted core's mixer path |
+| model_iip2_error (project) | model.iip2_error_db | ≤ 1 dB | 0.12 dB | tt | 0.09 .. 0.12 | met; against the worst of six mismatch samples of the mixer path at the corner |
 
 Planted faults, each caught in that run: the lon coupler tied to the lop pin (fails
 function_typical), a1 of the model taken at 2π × 2.405 GHz (fails model_gain), the pass
 rule reading b0 (fails logic_bench), and a missing via on a quad device's drain in the
-layout (fails lvs). The verdicts: SIGNOFF PASS for bielt and for gilbert_core; that clone
-had no ../shared beside it, so the lock check read N/A. The stretch row (noise) is
-printed as missed and gates nothing.
+layout (fails lvs). The verdicts: SIGNOFF PASS for bielt (19 of 19 spec items) and for
+gilbert_core; the lock check passed.
 
-Beyond the rows: the self-test from power-up (every node at 0 V, TEST_EN 1 µs later)
-passes at every corner (make records); the blocks' benches at the corners and at the
-crossings are recorded in docs/blocks.md, the self-test's margins in docs/selftest.md,
-each design failure in docs/failures.md, the design review's findings with their tests
-in doc/design_review.rst, and the datasheet, with the defect campaign's table, in
-doc/datasheet.md (the signature flags 59.4% of 197 spot defects against the 80% aim;
-every miss keeps more than 8 dB of gain). Open beyond the rows (signoff/pending): the
-defect campaign's aim and the noise figure (stretch), each out of reach after three
-recorded attempts (docs/failures.md 50 and 52),
-the comparator's ramp and margin checks at ss_cold and 0.6 V, and the stacked devices
-under the 50 mV budget at the crossings.
+Beyond the rows (the datasheet, doc/datasheet.md, has each with its run): the design that
+took the noise figure from 16.03 to 13.44 dB (a MIM bypassing Rdeg at the RF, the bleed at
+15 × its replica, RL ~0.8 kΩ) spreads the gain 2.3 dB over typical at ss_cold; the
+self-test passes from power-up at every corner (make records); the blocks' benches at the
+corners and at the crossings are in docs/blocks.md, the self-test's margins in
+docs/selftest.md, each design failure in docs/failures.md, the design review's findings
+with their tests in doc/design_review.rst. The defect campaign (make faults, on the final
+circuit): the signature flags 43.9% of 221 spot defects against the 80% aim (59.4% of 197
+before the noise design), the tester's DC at the pins and IDD 65.2%, either 76.5%, and 8
+faults escape (PASS and under 8 dB at ss_hot). Open beyond the rows (signoff/pending): the
+defect campaign's aim, the comparator's ramp and margin checks at ss_cold and 0.6 V, and
+the stacked devices under the 50 mV budget at the crossings.
 
 ## Commands
 

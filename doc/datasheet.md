@@ -69,13 +69,13 @@ Bielt takes one reference, 100 µA into IBIAS, and makes every bias from it; not
 self-biased, so it has no start-up loop. The lines that tail_mirror hands to the other
 blocks, and what each block may assume of them:
 
-| line | made as | takes | figure (conv, CI, drawn core extracted) |
+| line | made as | takes | figure (conv, CI of commit bd3a8d4, drawn core extracted) |
 |---|---|---|---|
 | IBIAS pin | a low-voltage cascode reference | 100 µA from outside | the pin sits near 0.95 V at tt |
 | sp, sn | two cascode tail sinks, 13 × IBIAS each (1.29 mA) | the Gm sources; compliance about 0.3 V | tail margins (VDS − VDSAT) in the results |
-| VRF | a diode replica of the Gm device at its current density plus a 0.39 V res_high_po drop | the RF termination's centre tap; no DC load | 1.162 V tt, 1.227 V ss_hot, 1.214 V ss_cold, 1.109 V ff_cold; 1.068 V at ff, 1.62 V, 125 °C |
+| VRF | a diode replica of the Gm device at its current density plus a 0.39 V res_high_po drop | the RF termination's centre tap; no DC load | 1.162 V tt, 1.227 V ss_hot, 1.214 V ss_cold, 1.109 V ff_cold; 1.068 V at ff, 1.62 V, 125 °C (make crossings) |
 | VLO | VDD − 0.22 V from a res_high_po carrying a 50 µA tail replica | the quad's gate bias through 5 kΩ; no DC load | 1.578 V tt, 1.358 V ss_hot, 1.379 V ss_cold, 1.792 V ff_cold |
-| VBP | a cascoded PMOS mirror of a 1/26 NMOS tail replica | the bleed PMOS gates: 17/26 of each tail, 0.88 mA | — |
+| VBP | a cascoded PMOS mirror of a 1/26 NMOS tail replica | the bleed PMOS gates: 15/26 of each tail, 0.78 mA | — |
 | VBN | 25 µA into a diode nfet W = 2 µm, L = 1 µm | the followers' sinks (24 ×) and the rectifier's tails; gates only | — |
 
 A block that takes VBN or VBP takes gate current only. With IBIAS absent, a clamp pulls
@@ -177,45 +177,42 @@ way in and out.
 
 ## Results by corner
 
-From the CI run of commit 5594a3f (`.ci/run`, clean clone, `signoff run`; the CI run of
-a8f2c61, the same circuit with the noise measure mended, gave every figure below again,
-the noise figure aside): the whole IP
-with the Gilbert core drawn and extracted and every other analog block on its schematic,
-the sequencer's RTL by d_cosim in the bist benches; the model row compares the model with
-the extracted core's mixer path. Limits are the specification's.
+From the CI run of commit bd3a8d4 (`.ci/run`, clean clone, empty HOME, `signoff run`;
+2026-12-25): the whole IP with the Gilbert core drawn and extracted and every other
+analog block on its schematic, the sequencer's RTL by d_cosim in the bist benches; the
+model rows compare the model with the extracted core's mixer path. Limits are the
+specification's.
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| conversion gain, RF 2.405 GHz at −30 dBm, IF 5 MHz (dB) | 12.32 | 11.26 | 13.79 | 12.88 | ≥ 8 |
-| supply current, test mode off (mA) | 3.96 | 3.88 | 3.78 | 4.10 | ≤ 7 at tt |
-| IIP3, tones at 2.408 and 2.412 GHz (dBm) | −1.11 | −1.86 | −1.58 | −1.71 | ≥ −8 |
-| attenuator step error, worst of −3/−6/−9 dB (dB) | 0.133 | 0.204 | 0.219 | 0.182 | ≤ 0.75 |
-| IF at the 0 dB step, −25 dBm tone, RF pins open (mV peak differential) | 63.3 | 53.5 | 79.7 | 69.0 | — |
-| self-test, −25 dBm tone: SIG / verdict | 01110 / PASS | 01110 / PASS | 01111 / PASS | 01110 / PASS | PASS |
+| conversion gain, RF 2.405 GHz at −30 dBm, IF 5 MHz (dB) | 13.08 | 12.82 | 15.38 | 12.98 | ≥ 8 |
+| supply current, test mode off (mA) | 3.97 | 3.90 | 3.80 | 4.11 | ≤ 7 at tt |
+| IIP3, tones at 2.408 and 2.412 GHz (dBm) | −2.91 | −3.41 | −3.73 | −3.23 | ≥ −8 |
+| attenuator step error, worst of −3/−6/−9 dB (dB) | 0.151 | 0.231 | 0.249 | 0.186 | ≤ 0.75 |
+| IF at the 0 dB step, −25 dBm tone, RF pins open (mV peak differential) | 69.3 | 63.8 | 95.7 | 70.5 | — |
+| self-test, −25 dBm tone: SIG / verdict | 01111 / PASS | 01111 / PASS | 01111 / PASS | 01110 / PASS | PASS |
 | self-test, −35 dBm tone: SIG / verdict | 00000 / flagged | 00000 / flagged | 00000 / flagged | 00000 / flagged | flagged |
-| model's gain − transistors' (dB) | −0.18 | −0.27 | −0.16 | −0.20 | within ±1 |
+| model's gain − transistors' (dB) | −0.18 | −0.32 | −0.19 | −0.21 | within ±1 |
+| model's IIP3 − transistors' (dB) | −0.22 | +0.01 | −0.15 | −0.10 | within ±1 |
 | VRF (V) | 1.162 | 1.227 | 1.214 | 1.109 | 1.0 to 1.15 planned |
-| IF pins' DC (V) | 0.678 | 0.438 | 0.351 | 0.901 | — |
-| least VDS − VDSAT with LO and RF running (V): tail bottom / tail cascode / Gm / quad | 0.112 / 0.092 / 0.453 / 0.243 | 0.123 / 0.083 / 0.158 / 0.166 | 0.143 / 0.060 / 0.220 / 0.238 | 0.100 / 0.122 / 0.714 / 0.278 | ≥ 0.05 planned |
-| the same: bleed / follower / follower sink (V) | 0.542 / 0.992 / 0.380 | 0.506 / 1.026 / 0.070 | 0.643 / 1.156 / 0.105 | 0.558 / 0.969 / 0.650 | ≥ 0.05 planned |
+| IF pins' DC (V) | 0.736 | 0.501 | 0.432 | 0.957 | — |
+| least VDS − VDSAT with LO and RF running (V): tail bottom / tail cascode / Gm / quad | 0.112 / 0.092 / 0.443 / 0.294 | 0.123 / 0.084 / 0.144 / 0.222 | 0.143 / 0.061 / 0.211 / 0.309 | 0.100 / 0.122 / 0.708 / 0.329 | ≥ 0.05 planned |
+| the same: bleed / follower / follower sink (V) | 0.541 / 0.931 / 0.436 | 0.507 / 0.956 / 0.128 | 0.638 / 1.067 / 0.178 | 0.555 / 0.911 / 0.706 | ≥ 0.05 planned |
 
-At typical only: IIP2 +39.05 dBm, the worst of 20 fixed-seed mismatch samples (sample 19;
-+39.05 to +63.04 dBm; limit +20); the self-test threshold's mismatch, 0.77 dB of tone at
-worst over 20 samples (the project's budget 1 dB); the DSB noise figure, 16.03 dB (stretch
-row, 14 dB; an estimate, see Noise; CI run of a8f2c61). At the crossing of least gain (ff devices with low
-resistors and capacitors, 1.62 V, 125 °C): 9.37 dB of gain and 0.074 V of tail margin,
-both project rows of the same run. The DONE pin rises 1.886 µs after TEST_EN at every
-corner.
+At typical only: IIP2 +45.41 dBm, the worst of 20 fixed-seed mismatch samples (sample 13;
++45.41 to +83.14 dBm; limit +20); the self-test threshold's mismatch, 0.77 dB of tone at
+worst over 20 samples (the project's budget 1 dB); the DSB noise figure, 13.44 dB (stretch
+row, 14 dB; an estimate, see Noise). At the crossing of least gain (ff devices with low
+resistors and capacitors, 1.62 V, 125 °C): 9.35 dB of gain and 0.074 V of tail margin, both
+project rows of the same run. The DONE pin rises 1.886 µs after TEST_EN at every corner.
 
 The drawn core alone (signoff/gilbert_core.toml, the same CI run): zero DRC errors in the
-kit's KLayout deck and in Magic's full rules, LVS matched, 1894 µm²; its conversion gain
-on the mixer path alone 11.26 dB (ss_hot) to 13.79 dB (ss_cold).
+kit's KLayout deck and in Magic's full rules, LVS matched, 1894 µm², 221 fF of wiring; its
+conversion gain on the mixer path alone 12.82 dB (ss_hot) to 15.38 dB (ss_cold).
 
 ![Conversion gain over the corners and the crossings](conversion_gain.png)
 
-The crossings in the plot are from `make crossings` (docs/blocks.md), run with the
-extraction finger by finger before its fingers were joined (conv at tt read 12.327 dB
-that way, 12.316 dB joined: docs/failures.md 34).
+The crossings in the plot are from `make crossings` on the final circuit (docs/blocks.md).
 
 
 ## The self-test: procedure and margins
@@ -238,30 +235,32 @@ sits 5 dB of tone below the typical −3 dB step; the margins in dB of tone, by 
 
 | corner | IF at 0 dB (mV) | IF at −3 dB (mV) | threshold (mV) | pass margin (dB) | fail margin, tone −10 dB (dB) |
 |---|---|---|---|---|---|
-| tt | 63.25 | 44.84 | 26.55 | +4.55 | −5.45 |
-| ss_hot | 53.51 | 37.40 | 27.22 | +2.76 | −7.24 |
-| ss_cold | 79.73 | 57.15 | 28.04 | +6.18 | −3.82 |
-| ff_cold | 69.00 | 49.88 | 26.84 | +5.38 | −4.62 |
+| tt | 69.34 | 49.20 | 26.55 | +5.36 | −4.64 |
+| ss_hot | 63.76 | 44.60 | 27.22 | +4.29 | −5.71 |
+| ss_cold | 95.70 | 68.69 | 28.04 | +7.78 | −2.22 |
+| ff_cold | 70.48 | 50.98 | 26.84 | +5.57 | −4.43 |
 
-The IF levels are the atten bench's (CI, commit 5594a3f, the drawn core extracted: the
+The IF levels are the atten bench's (CI, commit bd3a8d4, the drawn core extracted: the
 0 dB step's level and the −3 dB step's error), the thresholds the IF amplitude at which
 out = thr in the rectifier_law block bench (signoff sim --schematic at each corner,
-2026-12-24, the comparator in precharge as its load); the margins treat the IF as linear
-in the tone. The corners leave at least 2.76 dB on the pass side (ss_hot) and 3.82 dB on
-the fail side (ss_cold) for what they do not hold: the mismatch of replica, reference and
-comparator takes at most 0.77 dB at tt (thr_mm, 20 samples, CI), and at the crossings the
-threshold moves −1.35 to +1.72 dB with the supply and the IF with it (docs/blocks.md),
-where bist passed and bist_low was flagged at the four points of least margin.
+2026-12-25, the comparator in precharge as its load); the margins treat the IF as linear
+in the tone. The corners leave at least 4.29 dB on the pass side (ss_hot) and 2.22 dB on
+the fail side (ss_cold, where the gain is highest: the noise design raised it there most)
+for what they do not hold: the mismatch of replica, reference and comparator takes at
+most 0.77 dB at tt (thr_mm, 20 samples, CI), and at the crossings the threshold moves
+−1.35 to +1.72 dB with the supply and the IF with it (docs/blocks.md), where bist passed
+and bist_low was flagged at the four points of least margin. The threshold sits about
+5.8 dB of tone below the typical −3 dB step (it was set at 5 dB when the typical gain was
+0.8 dB lower): a part may lose that much gain and still pass (see The spot-defect
+campaign).
 
-The review's records (make records, tt, the drawn core extracted): with the LO stopped,
-with IBIAS absent and with the RF pins terminated in 100 Ω (bist_low) the signature reads
-00000 and is flagged; from power-up (every node at 0 V, TEST_EN 1 µs later) it passes at
-every corner (docs/blocks.md, Whole-IP records).
+The review's records (make records on the final circuit, 2026-12-25, the drawn core
+extracted): with the LO stopped, with IBIAS absent and with the RF pins terminated in
+100 Ω (bist_low) the signature reads 00000 at tt and is flagged; from power-up (every node
+at 0 V, TEST_EN 1 µs later) it passes at every corner, SIG 01111 at tt, ss_hot and ss_cold and 01110 at ff_cold (docs/blocks.md, Whole-IP records).
 
-Timing at the pins: in the routed sequencer TEST_EN's fall reaches `ten` 3.15 ns later at
-the slow corner and 1.06 ns later at the fast one (the flow's per-corner timing); DONE,
-PASS and SIG clear through the same asynchronous reset, with or without CLK, and were not
-timed one by one.
+TEST_EN's fall clears `ten`, DONE, PASS and SIG within a few ns, with or without CLK (see
+The sequencer for the timing at the pins).
 
 ### IF output common mode
 
@@ -270,173 +269,176 @@ temperature; the baseband that follows must take it:
 
 | point | IF pins' DC (V) | run |
 |---|---|---|
-| tt (1.8 V, 27 °C) | 0.678 | CI, conv (commit 5594a3f), drawn core extracted |
-| ss_hot (1.62 V, 125 °C) | 0.438 | same |
-| ss_cold (1.62 V, −40 °C) | 0.351 | same |
-| ff_cold (1.98 V, −40 °C) | 0.901 | same |
-| ff, R/C high, 1.62 V, 125 °C | 0.578 | make crossings, conv |
-| ff, R/C high, 1.98 V, −40 °C | 0.797 | same |
-| ss, 1.98 V, −40 °C | 0.711 | same |
-| ff, 1.62 V, 125 °C | 0.679 | same |
-| ss, R/C low, 1.62 V, 125 °C | 0.570 | same |
-| ss, R/C low, 1.98 V, −40 °C | 0.839 | same |
+| tt (1.8 V, 27 °C) | 0.736 | CI, conv (commit bd3a8d4), drawn core extracted |
+| ss_hot (1.62 V, 125 °C) | 0.501 | same |
+| ss_cold (1.62 V, −40 °C) | 0.432 | same |
+| ff_cold (1.98 V, −40 °C) | 0.957 | same |
+| ff, R/C high, 1.62 V, 125 °C | 0.610 | make crossings, conv (2026-12-25) |
+| ff, R/C high, 1.98 V, −40 °C | 0.862 | same |
+| ss, 1.98 V, −40 °C | 0.788 | same |
+| ff, 1.62 V, 125 °C | 0.707 | same |
+| ss, R/C low, 1.62 V, 125 °C | 0.618 | same |
+| ss, R/C low, 1.98 V, −40 °C | 0.901 | same |
 
-From 0.35 V (slow, cold, low supply) to 0.90 V (fast, cold, high supply). The followers'
-sinks keep 0.070 V of VDS − VDSAT at ss_hot (conv, CI) and at least 0.105 V elsewhere.
-Over the 20 mismatch samples at tt the pins' common mode spans 0.598 to 0.736 V and the
-differential offset −12.8 to +8.5 mV (iip2 bench, signoff sim --samples 20, 2026-12-24).
+From 0.43 V (slow, cold, low supply) to 0.96 V (fast, cold, high supply). The followers'
+sinks keep 0.128 V of VDS − VDSAT at ss_hot (conv, CI) and at least 0.178 V elsewhere.
+Over the 20 mismatch samples at tt the pins' common mode spans 0.686 to 0.775 V and the
+differential offset −15.4 to +13.6 mV (iip2 bench, CI).
 
 
 ## The spot-defect campaign
 
-`make faults` (tools/faults.py), run once on 2026-12-24 from the tree of commit 5594a3f,
-at tt on copies of the netlist with the Gilbert core's schematic (signoff sim
---schematic, one ngspice thread a run, 7 at a time): a 1 Ω short and a 1 kΩ bridge across
-every terminal pair of every core device (both units of each, and the two Rdeg halves)
-and an open (1 GΩ in series) at every terminal, 197 faults in 85 classes of identical
-faulted netlists, each class simulated once. The dummies are left out (every terminal on
-VSS). Each class ran the self-test (the campaign's copy of bist, with a 20 ps largest step
-where the rows' bist has 10 ps: docs/failures.md 49), a DC check (the analog IP's
-operating point with the test mode off against the fault-free one: 50 mV at any node, or
-5% of the supply current; the second DC line only the pins and the supply current), and
-for each fault that the signature misses, conv (gain and IF level). Fault-free: SIG 01111,
-PASS, 12.73 dB (schematic core). One class's conv was rerun after a time-out while the
-campaign was paused for CI; no class is left without a result. The whole table, with
-every fault and its class, is build/faults/table.csv and summary.md (generated, not
-committed).
+`make faults` (tools/faults.py), run once on 2026-12-25 on the final circuit, from the tree
+of commit d6a4de3 (the circuit that src/ holds; later commits changed comments, docs and
+the campaign's report only) with the campaign script of commit bd3a8d4 for its report (the IF pins' difference) and
+the named case (the 99.1 Ω bridge: only that class and the windows ran again with it). At tt on copies of
+the netlist with the Gilbert core's schematic (signoff sim --schematic, one ngspice thread
+a run, 7 at a time): a 1 Ω short and a 1 kΩ bridge across every terminal pair of every
+core device (both units of each, and the two Rdeg halves), an open (1 GΩ in series) at
+every terminal, and each gate open also pulled through 100 kΩ to VSS and to VDD (24
+faults): 221 faults in 97 classes of identical faulted netlists, each class simulated
+once. The dummies are left out (every terminal on VSS). Each class ran:
 
-| test | caught | of | coverage |
+- the self-test (the campaign's copy of bist, with a 20 ps largest step where the rows'
+  bist has 10 ps: docs/failures.md 49), flagged when PASS is low;
+- the tester's DC: the analog IP's operating point with the test mode off, flagged when a
+  pin (RF, LO, IF, IBIAS, the test tone's), the IF pins' difference or IDD falls outside
+  its window, the good parts' least .. greatest over the four corners and 20 fixed-seed
+  mismatch samples at tt (seeds 1 to 20), widened only by a tester's resolution (1 mV,
+  10 µA); a tester at one supply and temperature sees a narrower spread, so these windows
+  are wide;
+- a diagnostic that no tester can run: any node of the IP, internal ones included, 50 mV
+  from the fault-free run, or IDD 5%;
+- for every fault that the signature misses, conv at tt and at ss_hot: a miss under the
+  conversion_gain row's 8 dB at ss_hot is an escape.
+
+Fault-free: SIG 01111, PASS; 13.44 dB at tt and 13.32 dB at ss_hot (schematic core).
+
+| test | flagged | of | coverage |
 |---|---|---|---|
-| self-test signature (PASS low) | 117 | 197 | 59.4% |
-| DC, every node (50 mV) or IDD (5%) | 164 | 197 | 83.2% |
-| DC, the pins or IDD | 140 | 197 | 71.1% |
-| signature and DC | 112 | 197 | 56.9% |
-| signature, not DC | 5 | 197 | 2.5% |
-| DC, not signature | 52 | 197 | 26.4% |
-| neither | 28 | 197 | 14.2% |
+| self-test signature (PASS low) | 97 | 221 | 43.9% |
+| tester DC (a pin, the IF pins' difference or IDD outside its window) | 144 | 221 | 65.2% |
+| either of the two | 169 | 221 | 76.5% |
+| escapes: signature misses under 8 dB at ss_hot | 8 | 124 misses | — |
+| diagnostic (every node, not a tester's test) | 160 | 221 | 72.4% |
 
-| kind | faults run | signature | DC |
-|---|---|---|---|
-| short | 78 | 68 (87.2%) | 76 (97.4%) |
-| bridge | 78 | 44 (56.4%) | 72 (92.3%) |
-| open | 40 | 4 (10.0%) | 16 (40.0%) |
-| named | 1 | 1 (100.0%) | 0 (0.0%) |
+| kind | faults | signature | tester DC | either | escapes |
+|---|---|---|---|---|---|
+| short | 78 | 68 (87.2%) | 56 (71.8%) | 68 (87.2%) | 0 of 10 misses |
+| bridge | 78 | 24 (30.8%) | 56 (71.8%) | 64 (82.1%) | 8 of 54 |
+| open | 40 | 0 (0.0%) | 16 (40.0%) | 16 (40.0%) | 0 of 40 |
+| gate open pulled to VSS | 12 | 0 (0.0%) | 8 (66.7%) | 8 (66.7%) | 0 of 12 |
+| gate open pulled to VDD | 12 | 4 (33.3%) | 8 (66.7%) | 12 (100.0%) | 0 of 8 |
+| named | 1 | 1 | 0 | 1 | — |
 
-The signature catches 59.4% of the faults against the 80% aim: not met. Every one of the
-80 faults it misses still converts with 8.94 to 15.0 dB of gain at tt (conv on the faulted
-copy), above the 8 dB row: the misses are the 1 kΩ bridges and the opens that change the
-gain by less than the self-test's window (±5 dB of tone about the typical −3 dB step) —
-opens of a Gm unit's gate (9.64 dB), 1 kΩ across a quad device (8.94 dB), and the like. The
-DC check catches more (83.2% with every node read, 71.1% at the pins), but not the
-faults that move no DC node: the self-test catches 5 faults that the DC check misses,
-the four opens of the degeneration resistors and the named case; either of the two
-catches 169 of 197 (85.8%).
+The windows (the good parts' spread, before the 1 mV and 10 µA guard): RF pins 1109 to
+1227 mV, IF pins 445 to 982 mV, IBIAS 943 to 1027 mV, IDD 3.756 to 4.108 mA, the IF pins'
+difference −16.3 to +13.8 mV (set by two of the mismatch samples); the LO and test pins sit
+at 0 V. The IF difference's window is the 20 samples' range, about ±2σ of the mismatch, where
+a tester would set its limit by its yield; each of the 64 faults that the difference alone
+flags lies at least 21 mV beyond the window, so a window twice as wide flags the same. The
+tester's DC and the signature together flag 76.5%; the DC reads at one supply and
+temperature on a tester, where a good part spreads less than over these corners.
 
-Why 80% is out of reach for this screen (docs/failures.md 50, three attempts read from
-the same table): 66 of the 80 misses change the gain by less than the corners and the
-crossings change a good part's (−2.94 to +1.65 dB about typical), so no screen by the
-gain at one tone can flag them and pass every good part. A pass rule that also needs b2
-flags 63.5% and fails the good part at the hot, low-supply crossings (SIG 01100 there);
-one that also needs b3 = 0 flags 67.5% and fails the good part at ss_cold (SIG 01111);
-an ideal gain window flags 66.5% with the crossings held, 76.6% with the corners alone.
-The campaign's tree (5594a3f) has the circuit that src/ holds now.
+The signature flags 97 of 221 faults (43.9%) against the 80% aim: not met. On the 197
+faults of the earlier campaign (the pulled gates aside) it flags 93 (47.2%), against 117
+(59.4%) on the circuit before the noise design. The 24 faults that it no longer flags:
 
-Named case, the resistive short across the transconductor's outputs (10 dB of gain, no DC move): 115 ohm between csp and csn: conversion gain 2.749 dB (-9.98 dB from the fault-free), largest DC move 8.171e-10 mV (xan.ifcp), IDD +7.848e-11%, DC flagged 0; signature SIG 00000, caught.
+- the four opens of the Rdeg halves: the bypass MIM now carries the RF between the Gm
+  pair's sources, so an open Rdeg raises the gain by 0.8 dB instead of cutting it;
+- the twelve 1 kΩ bridges from csp or csn to VSS: 11.4 dB at tt, 8.8 dB at ss_hot;
+- the eight 1 kΩ bridges from an IF node (a quad drain) to VSS: 7.1 dB at tt and 5.3 dB at
+  ss_hot, and the signature reads 01100, PASS. These are the campaign's **8 escapes**. The
+  bridge pulls one IF node down and unbalances the pair; the differential IF at the pins
+  falls 6.3 dB (conv), more than the screen's 5.8 dB, and yet the −3 dB step reads 1: what
+  the rectifier makes of the unbalanced pair was not examined (docs/failures.md 55). The
+  tester's DC flags all eight.
 
-The misses, each with its gain and its IF level (the 5 MHz tone at the IF pins, mV peak
-differential, from conv at −30 dBm RF), as tools/faults.py's summary lists them:
+The typical gain rose by about 0.8 dB with the noise design (12.32 to 13.08 dB, CI), and
+the self-test's threshold stayed where it was (26.1 mV at the IF pins), so the screen now
+sits about 5.8 dB of tone below the typical −3 dB step instead of 5 dB: gain losses up to
+that pass. Of the 124 misses, 116 move the gain (at tt, against the fault-free 13.44 dB)
+by less than the corners and crossings move a good part's (−3.73 to +2.52 dB about
+typical, CI and make crossings), and 36 by less than the corners alone (−0.26 to
++2.30 dB): no screen by the gain at one tone can flag those and pass every good part. The
+eight escapes (−6.3 dB) lie outside both. No design change aimed at the coverage has been
+simulated yet (the three of docs/failures.md 50 re-read a table); the aim stays on the
+pending list.
 
-| fault | class | SIG | DC flagged | DC move (mV, node) | gain (dB) | IF (mV pk diff) |
+The named case, the resistive short across the transconductor's outputs: 99.1 Ω between csp and csn (the resistance that costs 10 dB on the final cell: `faults.py named`, the core bench's bisection at tt) reads 3.42 dB, 10.02 dB under the fault-free; it moves no DC (largest move under 1 nV), so the tester's DC misses it; the signature reads 00000 and flags it.
+
+The misses, by class (every member of a class reads alike; the whole list, fault by fault,
+is build/faults/summary.md and table.csv, generated, not committed):
+
+| class | faults | SIG | tester DC | gain tt (dB) | gain ss_hot (dB) | escape |
 |---|---|---|---|---|---|---|
-| XM1a.bridge.d-g | bridge_csp_rfp | 01111 | 1 | 253.9 (rfp) | 13.905 | 67.028 |
-| XM1a.bridge.d-s | bridge_csp_sp | 01110 | 0 | 16.07 (xan.sp) | 11.501 | 51.872 |
-| XM1a.bridge.s-b | bridge_sp_vss | 01111 | 1 | 181.9 (xan.ifcn) | 12.663 | 59.399 |
-| XM1a.open.d | open_XM1a_d | 01110 | 0 | 28.16 (xan.sp) | 12.283 | 56.945 |
-| XM1a.open.g | open_XM1a_g | 01110 | 0 | 0.001717 (xan.xcmp.tail) | 9.635 | 42.167 |
-| XM1a.open.s | open_XM1a_s | 01110 | 0 | 28.16 (xan.sp) | 11.969 | 54.738 |
-| XM1b.bridge.d-g | bridge_csp_rfp | 01111 | 1 | 253.9 (rfp) | 13.905 | 67.028 |
-| XM1b.bridge.d-s | bridge_csp_sp | 01110 | 0 | 16.07 (xan.sp) | 11.501 | 51.872 |
-| XM1b.bridge.s-b | bridge_sp_vss | 01111 | 1 | 181.9 (xan.ifcn) | 12.663 | 59.399 |
-| XM1b.open.d | open_XM1a_d | 01110 | 0 | 28.16 (xan.sp) | 12.283 | 56.945 |
-| XM1b.open.g | open_XM1a_g | 01110 | 0 | 0.001717 (xan.xcmp.tail) | 9.635 | 42.167 |
-| XM1b.open.s | open_XM1a_s | 01110 | 0 | 28.16 (xan.sp) | 11.969 | 54.738 |
-| XM2a.bridge.d-g | bridge_csn_rfn | 01111 | 1 | 253.9 (rfn) | 13.905 | 67.03 |
-| XM2a.bridge.d-s | bridge_csn_sn | 01110 | 0 | 16.07 (xan.sn) | 11.501 | 51.871 |
-| XM2a.bridge.s-b | bridge_sn_vss | 01111 | 1 | 181.9 (xan.ifcn) | 12.663 | 59.399 |
-| XM2a.open.d | open_XM2a_d | 01110 | 0 | 28.16 (xan.sn) | 12.283 | 56.945 |
-| XM2a.open.g | open_XM2a_g | 01110 | 0 | 0.0001021 (xan.xcmp.tail) | 9.635 | 42.165 |
-| XM2a.open.s | open_XM2a_s | 01110 | 0 | 28.16 (xan.sn) | 11.969 | 54.739 |
-| XM2b.bridge.d-g | bridge_csn_rfn | 01111 | 1 | 253.9 (rfn) | 13.905 | 67.03 |
-| XM2b.bridge.d-s | bridge_csn_sn | 01110 | 0 | 16.07 (xan.sn) | 11.501 | 51.871 |
-| XM2b.bridge.s-b | bridge_sn_vss | 01111 | 1 | 181.9 (xan.ifcn) | 12.663 | 59.399 |
-| XM2b.open.d | open_XM2a_d | 01110 | 0 | 28.16 (xan.sn) | 12.283 | 56.945 |
-| XM2b.open.g | open_XM2a_g | 01110 | 0 | 0.0001021 (xan.xcmp.tail) | 9.635 | 42.165 |
-| XM2b.open.s | open_XM2a_s | 01110 | 0 | 28.16 (xan.sn) | 11.969 | 54.739 |
-| XRdega.short.r0-r1 | short_rdm_sp | 01111 | 0 | 6.33e-10 (xan.ifcp) | 15.006 | 77.09 |
-| XRdega.bridge.r0-r1 | bridge_rdm_sp | 01111 | 0 | 1.082e-09 (ifn) | 12.824 | 60.411 |
-| XRdega.bridge.r0-b | bridge_sp_vss | 01111 | 1 | 181.9 (xan.ifcn) | 12.663 | 59.399 |
-| XRdega.bridge.r1-b | bridge_rdm_vss | 01111 | 1 | 179.4 (xan.ifcn) | 12.625 | 59.166 |
-| XRdegb.short.r0-r1 | short_rdm_sn | 01111 | 0 | 3.868e-10 (ifp) | 15.006 | 77.09 |
-| XRdegb.bridge.r0-r1 | bridge_rdm_sn | 01111 | 0 | 1.373e-09 (xan.ifcp) | 12.824 | 60.411 |
-| XRdegb.bridge.r0-b | bridge_rdm_vss | 01111 | 1 | 179.4 (xan.ifcn) | 12.625 | 59.166 |
-| XRdegb.bridge.r1-b | bridge_sn_vss | 01111 | 1 | 181.9 (xan.ifcn) | 12.663 | 59.399 |
-| XM3a.short.d-g | short_ifp_lop | 01110 | 1 | 179.6 (xan.xgc.glp) | 11.204 | 50.072 |
-| XM3a.bridge.d-g | bridge_ifp_lop | 01110 | 1 | 165.9 (xan.xgc.glp) | 11.952 | 54.604 |
-| XM3a.bridge.d-s | bridge_csp_ifp | 01100 | 1 | 128.8 (xan.ifcp) | 8.94 | 38.591 |
-| XM3a.open.d | open_XM3a_d | 01110 | 1 | 50.43 (xan.ifcp) | 12.424 | 57.657 |
-| XM3a.open.g | open_XM3a_g | 01110 | 0 | 7.424e-09 (xan.xcmp.tail) | 11.264 | 50.469 |
-| XM3a.open.s | open_XM3a_s | 01110 | 1 | 50.43 (xan.ifcp) | 12.579 | 58.709 |
-| XM3b.short.d-g | short_ifp_lop | 01110 | 1 | 179.6 (xan.xgc.glp) | 11.204 | 50.072 |
-| XM3b.bridge.d-g | bridge_ifp_lop | 01110 | 1 | 165.9 (xan.xgc.glp) | 11.952 | 54.604 |
-| XM3b.bridge.d-s | bridge_csp_ifp | 01100 | 1 | 128.8 (xan.ifcp) | 8.94 | 38.591 |
-| XM3b.open.d | open_XM3a_d | 01110 | 1 | 50.43 (xan.ifcp) | 12.424 | 57.657 |
-| XM3b.open.g | open_XM3a_g | 01110 | 0 | 7.424e-09 (xan.xcmp.tail) | 11.264 | 50.469 |
-| XM3b.open.s | open_XM3a_s | 01110 | 1 | 50.43 (xan.ifcp) | 12.579 | 58.709 |
-| XM4a.short.d-g | short_ifn_lon | 01110 | 1 | 179.6 (xan.xgc.gln) | 11.204 | 50.072 |
-| XM4a.bridge.d-g | bridge_ifn_lon | 01110 | 1 | 165.9 (xan.xgc.gln) | 11.952 | 54.603 |
-| XM4a.bridge.d-s | bridge_csp_ifn | 01100 | 1 | 128.8 (xan.ifcn) | 8.939 | 38.583 |
-| XM4a.open.d | open_XM4a_d | 01110 | 1 | 50.43 (xan.ifcn) | 12.424 | 57.656 |
-| XM4a.open.g | open_XM4a_g | 01110 | 0 | 0.001722 (xan.xcmp.tail) | 11.23 | 50.275 |
-| XM4a.open.s | open_XM4a_s | 01110 | 1 | 50.43 (xan.ifcn) | 12.579 | 58.709 |
-| XM4b.short.d-g | short_ifn_lon | 01110 | 1 | 179.6 (xan.xgc.gln) | 11.204 | 50.072 |
-| XM4b.bridge.d-g | bridge_ifn_lon | 01110 | 1 | 165.9 (xan.xgc.gln) | 11.952 | 54.603 |
-| XM4b.bridge.d-s | bridge_csp_ifn | 01100 | 1 | 128.8 (xan.ifcn) | 8.939 | 38.583 |
-| XM4b.open.d | open_XM4a_d | 01110 | 1 | 50.43 (xan.ifcn) | 12.424 | 57.656 |
-| XM4b.open.g | open_XM4a_g | 01110 | 0 | 0.001722 (xan.xcmp.tail) | 11.23 | 50.275 |
-| XM4b.open.s | open_XM4a_s | 01110 | 1 | 50.43 (xan.ifcn) | 12.579 | 58.709 |
-| XM5a.short.d-g | short_ifn_lop | 01110 | 1 | 179.6 (xan.xgc.glp) | 11.204 | 50.073 |
-| XM5a.bridge.d-g | bridge_ifn_lop | 01110 | 1 | 165.9 (xan.xgc.glp) | 11.952 | 54.603 |
-| XM5a.bridge.d-s | bridge_csn_ifn | 01100 | 1 | 128.8 (xan.ifcn) | 8.939 | 38.586 |
-| XM5a.open.d | open_XM5a_d | 01110 | 1 | 50.43 (xan.ifcn) | 12.424 | 57.656 |
-| XM5a.open.g | open_XM5a_g | 01110 | 0 | 0.001721 (xan.xcmp.tail) | 11.225 | 50.241 |
-| XM5a.open.s | open_XM5a_s | 01110 | 1 | 50.43 (xan.ifcn) | 12.579 | 58.709 |
-| XM5b.short.d-g | short_ifn_lop | 01110 | 1 | 179.6 (xan.xgc.glp) | 11.204 | 50.073 |
-| XM5b.bridge.d-g | bridge_ifn_lop | 01110 | 1 | 165.9 (xan.xgc.glp) | 11.952 | 54.603 |
-| XM5b.bridge.d-s | bridge_csn_ifn | 01100 | 1 | 128.8 (xan.ifcn) | 8.939 | 38.586 |
-| XM5b.open.d | open_XM5a_d | 01110 | 1 | 50.43 (xan.ifcn) | 12.424 | 57.656 |
-| XM5b.open.g | open_XM5a_g | 01110 | 0 | 0.001721 (xan.xcmp.tail) | 11.225 | 50.241 |
-| XM5b.open.s | open_XM5a_s | 01110 | 1 | 50.43 (xan.ifcn) | 12.579 | 58.709 |
-| XM6a.short.d-g | short_ifp_lon | 01110 | 1 | 179.6 (xan.xgc.gln) | 11.204 | 50.073 |
-| XM6a.bridge.d-g | bridge_ifp_lon | 01110 | 1 | 165.9 (xan.xgc.gln) | 11.952 | 54.603 |
-| XM6a.bridge.d-s | bridge_csn_ifp | 01100 | 1 | 128.8 (xan.ifcp) | 8.941 | 38.591 |
-| XM6a.open.d | open_XM6a_d | 01110 | 1 | 50.43 (xan.ifcp) | 12.424 | 57.656 |
-| XM6a.open.g | open_XM6a_g | 01110 | 0 | 7.424e-09 (xan.xcmp.tail) | 11.274 | 50.528 |
-| XM6a.open.s | open_XM6a_s | 01110 | 1 | 50.43 (xan.ifcp) | 12.58 | 58.71 |
-| XM6b.short.d-g | short_ifp_lon | 01110 | 1 | 179.6 (xan.xgc.gln) | 11.204 | 50.073 |
-| XM6b.bridge.d-g | bridge_ifp_lon | 01110 | 1 | 165.9 (xan.xgc.gln) | 11.952 | 54.603 |
-| XM6b.bridge.d-s | bridge_csn_ifp | 01100 | 1 | 128.8 (xan.ifcp) | 8.941 | 38.591 |
-| XM6b.open.d | open_XM6a_d | 01110 | 1 | 50.43 (xan.ifcp) | 12.424 | 57.656 |
-| XM6b.open.g | open_XM6a_g | 01110 | 0 | 7.424e-09 (xan.xcmp.tail) | 11.274 | 50.528 |
-| XM6b.open.s | open_XM6a_s | 01110 | 1 | 50.43 (xan.ifcp) | 12.58 | 58.71 |
-
+| bridge_csp_rfp | 2 | 01111 | flagged | 13.70 | 10.71 | - |
+| bridge_csp_sp | 2 | 01110 | - | 11.93 | 12.33 | - |
+| bridge_csp_vss | 6 | 01110 | flagged | 11.37 | 8.79 | - |
+| bridge_sp_vss | 3 | 01111 | flagged | 13.84 | 12.72 | - |
+| open_XM1a_d | 2 | 01111 | - | 12.84 | 12.74 | - |
+| open_XM1a_g | 2 | 01110 | - | 9.78 | 9.76 | - |
+| open_pull_vss_XM1a_g | 2 | 01111 | - | 12.79 | 12.59 | - |
+| open_XM1a_s | 2 | 01111 | - | 12.67 | 12.28 | - |
+| bridge_csn_rfn | 2 | 01111 | flagged | 13.70 | 10.70 | - |
+| bridge_csn_sn | 2 | 01110 | - | 11.93 | 12.34 | - |
+| bridge_csn_vss | 6 | 01110 | flagged | 11.39 | 8.87 | - |
+| bridge_sn_vss | 3 | 01111 | flagged | 13.84 | 12.73 | - |
+| open_XM2a_d | 2 | 01111 | - | 12.83 | 12.70 | - |
+| open_XM2a_g | 2 | 01110 | - | 9.79 | 9.78 | - |
+| open_pull_vss_XM2a_g | 2 | 01111 | - | 12.79 | 12.56 | - |
+| open_XM2a_s | 2 | 01111 | - | 12.67 | 12.25 | - |
+| short_rdm_sp | 1 | 01111 | - | 13.78 | 13.39 | - |
+| bridge_rdm_sp | 1 | 01111 | - | 13.44 | 13.31 | - |
+| bridge_rdm_vss | 2 | 01111 | flagged | 13.87 | 12.83 | - |
+| open_XRdega_r0 | 1 | 01111 | - | 14.25 | 14.03 | - |
+| open_XRdega_r1 | 1 | 01111 | - | 14.25 | 14.03 | - |
+| short_rdm_sn | 1 | 01111 | - | 13.78 | 13.39 | - |
+| bridge_rdm_sn | 1 | 01111 | - | 13.44 | 13.31 | - |
+| open_XRdegb_r0 | 1 | 01111 | - | 14.25 | 14.03 | - |
+| open_XRdegb_r1 | 1 | 01111 | - | 14.25 | 14.03 | - |
+| short_ifp_lop | 2 | 01110 | - | 12.16 | 10.27 | - |
+| bridge_ifp_lop | 2 | 01111 | - | 12.85 | 11.73 | - |
+| bridge_csp_ifp | 2 | 01110 | flagged | 10.29 | 9.84 | - |
+| bridge_ifp_vss | 4 | 01100 | flagged | 7.13 | 5.29 | yes |
+| open_XM3a_d | 2 | 01111 | flagged | 13.12 | 12.82 | - |
+| open_XM3a_g | 2 | 01110 | - | 12.00 | 11.69 | - |
+| open_pull_vss_XM3a_g | 2 | 01111 | flagged | 13.21 | 12.95 | - |
+| open_pull_vdd_XM3a_g | 2 | 01110 | flagged | 11.16 | 9.97 | - |
+| open_XM3a_s | 2 | 01111 | flagged | 13.25 | 12.99 | - |
+| short_ifn_lon | 2 | 01110 | - | 12.16 | 10.26 | - |
+| bridge_ifn_lon | 2 | 01111 | - | 12.84 | 11.73 | - |
+| bridge_csp_ifn | 2 | 01110 | flagged | 10.28 | 9.83 | - |
+| bridge_ifn_vss | 4 | 01100 | flagged | 7.12 | 5.28 | yes |
+| open_XM4a_d | 2 | 01111 | flagged | 13.12 | 12.82 | - |
+| open_XM4a_g | 2 | 01110 | - | 12.01 | 11.66 | - |
+| open_pull_vss_XM4a_g | 2 | 01111 | flagged | 13.21 | 12.95 | - |
+| open_pull_vdd_XM4a_g | 2 | 01110 | flagged | 11.15 | 9.95 | - |
+| open_XM4a_s | 2 | 01111 | flagged | 13.25 | 12.99 | - |
+| short_ifn_lop | 2 | 01110 | - | 12.17 | 10.28 | - |
+| bridge_ifn_lop | 2 | 01111 | - | 12.85 | 11.74 | - |
+| bridge_csn_ifn | 2 | 01110 | flagged | 10.28 | 9.82 | - |
+| open_XM5a_d | 2 | 01111 | flagged | 13.12 | 12.82 | - |
+| open_XM5a_g | 2 | 01110 | - | 12.00 | 11.65 | - |
+| open_pull_vss_XM5a_g | 2 | 01111 | flagged | 13.21 | 12.95 | - |
+| open_pull_vdd_XM5a_g | 2 | 01110 | flagged | 11.16 | 9.94 | - |
+| open_XM5a_s | 2 | 01111 | flagged | 13.24 | 12.99 | - |
+| short_ifp_lon | 2 | 01110 | - | 12.16 | 10.27 | - |
+| bridge_ifp_lon | 2 | 01111 | - | 12.85 | 11.74 | - |
+| bridge_csn_ifp | 2 | 01110 | flagged | 10.28 | 9.83 | - |
+| open_XM6a_d | 2 | 01111 | flagged | 13.12 | 12.82 | - |
+| open_XM6a_g | 2 | 01110 | - | 12.01 | 11.69 | - |
+| open_pull_vss_XM6a_g | 2 | 01111 | flagged | 13.21 | 12.95 | - |
+| open_pull_vdd_XM6a_g | 2 | 01110 | flagged | 11.17 | 9.95 | - |
+| open_XM6a_s | 2 | 01111 | flagged | 13.24 | 12.99 | - |
 
 ## Noise
 
 The stretch row's DSB noise figure over 1 to 10 MHz at tt is an estimate from `.noise`
 (the noise bench): ngspice has no periodic noise analysis, so the quad is frozen at the
 LO's two peaks, one switching pair on and then the other, and the two states' output
-noise is averaged and referred to the DSB signal (meas/noise.py). It reads @NF@ dB at tt
-(@NFRUN@, the drawn core extracted), 12.53 dB with the quad frozen before the DSB referral,
+noise is averaged and referred to the DSB signal (meas/noise.py). It reads 13.44 dB at tt
+(CI run of commit bd3a8d4, the drawn core extracted), 12.53 dB with the quad frozen before the DSB referral,
 against the stretch row's 14 dB: met. At single IF frequencies:
 
 | IF (MHz) | 1 | 2 | 5 | 10 | 1 to 10 (the row) |
@@ -482,47 +484,64 @@ therefore likely low for the quad and should be read as a floor.
 ## The behavioural model
 
 model/bielt_mixer.va (OpenVAF) is the mixer path as its equations: the transconductor's
-polynomial a1 v + a2 v² + a3 v³ on the RF port's voltage, commuted by
-tanh(v_LO / v_sw), an uncommutated second-order term b2 v² sized from the IIP2 of the
-fixed-seed mismatch run, the load and the IF pole, the followers and the IF offset
-(model/README.md). Its bench (`model`) fits every parameter at the corner from short
-block runs of the transistors (the Gm pair's DC sweep and its slope at the RF; the quad,
-load and followers in a transient with the LO running), never from the gain that it is
-compared with, then runs the model and the transistors' mixer path under conv's stimulus.
+polynomial a1 v + a2 v² + a3 v³ on the RF port's voltage, commuted by tanh(v_LO / v_sw),
+an odd term c3 of the IF voltage at the quad's drains (the quad's and the loads'
+compression), an uncommutated second-order term b2 v² sized from an IIP2, the load and
+the IF pole, the followers and the IF offset (model/README.md). Its bench (`model`) fits
+every parameter at the corner from short block runs of the transistors, never from the
+figure that a row compares it on: the Gm pair's DC sweep taken to its slope at the RF by
+the degeneration's feedback law (a3 with the fourth power of the RF/DC slope ratio); the
+quad, load and followers in a transient with the LO running; c3 from a two-tone run of the
+quad and loads driven by currents; IIP2 and the offset from the worst of six fixed-seed
+mismatch samples (seeds 1 to 6) of the mixer path under the iip2 bench's tones. It then
+runs the model and the transistors' mixer path under conv's tone and the iip3 bench's two
+tones.
 
-From the same CI run (the model bench at each corner; fitted figures from its block runs):
+From the CI run of commit bd3a8d4 (the model bench at each corner; fitted figures from
+its block runs, the transistors' figures from the mixer path with the core extracted):
 
-| corner | a1 at the RF (mS) | a3 (mA/V³) | k_sw | rl (Ω) | a_sf | transistors (dB) | model (dB) | error (dB) | two-tone IIP3 / IIP2 returned − set (dB) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 9.75 | −14.2 | 0.766 | 888 | 0.957 | 12.32 | 12.14 | 0.18 | 0.069 / 0.073 |
-| ss_hot | 8.40 | −9.65 | 0.691 | 1026 | 0.935 | 11.26 | 10.99 | 0.27 | 0.062 / 0.067 |
-| ss_cold | 9.93 | −11.8 | 0.809 | 988 | 0.950 | 13.79 | 13.63 | 0.16 | 0.062 / 0.068 |
-| ff_cold | 11.65 | −24.6 | 0.802 | 751 | 0.963 | 12.88 | 12.68 | 0.20 | 0.068 / 0.060 |
+| corner | a1 DC / RF (mS) | a3 (mA/V³) | c3 (1/V²) | k_sw | rl (Ω) | a_sf | gain: transistors / model (dB) | IIP3: transistors / model (dBm) | IIP2 set, worst of 6 (dBm) | IF offset (mV) | errors: gain / IIP3 / IIP2 (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 9.27 / 13.93 | −69.0 | −0.416 | 0.782 | 666 | 0.958 | 13.08 / 12.90 | −2.89 / −3.11 | +47.20 | +4.04 | 0.18 / 0.22 / 0.12 |
+| ss_hot | 7.76 / 12.82 | −67.3 | −0.473 | 0.710 | 774 | 0.943 | 12.82 / 12.50 | −3.40 / −3.39 | +37.57 | +3.64 | 0.32 / 0.01 / 0.10 |
+| ss_cold | 9.07 / 15.76 | −98.6 | −0.277 | 0.812 | 741 | 0.955 | 15.38 / 15.19 | −3.68 / −3.83 | +41.36 | +5.21 | 0.19 / 0.15 / 0.09 |
+| ff_cold | 11.31 / 15.37 | −81.1 | −0.440 | 0.820 | 565 | 0.963 | 12.98 / 12.78 | −3.17 / −3.27 | +52.92 | +4.15 | 0.21 / 0.10 / 0.09 |
 
-IIP2 (+39.05 dBm) and the IF offset (−11.85 mV) are the worst mismatch sample's at tt
-(iip2 bench, sample 19), given to the model at every corner.
+Rows model_gain (locked), model_iip3_error and model_iip2_error hold each error to 1 dB at
+every corner; all met. The six samples are the mixer path's, not the iip2 row's whole IP
+(whose worst of 20 at tt is +45.41 dBm); the worst of six sits near the 86th percentile.
+The bench costs about 100 CPU s a corner (two ngspice at a time).
 
-The model's IIP3 is the transconductor's alone, +5.0 to +7.6 dBm over the corners,
-where the IP's is −1.1 to −1.9 dBm (the iip3 row): the third-order distortion of the IP
-comes from the quad and the loads, which the model does not carry (docs/failures.md 46).
-Use the model for gain, IIP2 and offset, not for IIP3. The two-tone sweep over input
-power runs on the model (make model-sweep, tt) and says so:
+Two tones over input power at tt (make two-tone, 2026-12-25, the final circuit: the
+transistors' mixer path as mismatch sample 4, and the model beside it): the transistors'
+IIP3 is −3.49 to −2.76 dBm from −40 to −20 dBm a tone and the model's −3.13 to −2.91 dBm;
+above −17.5 dBm the model is outside its fit (the sweep marks it) and the transistors
+compress harder.
 
-![Two tones against input power, the model](two_tone.png)
+![Two tones against input power, the transistors and the model](two_tone.png)
 
 ## The sequencer
 
 rtl/sequencer.sv, synthesisable SystemVerilog: a two-flop synchroniser on TEST_EN, reset
 asserted asynchronously and released synchronously, 32 settling cycles and five steps of
-12 cycles, outputs registered. Its self-checking bench (51 checks: tones at, above and
-below the screen level, a gain loss, a stuck or settling detector, every input order of
-the design review) runs on the RTL and on the netlist that Yosys synthesises onto the
-kit's sky130_fd_sc_hd cells; the reset test fails on any X or Z output (the logic bench).
-The kit's stock OpenROAD flow places and routes it on sky130hd with the slow and fast
-corners and a 5% derate (the flow bench): setup slack +0.657 ns (slow corner, ss 100 °C 1.60 V), hold
-slack +0.106 ns (fast corner, ff −40 °C 1.95 V), no routing violation; 31 flip-flops,
-1345 µm² of cells as synthesised and about 1465 µm² once placed, repaired and with its
-clock tree (CI, the flow bench's reports; 110 s).
+12 cycles, outputs registered. Its self-checking bench (tones at, above and below the
+screen level, a gain loss, a stuck or settling detector, every input order of the design
+review) runs four times: on the RTL and on the netlist that Yosys synthesises onto the
+kit's sky130_fd_sc_hd cells, each from power-up with RST_N low and with RST_N high (every
+register unknown: TEST_EN low alone must clear every output before the first CLK edge);
+55 checks a run, 220 in all, no failure and no unknown output (CI). The reset test fails on any X or Z output. The kit's stock OpenROAD flow places
+and routes it on sky130hd and times three corners with a 5% derate: ss at 100 °C and at
+−40 °C (1.60 V), the slower for the flip-flops' setup being −40 °C, and ff at −40 °C
+(1.95 V); setup slack +0.603 ns at ss −40 °C (+0.654 ns at ss 100 °C), hold slack
++0.143 ns at ff, no routing violation (CI, the flow bench's reports).
+
+Timing at the pins: TEST_EN's fall clears `ten` about 2.7 ns later at ss and DONE, PASS and
+SIG about 3.8 ns later (one-off timing runs of the routed layout at ss −40 °C, not the
+flow's reports; not recomputed at the fast corner). The flow put one delay cell
+(dlygate4sd3_1) between the synchroniser and the asynchronous clears of 13 flip-flops, to
+hold the reset's release against the clock at ss −40 °C (0.07 ns of room without it,
+against the 0.1 ns that the flow asks); it is a real check, and the cost is those 1.3 ns
+on the clear.
 
 ## The drawn Gilbert core
 
@@ -538,22 +557,23 @@ schematic and to Magic's capacitance.
 
 ## What is not met
 
-- The stretch row's noise figure: 16.03 dB against 14 dB (an estimate; out of reach within
-  the plan's budgets after three attempts; see Noise).
+- The defect campaign's aim: the signature flags 43.9% of the spot defects against the
+  80% aim, and 8 faults escape (they read PASS and convert under 8 dB at ss_hot); the noise
+  design lowered the coverage from 59.4% (see The spot-defect campaign; docs/failures.md
+  55). No design change aimed at it has been simulated yet.
 - The comparator's own bench at ss_cold and 0.6 V common mode: every evaluation resolves
   in time, but its ramp and margin checks read 0 there (hysteresis −2.8 mV from the
   decisions' residue on the 30 kΩ sources; docs/failures.md 29 and 31, three attempts).
-  The threshold's mismatch row, which holds this effect, is met.
-- At the crossings, two stacked devices keep less than the plan's 50 mV of VDS − VDSAT:
-  the split tail's cascode 0.047 V (ss devices, low resistors, 1.62 V, 125 °C) and VRF's
-  bias PMOS 0.036 V at ss_hot; and two figures fall short of the plan's budgets with their
-  rows met: 9.37 dB of gain against the 10 dB budget and 0.60 dB of attenuator step error
-  against 0.4 dB (docs/blocks.md, docs/failures.md 25).
-- The defect campaign's aim: the signature catches 59.4% of the spot defects against the
-  80% aim, out of reach for a one-tone gain screen (see The spot-defect campaign); every
-  fault that it misses keeps the gain above the 8 dB row at tt.
-- The model's IIP3 is the transconductor's, 8 dB above the IP's (see The behavioural
-  model).
+  The threshold's mismatch row, which holds this effect, is met. At ss, 1.62 V, −40 °C its
+  t_sa1 measure finds nothing and signoff sim voids that run, so `make crossings` exits 1.
+- At the crossings and corners, stacked devices under the plan's 50 mV of VDS − VDSAT:
+  VRF's bias PMOS 0.036 V at ss_hot (conv_cell) and the split tail's cascode 0.049 V
+  (conv_cell; 0.050 V in conv) at ss devices, low resistors, 1.62 V, 125 °C; and two
+  figures short of the plan's budgets with their rows met: 9.35 dB of gain against the
+  10 dB budget and 0.60 dB of attenuator step error against 0.4 dB (docs/blocks.md,
+  docs/failures.md 25).
+- The gain's spread: 2.3 dB over typical at ss_cold against the plan's 1.5 dB, the price
+  of the noise figure (docs/failures.md 53); the self-test rows hold it.
 - Not checked here: antenna rules on the drawn core, the core's wire resistance (its
-  extraction is capacitance only), mismatch at corners other than typical, and the noise
-  of the clocked self-test circuits.
+  extraction is capacitance only), mismatch at corners other than typical (the model
+  bench's six samples aside), and the noise of the clocked self-test circuits.

@@ -254,14 +254,15 @@ it reads 1): the pass margin is smaller there, and b1, which PASS needs, still r
 
 Benches of CI changed by one stated substitution (the Makefile's records target writes
 them to build/records/ and says so in their first line), run through signoff sim with
-the drawn core extracted; SIG = {b_off, b0, b1, b2, b3}. @RECORDS@
+the drawn core extracted; SIG = {b_off, b0, b1, b2, b3}. Run on 2026-12-25 on the tree of commit 38e0102 (the circuit that src/
+holds), `make records` at tt and bist_power_up at the other three corners.
 
 | record | corner | SIG | verdict | what it shows |
 |---|---|---|---|---|
 | bist with the LO stopped | tt | 00000 | flagged | D2, D6: no LO, no IF, every step 0 |
 | bist with IBIAS absent | tt | 00000 | flagged | D6: the bias-absent clamp |
 | bist_low with the RF pins terminated in 100 Ω | tt | 00000 | flagged | D5: the other extreme of the port's load |
-| bist from power-up (every node at 0 V, TEST_EN 1 µs later) | tt | 01110 | PASS, DONE at 2.89 µs | W1: the start a part can have |
-| bist from power-up | ss_hot | 01110 | PASS | W1 (before the settling cycles: 11110, FAIL; docs/failures.md 21, 22) |
+| bist from power-up (every node at 0 V, TEST_EN 1 µs later) | tt | 01111 | PASS, DONE at 2.89 µs | W1: the start a part can have |
+| bist from power-up | ss_hot | 01111 | PASS | W1 (before the settling cycles: 11110, FAIL; docs/failures.md 21, 22) |
 | bist from power-up | ss_cold | 01111 | PASS | W1 |
 | bist from power-up | ff_cold | 01110 | PASS | W1 |

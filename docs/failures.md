@@ -461,3 +461,18 @@ entries 1-21 are from the schematic (nothing was drawn yet); later ones say whic
     factor. Fix: model.fit.at_rf (known answers in tests/test_model.py); the error is then
     0.22 dB at tt, 0.15 at ss_cold and 0.01 at ss_hot (model bench, signoff sim).
 
+55. **The noise design cost the self-test's coverage** (open). make faults on the final
+    circuit (2026-12-25, tree of d6a4de3, tt, schematic core): the signature flags 93 of the
+    197 faults that the earlier campaign had (47.2%), against 117 (59.4%) before the noise
+    design, and 97 of 221 with the 24 pulled gates. It no longer flags the four Rdeg opens
+    (the bypass MIM carries the RF, and the gain rises 0.8 dB), the twelve 1 kohm bridges
+    from csp or csn to VSS (11.4 dB at tt) and the eight 1 kohm bridges from a quad drain
+    to VSS (7.1 dB at tt, 5.3 dB at ss_hot: SIG 01100, PASS). Cause: the typical gain rose
+    about 0.8 dB (CI: 12.32 to 13.08 dB) under a threshold that stayed at 26.1 mV at the IF
+    pins, so the screen sits about 5.8 dB of tone under the typical -3 dB step instead of
+    5 dB. The drain-to-VSS bridges are worse than the threshold explains: the differential
+    IF falls 6.3 dB (conv) and the −3 dB step still reads 1; what the rectifier makes of the
+    unbalanced pair was not examined. The tester's DC flags all eight. Not fixed: moving
+    the threshold with the gain (the rectifier's reference divider, the thr_mm bench and
+    the bist margins at every corner and crossing), and a look at the rectifier's response
+    to an unbalanced IF, are the next changes to simulate; none has been yet.

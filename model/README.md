@@ -116,52 +116,17 @@ other bench's results.
 
 ## Results
 
-`signoff sim signoff/bielt.toml model --corner C` on this machine, one corner at a time
-(2026-12-25): gilbert_core extracted (Magic, capacitance only, fingers joined), tail_mirror
-and if_buffer on their schematics.
+From the CI run of commit bd3a8d4 (`signoff run`, the model bench at each corner,
+2026-12-25): gilbert_core extracted (Magic, capacitance only, fingers joined), tail_mirror
+and if_buffer on their schematics. The doc/datasheet.md section "The behavioural model"
+holds the table of fitted parameters and errors; in short, the errors are 0.18 to 0.32 dB
+on the gain, 0.01 to 0.22 dB on IIP3 and 0.09 to 0.12 dB on IIP2 over the four corners,
+seed 4 is the worst of the six samples at every corner, and the bench takes about 100 CPU s
+a corner (user plus system of its own process and its ngspice, cpu_s).
 
-| corner | a1 RF (mS) | a3 (mA/V^3) | c3 at -30 / -20 dBm (1/V^2) | IIP3 Gm alone / set (dBm) | IIP3 transistors / model (dBm) | iip3 error (dB) | IIP2 worst of 6 (dBm), seed | IF offset (mV) | iip2 error (dB) | gain error (dB) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9.75 | -14.2 | -0.377 / -0.431 | +6.59 / -0.89 | -1.11 / -0.85 | 0.26 | +47.58, 4 | -9.41 | 0.21 | 0.19 | 107 |
-| ss_hot | 8.40 | -9.65 | -0.550 / -0.646 | +7.63 / -1.33 | -1.91 / -1.28 | 0.63 | +32.85, 4 | -9.98 | 0.22 | 0.28 | 92 |
-| ss_cold | 9.93 | -11.8 | -0.290 / -0.389 | +7.48 / -1.11 | -1.58 / -1.06 | 0.52 | +33.85, 4 | -10.52 | 0.21 | 0.17 | 101 |
-| ff_cold | 11.65 | -24.6 | -0.378 / -0.453 | +5.00 / -1.61 | -1.69 / -1.57 | 0.12 | +54.57, 4 | -8.57 | 0.21 | 0.21 | 106 |
-
-CPU is user plus system of `signoff sim` (GNU time), against 10.5 s at tt before the IIP3
-and IIP2 fits were added (the other corners were not timed then; taking 10.5 s each, about
-6.1 core-minutes more for CI's four corners). Seed 4 is the
-worst sample at every corner. The mixer path's samples are not the iip2 row's: that row
-runs the whole IP, whose worst of 20 at tt was +39.05 dBm.
-
-`make two-tone` (tt, 2026-12-25; the mixer path as seed 4, 169 CPU s in the bench) and
+`make two-tone` (tt, 2026-12-25, the final circuit; the mixer path as seed 4) and
 `make model-sweep` (the model alone, -40 to -10 dBm in 2.5 dB steps): the model's IIP3 is
--0.86 to -0.81 dBm from -40 to -25 dBm a tone, the transistors' -0.89 to -1.13 dBm; at
--20 dBm -0.70 against -1.37 dBm. From -17.5 dBm the sweep marks points extrapolated (the IF
-swing beyond circuit c's -20 dBm pair; from -15 dBm also the port's two-tone peak beyond the
-Gm pair's +-0.15 V); there the transistors compress further (their c3 grows with level, as
-circuit c's does) while the tanh's fifth-order term raises the model's IIP3.
-
-## What the model does not hold
-
-- The model's IIP3 reads 0.12 to 0.63 dB above the transistors' at every corner, most at
-  the slow corners. Circuit c drives csp/csn with a differential current only; a likely
-  cause, not tested, is the Gm pair's common-mode second-order current (at f2 - f1 and near
-  2 f_RF), which the real pair feeds the quad and which can mix with the RF current there
-  to IM3.
-- The model reads 0.17 to 0.28 dB below the transistors' gain at every corner. At tt the
-  fitted a_sf agrees with the follower's gain in conv's own run within 0.002 dB, and the
-  same deficit appears with the RF driven at 2.45 GHz into a 50 MHz IF (circuit k with its
-  RF on, against a1 k_sw and the fitted load), so it lies between the port and the quad's
-  drains. A likely cause, not tested: the pair's fit holds its drains at DC, while in the
-  mixer csp/csn ripple at twice the LO.
-- c3 is the IF's small-signal cubic at -30 dBm a tone; f's higher terms (the tanh's) are
-  not fitted, and the transistors' compression above -20 dBm a tone is stronger than f's.
-- iip2_dbm is the worst of six samples, not of the iip2 row's twenty, and of the mixer path
-  alone; model_iip2_error checks the model against that sample, not the IP's IIP2 row.
-- v_sw is an effective figure: k_sw holds both the quad's soft switching and the loss of
-  the RF current at csp/csn (the ~0.23 pF there), so the model's gain against LO amplitude
-  is not the transistors'.
-- rl is the load with the quad switching (888 ohm at tt against RL's 1.1 kohm): the quad's
-  devices across the drains shunt it. An AC run with the LO static read about 690 ohm, since
-  the balanced quad then joins the two drains through two devices; so the load is taken with
-  the LO running.
+-3.13 to -2.91 dBm from -40 to -20 dBm a tone, the transistors' -3.49 to -2.76 dBm. From
+-17.5 dBm the sweep marks points extrapolated (the IF swing beyond circuit c's -20 dBm
+pair; from -15 dBm also the port's two-tone peak beyond the Gm pair's +-0.15 V); there the
+transistors compress further while the tanh's fifth-order term raises the model's IIP3.
