@@ -163,12 +163,19 @@ build/model/bielt_mixer.osdi: model/bielt_mixer.va
 # 2.412 GHz, the second pair member with 2.408 GHz inverted) from -40 to -10 dBm a tone. The
 # CSV holds the model's input, IF tone, IM3, IM2 and intercepts (dBm in 100 ohm), not the
 # transistors', and marks each point where the model is outside what its fit covers.
+# A record of the model bench at tt: $(1) its folder, $(2) the bench's name, $(3) the bench's
+# option, $(4) the CSV that it writes in the folder; a configuration that includes
+# signoff/bielt.toml lists the command bench, and signoff sim runs it.
+define MODEL_RECORD
+mkdir -p $(1)
+printf 'include = "signoff/bielt.toml"\n[[bench]]\nname = "$(2)"\ncommand = "$(PY) -m model.bench $(3) $(CURDIR)/$(1)/$(4)"\ncell = ["gilbert_core", "tail_mirror", "if_buffer"]\n' > $(1)/$(2).toml
+signoff sim $(1)/$(2).toml $(2) --corner tt --out $(1)/tt
+test -s $(1)/$(4)
+endef
+
 MSWEEP := build/model-sweep
 model-sweep: setup layout model
-	mkdir -p $(MSWEEP)
-	printf 'include = "signoff/bielt.toml"\n[[bench]]\nname = "model_sweep"\ncommand = "$(PY) -m model.bench --sweep $(CURDIR)/$(MSWEEP)/model_sweep_tt.csv"\ncell = ["gilbert_core", "tail_mirror", "if_buffer"]\n' > $(MSWEEP)/sweep.toml
-	signoff sim $(MSWEEP)/sweep.toml model_sweep --corner tt --out $(MSWEEP)/tt
-	test -s $(MSWEEP)/model_sweep_tt.csv
+	$(call MODEL_RECORD,$(MSWEEP),model_sweep,--sweep,model_sweep_tt.csv)
 
 # The transistors' two-tone over input power beside the model's (outside CI): the model
 # bench fits the model at tt, then runs the same pairs on the mixer path (core.sp's circuit,
@@ -176,10 +183,7 @@ model-sweep: setup layout model
 # -40 to -10 dBm a tone in 5 dB steps; the CSV holds both (the mixer path's columns ip_*).
 TWOTONE := build/two-tone
 two-tone: setup layout model
-	mkdir -p $(TWOTONE)
-	printf 'include = "signoff/bielt.toml"\n[[bench]]\nname = "two_tone"\ncommand = "$(PY) -m model.bench --two-tone $(CURDIR)/$(TWOTONE)/two_tone_tt.csv"\ncell = ["gilbert_core", "tail_mirror", "if_buffer"]\n' > $(TWOTONE)/two_tone.toml
-	signoff sim $(TWOTONE)/two_tone.toml two_tone --corner tt --out $(TWOTONE)/tt
-	test -s $(TWOTONE)/two_tone_tt.csv
+	$(call MODEL_RECORD,$(TWOTONE),two_tone,--two-tone,two_tone_tt.csv)
 
 # The datasheet's plots (doc/*.png) from the run records: a whole `signoff run` of
 # signoff/bielt.toml (RUNS: its build folder), make crossings, make corners (the
