@@ -476,3 +476,11 @@ entries 1-21 are from the schematic (nothing was drawn yet); later ones say whic
     the threshold with the gain (the rectifier's reference divider, the thr_mm bench and
     the bist margins at every corner and crossing), and a look at the rectifier's response
     to an unbalanced IF, are the next changes to simulate; none has been yet.
+56. **The clear's release had 0.07 ns of room at ss -40 C.** With the flow timing ss at
+    -40 C 1.60 V besides ss at 100 C (ss -40 C is the slower for the flip-flops: the
+    verdict's setup 0.44 ns against 0.36 ns), the check of the asynchronous clear's release
+    against CLK left 0.07 ns against the 0.1 ns that the flow holds (flow bench on 2 cores,
+    2026-12-25). Fix: the flow's own repair, one delay cell (dlygate4sd3_1) between the
+    synchroniser and the clears of 13 flip-flops; TEST_EN's fall then clears DONE, PASS and
+    SIG about 1.3 ns later at ss (about 3.8 ns, one-off timing runs of the routed layout).
+    With the margin at 0.05 ns the flow still added two such cells.
