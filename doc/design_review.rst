@@ -3,7 +3,8 @@ Design review table
 
 The project's one review table: every finding of the review of the plan (D1-D11),
 of the second reading of the plan (R1-R3), of the review of the first whole circuit
-(W1-W8) and of the review of the signed-off IP (X1-X11), each with its failing case, severity, fix (or the reason for none), the test or
+(W1-W8), of the review of the signed-off IP (X1-X11) and of the review of the I/Q plan
+(I1-I5, for the pair that is not built yet), each with its failing case, severity, fix (or the reason for none), the test or
 run that shows it, and its status. "CI" means the test or bench runs in ``.ci/run``;
 "recorded" means a run made outside CI whose figures are in docs/. Circuit figures name
 the run that made them and whether they come from the schematic or the extracted core.
@@ -216,4 +217,34 @@ the run that made them and whether they come from the schematic or the extracted
      - high
      - make conv reads gain_db and idd_ma from the run's own record (the conv bench's post step) and prints them, failing if either is missing
      - ``.ci/run`` runs make conv in its clean clone with an empty HOME (CI: conversion gain 13.08 dB, supply current 3.966 mA in the CI run of bd3a8d4). Done
+   * - I1
+     - a master-slave divide-by-2 gives a quadrature phase of 180 degrees times LO2's duty
+     - 52% duty gives 3.6 degrees and, with 0.1 dB of imbalance, 29.9 dB of image rejection
+     - high
+     - budget 0.5% of duty for 1 degree; clock pairs and LO2's coupling sized for 5 mV of offset
+     - the iq bench with LO2 at 49.5% and 50.5% duty, and its mismatch run. Open: the I/Q pair is not built
+   * - I2
+     - with LO2 absent a CML divide-by-2 can run free near 2.4 GHz and give the self-test its IF
+     - a part with no LO reads PASS
+     - high
+     - lo_detect, powered while ``ten``, whose lo_ok the sequencer ANDs into PASS
+     - the pair's bist with LO2 absent at ss_hot and ff_cold. Open: the I/Q pair is not built
+   * - I3
+     - a bist of the pair costs 22 to 33 core-minutes; eight of them break CI's time
+     - both configurations' CI passes 44 minutes on 8 cores
+     - high
+     - the pair's rows in CI cost at most 45 core-minutes, measured; the other corners are make records
+     - CI's wall and CPU time, printed (the single channel's CI: 17 min 0 s, 115.0 core-minutes, CI run of ac093b8). Open: the I/Q pair is not built
+   * - I4
+     - a CML buffer's near-sine LO commutates less than the single channel's trapezoid
+     - 0.7 to 1.0 dB of gain lost, 8.4 to 8.7 dB at the fast, hot, low-supply crossing
+     - medium
+     - the LO at the gates set by its fundamental: at least that of a 0.77 Vpp sine at every corner and crossing
+     - the iq bench's gain at the crossings with the gate LO's fundamental printed. Open: the I/Q pair is not built
+   * - I5
+     - one 100 uA IBIAS into two tail_mirrors gives each 50 uA
+     - every tail at 0.65 mA, about -2.2 dB of gain, and the self-test fails at the fast, hot, low-supply crossing
+     - medium
+     - iq_bias: one reference, a 100 uA copy into each channel's tail_mirror and the divider's and buffers' tails
+     - the iq bench's tail currents and gain at every corner. Open: the I/Q pair is not built
 

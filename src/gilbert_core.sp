@@ -8,11 +8,11 @@ XM2a csn rfn sn vss sky130_fd_pr__nfet_01v8 W=104 L=0.15 nf=26 ad=15.08 as=16.24
 XM2b csn rfn sn vss sky130_fd_pr__nfet_01v8 W=104 L=0.15 nf=26 ad=15.08 as=16.24 pd=111.54 ps=120.12
 
 * DEGENERATION
-XRdega sp rdm vss sky130_fd_pr__res_high_po W=20 L=1.75 ; ~50 ohm a side: Gm ~10 mS; no DC, split tails
+XRdega sp rdm vss sky130_fd_pr__res_high_po W=20 L=1.75 ; ~50 ohm a side: Gm ~10 mS at DC (gilbert_cell bypasses it at the RF); no DC, split tails
 XRdegb rdm sn vss sky130_fd_pr__res_high_po W=20 L=1.75
 
 * SWITCHING QUAD
-XM3a ifp lop csp vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; 5.2 uA/um at the LO crossing, near Vth: 0.15 V commutates
+XM3a ifp lop csp vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; 6.5 uA/um at the LO crossing, near Vth: 0.15 V commutates
 XM3b ifp lop csp vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XM4a ifn lon csp vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XM4b ifn lon csp vss sky130_fd_pr__nfet_01v8_lvt W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74

@@ -484,3 +484,21 @@ entries 1-21 are from the schematic (nothing was drawn yet); later ones say whic
     synchroniser and the clears of 13 flip-flops; TEST_EN's fall then clears DONE, PASS and
     SIG about 1.3 ns later at ss (about 3.8 ns, one-off timing runs of the routed layout).
     With the margin at 0.05 ns the flow still added two such cells.
+57. **`make crossings` stopped at its first point.** The comparator bench's voided run at
+    ss, 1.62 V, -40 C (the t_sa1 measure of comparator_low_cm) made `signoff sim` exit 1,
+    and the recipe's `|| exit 1` ended the loop before the six other points ran (2026-12-25,
+    the final circuit). Fix: every point runs, and the target lists the failed runs and
+    exits 1 at the end (Makefile, crossings).
+58. **CI printed 0.0 core-minutes of CPU.** `.ci/run` took bash's `times` inside `$(...)`,
+    which counts a subshell's children, not CI's (the clean-clone CI of bd3a8d4). Fix:
+    `times` writes to a file from CI's own shell; the clean-clone CI of ac093b8 printed
+    115.0 core-minutes.
+59. **The named bridge no longer cost 10 dB.** The specification's resistive short across
+    the transconductor was 115 ohm between csp and csn, set on the cell before the noise
+    design; with 0.52 mA in the quad and RL ~0.8 kohm it cost 9.13 dB (make faults, tt).
+    Fix: `faults.py named` again on the final cell: 99.1 ohm, 10.02 dB.
+60. **Trial runs of the campaign read a circuit that changed under them.** Runs of the
+    campaign's new parts in this work tree, while the Gilbert cell was edited, mixed the two
+    circuits (an ss_hot gain of 9.97 dB where the unchanged cell gives 6.39 dB). Fix:
+    tools/faults.py gives a class or the windows no result when the circuit or benches
+    changed during their runs; the campaign ran in a work tree of its own at commit d6a4de3.
