@@ -234,7 +234,7 @@ the run that made them and whether they come from the schematic or the extracted
      - both configurations' CI passes 44 minutes on 8 cores
      - high
      - the pair's rows in CI cost at most 45 core-minutes, measured; the other corners are make records
-     - CI's wall and CPU time, printed (the single channel's CI: 17 min 0 s, 115.0 core-minutes, CI run of ac093b8). Open: the I/Q pair is not built
+     - CI's wall and CPU time, printed (the single channel's CI: 16 min 58 s, 113.2 core-minutes, CI run of 5856e86). Open: the I/Q pair is not built
    * - I4
      - a CML buffer's near-sine LO commutates less than the single channel's trapezoid
      - 0.7 to 1.0 dB of gain lost, 8.4 to 8.7 dB at the fast, hot, low-supply crossing

@@ -43,7 +43,7 @@ Figures from ngspice runs of the transistors: every analog block as a hand-writt
 schematic, except the Gilbert core, which is drawn (layout/gilbert_core.tcl) and
 simulated as its extraction (Magic, capacitance only, each device's fingers joined); in
 the whole-IP benches the sequencer's RTL acts through d_cosim. Run: `.ci/run` on a clean
-clone of commit bd3a8d4 (2026-12-25; the CI run of ac093b8 gave every figure again) with an
+clone of commit bd3a8d4 (2026-12-25; the CI runs of ac093b8 and 5856e86 gave every figure again) with an
 empty HOME and ../shared beside it, which ran
 `signoff run` on signoff/bielt.toml and signoff/gilbert_core.toml; the worst of the corners
 the row names (tt, ss_hot, ss_cold, ff_cold), or of its 20 fixed-seed mismatch samples.
@@ -140,12 +140,12 @@ The project also needs the tools that its benches and the sign-off call: ngspice
 Yosys, OpenVAF, OpenROAD with the ORFS flow ($FLOW_HOME), Magic, netgen and KLayout,
 which `.ci/run` checks for.
 
-`.ci/run` took 17 min 0 s of wall time and 115.0 core-minutes of CPU on this machine
+`.ci/run` took 16 min 58 s of wall time and 113.2 core-minutes of CPU on this machine
 (8 cores; CPU as bash's `times` counts it for everything that CI ran and waited for) on a
-clean clone of commit ac093b8 with an empty HOME, 2026-12-25: set-up, drawing and
+clean clone of commit 5856e86 with an empty HOME, 2026-12-25: set-up, drawing and
 extracting the core, compiling the model, the tests, `make conv`, and both `signoff run`s
 (every bench at its corners and samples, one ngspice thread a run, the flow, and the four
-planted faults). The spec phase of bielt took 822 s. Its figures are those of the CI run of
+planted faults); both configurations read SIGNOFF PASS. The spec phase of bielt took 802 s. Its figures are those of the CI run of
 bd3a8d4 above, the circuit and benches being the same. The defect campaign (`make
 faults`), the crossings and the records are longer sweeps, run outside CI; their results
 are in the datasheet and docs/blocks.md.
