@@ -18,6 +18,11 @@
 #   make two-tone  the mixer path's two-tone over input power at tt beside the model's,
 #                  outside CI (build/two-tone/two_tone_tt.csv)
 #   make plots     the datasheet's plots (doc/*.png) from the run records
+#   make iq        the I/Q pair converting at CORNER (signoff/bielt_iq.toml): each channel's
+#                  gain, imbalance, quadrature, image rejection and supply current
+#   make iq-blocks the pair's block benches (divider, buffer, bias) at the four corners
+#   make iq-duty   the iq bench with LO2 at 49.5% and 50.5% duty, at tt
+#   make iq-crossings the iq bench and the pair's block benches at the crossings
 #   make clean
 SHELL := /bin/bash
 PY := build/py/bin/python
@@ -27,7 +32,7 @@ J ?= 4
 POWER_UP_STOP := 3.0u
 POWER_UP_FROM := 2.85u
 
-.PHONY: setup rtl conv test logic layout blocks corners crossings records faults signoff model model-sweep two-tone plots clean
+.PHONY: setup rtl conv test logic layout blocks corners crossings records faults signoff model model-sweep two-tone plots iq iq-blocks iq-duty iq-crossings clean
 
 setup: build/py/.done
 build/py/.done: requirements.txt
@@ -168,7 +173,7 @@ build/model/bielt_mixer.osdi: model/bielt_mixer.va
 # signoff/bielt.toml lists the command bench, and signoff sim runs it.
 define MODEL_RECORD
 mkdir -p $(1)
-printf 'include = "signoff/bielt.toml"\n[[bench]]\nname = "$(2)"\ncommand = "$(PY) -m model.bench $(3) $(CURDIR)/$(1)/$(4)"\ncell = ["gilbert_core", "tail_mirror", "if_buffer"]\n' > $(1)/$(2).toml
+printf 'include = "signoff/bielt.toml"\n[[bench]]\nname = "$(2)"\ncommand = "$(PY) -m model.bench $(3) $(CURDIR)/$(1)/$(4)"\ncell = ["gilbert_core", "rf_port", "tail_mirror", "if_buffer"]\n' > $(1)/$(2).toml
 signoff sim $(1)/$(2).toml $(2) --corner tt --out $(1)/tt
 test -s $(1)/$(4)
 endef
@@ -194,6 +199,25 @@ plots: setup layout
 	$(PY) doc/plots.py --runs $(RUNS) --crossings build/crossings --blocks build/blocks/corners \
 	  --sweep $(MSWEEP)/model_sweep_tt.csv --out doc
 	$(PYTHON_EXE) layout/plot_core.py build/layout/gilbert_core.gds doc/gilbert_core_layout.png
+
+# The I/Q pair (signoff/bielt_iq.toml), outside CI: the iq bench at a corner (nominal, no
+# mismatch samples), at LO2's duty off 50%, and at the crossings; the pair's block benches
+# on the schematics. Figures on signoff sim's last lines, decks and logs in build/iq*/,
+# recorded in docs/blocks.md.
+IQ_BLOCKS := lo_divider lo_buffer iq_bias
+iq: setup layout
+	signoff sim signoff/bielt_iq.toml iq --corner $(CORNER) --samples 0 --out build/iq/$(CORNER)
+iq-blocks: setup
+	signoff sim signoff/bielt_iq.toml $(IQ_BLOCKS) --schematic --corner tt,ss_hot,ss_cold,ff_cold -j $(J) --out build/iq-blocks
+iq-duty: setup layout
+	signoff sim signoff/bielt_iq.toml iq --corner tt --at lo2duty=0.495,0.505 --samples 0 -j $(J) --out build/iq-duty
+iq-crossings: setup layout
+	@failed=""; for x in $(CROSSINGS); do IFS=: read n c v t <<< "$$x"; echo "== crossing $$n: $$c at $$v V, $$t C"; \
+	  signoff sim benches/crossings_iq.toml $(IQ_BLOCKS) --schematic --corner $$c --at vdd=$$v --at temp=$$t -j $(J) \
+	    --out build/iq-crossings/$$n || failed="$$failed $$n(blocks)"; \
+	  signoff sim benches/crossings_iq.toml iq --corner $$c --at vdd=$$v --at temp=$$t --samples 0 \
+	    --out build/iq-crossings/$$n-iq || failed="$$failed $$n(iq)"; done; \
+	if [ -n "$$failed" ]; then echo "iq-crossings: runs that failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 * core: the mixer path alone with the Gilbert core as judged (core_conversion_gain)
+.include src/rf_port.sp
 .include src/tail_mirror.sp
 .include src/gilbert_cell.sp
 .include src/if_buffer.sp
@@ -21,8 +22,9 @@ Crfp rfpr rfp 100p
 Crfn rfnr rfn 100p
 
 * the mixer path, as in bielt_analog
+Xrp rfp rfn vrf 0 rf_port
 Xtm ibias sp sn vrf vlo vbp vbn vdd 0 tail_mirror
-Xgc rfp rfn lop lon ifcp ifcn sp sn vrf vlo vbp vdd 0 gilbert_cell
+Xgc rfp rfn lop lon ifcp ifcn sp sn vlo vbp vdd 0 gilbert_cell
 Xib ifcp ifcn ifp ifn vbn vdd 0 if_buffer
 
 * the IP's wire-load estimates between the blocks (as bielt_analog)

@@ -62,7 +62,7 @@ VA = ROOT / "model/bielt_mixer.va"
 # conv's LO as the model's pins see it (they draw no current): +-0.3 V differential, 50 ps edges
 LO_LINE = "Vlop lops 0 PULSE(-0.15 0.15 0 50p 50p {0.5/2.4e9-50p} {1/2.4e9})"
 LO = {"amplitude": 0.3, "period": 1 / 2.4e9, "edge": 50e-12}
-MIXER = {"tail_mirror", "gilbert_cell", "if_buffer"}  # the subcircuits that the model replaces
+MIXER = {"rf_port", "tail_mirror", "gilbert_cell", "if_buffer"}  # the subcircuits that the model replaces
 PORTS = {"rfp", "rfn", "lop", "lon", "ifp", "ifn", "0"}  # core.sp's nodes that the model takes
 SWEEP = 0.15  # V, the Gm pair's differential sweep, +-
 STEP = 0.005

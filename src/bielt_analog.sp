@@ -1,4 +1,5 @@
 * bielt_analog
+.include src/rf_port.sp
 .include src/tail_mirror.sp
 .include src/gilbert_cell.sp
 .include src/if_buffer.sp
@@ -9,8 +10,9 @@
 .subckt bielt_analog rfp rfn lop lon ifp ifn ibias tstp tstn a0 a1 tone ten clkc verdict vdd vss
 
 * MIXER
+Xrp rfp rfn vrf vss rf_port
 Xtm ibias sp sn vrf vlo vbp vbn vdd vss tail_mirror
-Xgc rfp rfn lop lon ifcp ifcn sp sn vrf vlo vbp vdd vss gilbert_cell
+Xgc rfp rfn lop lon ifcp ifcn sp sn vlo vbp vdd vss gilbert_cell
 Xib ifcp ifcn ifp ifn vbn vdd vss if_buffer
 
 * SELF-TEST

@@ -1,15 +1,10 @@
 * gilbert_cell
 .include src/gilbert_core.sp
 
-.subckt gilbert_cell rfp rfn lop lon ifp ifn sp sn vrf vlo vbp vdd vss
+.subckt gilbert_cell rfp rfn lop lon ifp ifn sp sn vlo vbp vdd vss
 
 * CORE (drawn: layout/gilbert_core.tcl; the rows simulate its extraction)
 Xcore rfp rfn glp gln ifp ifn csp csn sp sn vss gilbert_core
-
-* RF TERMINATION
-XRtp rfp vrf vss sky130_fd_pr__res_high_po W=20 L=1.75 ; ~50 ohm with its contact heads
-XRtn rfn vrf vss sky130_fd_pr__res_high_po W=20 L=1.75
-XCvrf vrf vss sky130_fd_pr__cap_mim_m3_1 W=32 L=32 ; ~2 pF: the centre tap at AC ground
 
 * LO COUPLING
 XClop lop glp sky130_fd_pr__cap_mim_m3_1 W=31 L=31 ; ~2 pF, 20 x two quad gates and their wire
@@ -42,7 +37,7 @@ XCifn ifn vss sky130_fd_pr__cap_mim_m3_1 W=13.6 L=13.6
 * WIRE LOADS
 * From the drawn core's ports to the cell's other devices; the routes inside the core
 * are in its extraction.
-Cw_rfp rfp vss 10f ; wire-load estimate: termination to the core's rfp port, ~100 um
+Cw_rfp rfp vss 10f ; wire-load estimate: the cell's rfp pin to the core's rfp port, ~100 um
 Cw_rfn rfn vss 10f ; wire-load estimate: as rfp
 Cw_glp glp vss 5f ; wire-load estimate: LO MIM and bias resistor to the core's lop port, ~50 um
 Cw_gln gln vss 5f ; wire-load estimate: as glp

@@ -313,7 +313,7 @@ def test_model_deck_keeps_the_stimulus_and_loads():
 
 
 def test_copy_renames_nodes_and_sets_sources():
-    lines = ["Vrfp rfps 0 SIN(0 14.142m 2.405G)", "Rrfp rfps rfpr 50", "Xgc rfp rfn lop lon ifcp ifcn sp sn vrf vlo vbp vdd 0 gilbert_cell"]
+    lines = ["Vrfp rfps 0 SIN(0 14.142m 2.405G)", "Rrfp rfps rfpr 50", "Xgc rfp rfn lop lon ifcp ifcn sp sn vlo vbp vdd 0 gilbert_cell"]
     got = bench.copy(lines, "_k", {"Vrfp": "0"})
     assert got[0] == "Vrfp_k rfps_k 0 0"
     assert got[1] == "Rrfp_k rfps_k rfpr_k 50"

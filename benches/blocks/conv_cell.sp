@@ -5,6 +5,7 @@ conv_cell -- conversion gain, currents and headroom of tail_mirror + gilbert_cel
 * Gain = |IFP-IFN at 5 MHz| / |RFP-RFN at 2.405 GHz|, single-bin DFTs over 0.4-0.6 us
 * (one IF period, 481 RF periods). Figures: conv_gain_db, idd_ma, the operating point and
 * each stacked device's VDS - VDSAT (op, and the least VDS over the window with LO and RF).
+.include src/rf_port.sp
 .include src/tail_mirror.sp
 .include src/gilbert_cell.sp
 .include src/if_buffer.sp
@@ -33,8 +34,9 @@ Rrfn rfs_n rfc_n 50
 Crfp rfc_p rfp 100p
 Crfn rfc_n rfn 100p
 
+Xrp rfp rfn vrf 0 rf_port
 Xtm ibias sp sn vrf vlo vbp vbn vdd 0 tail_mirror
-Xmx rfp rfn lop lon ifp ifn sp sn vrf vlo vbp vdd 0 gilbert_cell
+Xmx rfp rfn lop lon ifp ifn sp sn vlo vbp vdd 0 gilbert_cell
 Xbuf ifp ifn outp outn vbn vdd 0 if_buffer
 
 * IF load: 2 pF each to vss, 10 kohm between; rectifier input MIMs (estimate 0.2 pF each)

@@ -8,6 +8,7 @@
 * budget: within 0.2 dB), and the conversion path's input impedance is not otherwise
 * touched. Small-signal at the operating point: the quad sits at its DC bias, which
 * sets the Gm gates' load no differently from the LO's average.
+.include src/rf_port.sp
 .include src/tail_mirror.sp
 .include src/gilbert_cell.sp
 .include src/if_buffer.sp
@@ -19,7 +20,8 @@ Vlo lo 0 0
 Iba 0 ibsa 100u
 Rba ibsa iba 50
 Xtma iba spa sna vrfa vloa vbpa vbna vdd 0 tail_mirror
-Xgca rfpa rfna lo lo ifca ifcna spa sna vrfa vloa vbpa vdd 0 gilbert_cell
+Xrpa rfpa rfna vrfa 0 rf_port
+Xgca rfpa rfna lo lo ifca ifcna spa sna vloa vbpa vdd 0 gilbert_cell
 Xiba ifca ifcna ifpa ifna vbna vdd 0 if_buffer
 Cifpa ifpa 0 2p
 Cifna ifna 0 2p
@@ -41,7 +43,8 @@ Ccna rna rfna 100p
 Ibb 0 ibsb 100u
 Rbb ibsb ibb 50
 Xtmb ibb spb snb vrfb vlob vbpb vbnb vdd 0 tail_mirror
-Xgcb rfpb rfnb lo lo ifcb ifcnb spb snb vrfb vlob vbpb vdd 0 gilbert_cell
+Xrpb rfpb rfnb vrfb 0 rf_port
+Xgcb rfpb rfnb lo lo ifcb ifcnb spb snb vlob vbpb vdd 0 gilbert_cell
 Xibb ifcb ifcnb ifpb ifnb vbnb vdd 0 if_buffer
 Cifpb ifpb 0 2p
 Cifnb ifnb 0 2p

@@ -23,7 +23,7 @@ signal and threshold.
 ```
  TSTP/TSTN ─► attenuator: 3 dB (a0), 6 dB (a1) pi sections ─► isolation nfet ─► 3.2 pF MIM ─┐
                                                                                            ▼
- RFP/RFN ────────────────────────────────────► gilbert_cell: 2 × 50 Ω to VRF, LO couplers,
+ RFP/RFN ─► rf_port: 2 × 50 Ω to VRF ────────► gilbert_cell: LO couplers,
                                                 Rdeg bypass MIM, RL loads, PMOS bleed, IF filter
                                                 └ gilbert_core: Gm pair, split tails + Rdeg, LVT quad
  LOP/LON ─► (MIM, 5 kΩ from VLO) ────────────────┘            │ IF nodes
@@ -152,9 +152,10 @@ are in the datasheet and docs/blocks.md.
 
 ## Where things are
 
-- `src/`: the blocks, one subcircuit a file (gilbert_core, gilbert_cell, tail_mirror,
-  if_buffer, attenuator, rectifier_path, rectifier, comparator, sequencer_cosim,
-  bielt_analog, bielt), hand-written.
+- `src/`: the blocks, one subcircuit a file (gilbert_core, gilbert_cell, rf_port,
+  tail_mirror, if_buffer, attenuator, rectifier_path, rectifier, comparator,
+  sequencer_cosim, bielt_analog, bielt; and for the I/Q pair iq_bias, lo_divider,
+  lo_buffer, bielt_iq_analog, bielt_iq), hand-written.
 - `layout/`: the Gilbert core's Magic script (kit generators), its extraction script and
   the finger-joining step (merge_fingers.py), and the script that draws its PNG.
 - `rtl/`: the sequencer, its self-checking bench and the bench's runner (RTL and

@@ -17,7 +17,7 @@ commit named, which runs `signoff run` on signoff/bielt.toml and signoff/gilbert
 ```
  TSTP/TSTN ─► attenuator: 3 dB (a0), 6 dB (a1) pi sections ─► isolation nfet ─► 3.2 pF MIM ─┐
                                                                                            ▼
- RFP/RFN ────────────────────────────────────► gilbert_cell: 2 × 50 Ω to VRF, LO couplers,
+ RFP/RFN ─► rf_port: 2 × 50 Ω to VRF ────────► gilbert_cell: LO couplers,
                                                 RL loads, PMOS bleed, IF filter
                                                 └ gilbert_core (drawn): Gm pair, split tails + Rdeg, LVT quad
  LOP/LON ─► (MIM, 5 kΩ from VLO) ────────────────┘            │ IF nodes
@@ -56,7 +56,7 @@ replica of the rectifier path.
 |---|---|---|
 | VDD, VSS | supply | 1.8 V (1.62 to 1.98 V), −40 to 125 °C |
 | RFP, RFN | RF in | 100 Ω differential on chip (2 × 50 Ω to VRF); DC is VRF from inside, so AC-couple the source; leave open in test mode |
-| LOP, LON | LO in | 2.4 GHz, 0.6 V peak-to-peak differential, 50 Ω a side; AC-coupled on chip (1 pF MIM each, 5 kΩ from VLO) |
+| LOP, LON | LO in | 2.4 GHz, 0.6 V peak-to-peak differential, 50 Ω a side; AC-coupled on chip (2 pF MIM each, 5 kΩ from VLO) |
 | IFP, IFN | IF out | source followers; rated into 2 pF from each pin to VSS and 10 kΩ between |
 | IBIAS | bias in | 100 µA into the pin (the pin sits near 0.95 V at tt) |
 | TSTP, TSTN | test tone | 100 Ω differential source referenced to VSS, at 0 V in normal mode |
@@ -107,9 +107,17 @@ Takes the 100 µA IBIAS reference in a low-voltage cascode and makes:
 Everything starts from IBIAS alone: no self-biased loop. From VDD: 175 µA; the 100 µA of
 IBIAS leaves by VSS.
 
-### gilbert_cell (rfp rfn lop lon ifp ifn sp sn vrf vlo vbp vdd vss) and gilbert_core (rfp rfn lop lon ifp ifn csp csn sp sn vss)
+### rf_port (rfp rfn vrf vss)
 
-gilbert_cell terminates the RF port in 2 × 50 Ω to the centre tap VRF, AC-couples the LO
+The RF port's termination: 2 × 50 Ω of res_high_po from RFP and RFN to the centre tap
+VRF (made by tail_mirror), and a 2 pF MIM that holds VRF at AC ground. It was a part of
+gilbert_cell; it is a block of its own so that the I/Q pair has one 100 Ω port for two
+cells, and `bielt` takes it unchanged (conv at tt, 13.0768 dB and 3.96612 mA before and
+after the move, signoff sim of the working tree, 2026-12-25).
+
+### gilbert_cell (rfp rfn lop lon ifp ifn sp sn vlo vbp vdd vss) and gilbert_core (rfp rfn lop lon ifp ifn csp csn sp sn vss)
+
+gilbert_cell AC-couples the LO
 onto the quad gates biased at VLO (2 pF MIMs, 20 times the gates and their wire), loads
 the quad with RL ≈ 0.8 kΩ from VDD, and feeds a PMOS bleed (gate VBP) into the quad's
 source nodes so that RL carries only the rest of the Gm current; a MIM across the IF

@@ -502,3 +502,91 @@ entries 1-21 are from the schematic (nothing was drawn yet); later ones say whic
     circuits (an ss_hot gain of 9.97 dB where the unchanged cell gives 6.39 dB). Fix:
     tools/faults.py gives a class or the windows no result when the circuit or benches
     changed during their runs; the campaign ran in a work tree of its own at commit d6a4de3.
+
+## The I/Q pair's LO path and bias
+
+Block benches on the schematics (signoff sim, signoff/bielt_iq.toml and
+benches/crossings_iq.toml, 2026-12-25), unless an entry names the iq bench.
+
+61. **The divider did not divide at tt: no current, no swing.** Its clock gates' bias
+    (0.6 VDD) came from a 60 kohm divider through 10 kohm gate resistors, and the 0.6 pF
+    LO2 couplers on the low-impedance LO2 source made a 26 ns time constant: at 20 ns the
+    bias had reached 0.76 of its 1.08 V, the tails were starved (0.23 mA in all), and the
+    start kick came before the latches had gain (lo_divider bench, tt, from power-up).
+    Fix: a 15 kohm divider, 5 kohm gate resistors, 0.4 pF couplers, the kick at 3-6 ns.
+62. **The divider's swing was 0.308 V at tt** (0.6 mA tails, 750 ohm loads, tracking pairs
+    W=8): the tails sat at 0.24 V of VDS and lost current, and W=8 could not steer on a
+    0.3 V input. Fix: the clock gates' bias raised to 2/3 VDD, tracking W=12, regenerating
+    W=8 (lo_divider bench, tt).
+63. **The divider's swing was under 0.3 V at the hot, low-supply, low-resistor points**
+    (0.234 V at ss devices with low resistors, 1.62 V, 125 C; 0.276 V at ff, 1.62 V,
+    125 C; at 0.3 Vpp of LO2 the first had 0.10 V and took 20.05 ns to start): at 125 C
+    the clock and tracking pairs did not steer the whole tail on ~0.25 V, and the tails
+    were short of VDS at 1.62 V. Fix, step by step: tracking 16 / regenerating 12 (0.259
+    V), clock pairs W=24 with 0.4 pF couplers (0.277 V), the clock bias at 5/7 VDD (0.288
+    V), 13 tail units (0.321 V) (lo_divider bench at the crossings).
+64. **The VGS/R reference for vbd settled at a wrong point** (31.5 uA for 50 uA; iq_bias
+    bench, tt): this kit's pfet_01v8 needs 1.0-1.3 V of gate drive and the loop needed
+    more supply than 1.8 V leaves; a VGS reference also falls when hot, where the LO is
+    weakest. Fix: VDD/2 across a res_high_po, held by an amplifier.
+65. **The first VDD/R loop lost its output device at ss_cold** (-0.073 V of VDS - VDSAT,
+    the regulated node 29 mV off): the amplifier's output had to sit one follower gate
+    drive below that node, a drive that moves 0.45-0.75 V over the corners. Fix: a PMOS
+    from VDD into the resistor to ground, its node held at VDD/2, an LVT input pair.
+66. **The amplifier's tail left saturation at 125 C, 1.62 V** (-0.010 V). Fix: input pair
+    W=8 L=1, tail W=4 L=4: +0.073 V (iq_bias bench at the crossings).
+67. **The channel copies gave 89-96 uA at ss_cold** with a regular pfet mirror: the 1/10
+    NMOS copy was near triode. Fix: LVT PMOS, NMOS at L=4: 98.4-102.6 uA over the corners.
+68. **The channel copies mismatched by sigma 0.51%** (W=80 L=2; iq_bias bench, 20
+    samples at tt). Fix: W=160 L=4: 0.254%.
+69. **The first buffer gave 0.331 V of LO at the quad gates at tt** (0.264 V at ss devices,
+    low resistors, 1.62 V, 125 C; pair W=12, loads ~450 ohm): the load put the output pole
+    near 2.4 GHz and 0.3 V of input barely switched the pair. Fix: loads ~1.1 kohm, a wider
+    pair (lo_buffer bench, schematic core).
+70. **A wider buffer pair loaded the divider past its 30 fF a side** (W=24: 38 fF, W=18:
+    31 fF at ff_cold). Fix: W=16.8; loads of ~1.3 kohm gained under 1% of LO and took the
+    pair's margin to 0.04 V, so they stayed at ~1.1 kohm.
+71. **The buffered LO at the quad gates fell to 0.340 V at ss_hot** (the pair needs 0.385
+    V, the fundamental of a 0.77 Vpp sine; iq bench, the drawn core extracted, first cut,
+    2026-12-25): the buffer works past its output pole, so its swing goes as I/(wC), and
+    its tail, tracking VDD/2 over a res_high_po, falls to 38 uA a unit at ss_hot; the
+    extracted core's gates load it more than the schematic's did in its block bench
+    (0.402 V there). Fix: the divider's tails 13 -> 15 units with 680 ohm loads, the
+    buffers' 24 -> 30 units with 860 ohm loads (the buffers then draw 2.95 mA together
+    against the plan's 2.5): 0.398 V at ss_hot, 0.393 V at ff devices with high
+    resistors, 1.62 V, 125 C, the least of the corners and crossings.
+72. **The pair's image rejection was 28.72 dB at its worst mismatch sample** (row: 30 dB,
+    worst of 20 at tt; iq bench, first cut): the LO's quadrature at the quad gates had a
+    sigma of 0.98 deg and the channels' own phase mismatch 1.27 deg. By group (mismatch on
+    in one group, off elsewhere, 20 samples): the divider's clock pairs 0.91 deg, the rest
+    of the divider 0.26, the buffers 0.11; the clock pair gives 0.124 deg a mV of offset.
+    Fix in the LO path: clock pairs W=24 L=0.15 -> W=64 L=0.3 (offset sigma 3.5 -> 1.3
+    mV), 1.15 pF LO2 couplers, 1 kohm gate resistors, the divider's and buffers' loads at
+    W=4: the LO's quadrature sigma 0.40 deg. The row still misses (entry 77).
+73. **With big couplers the divider started late**: clock pairs W=48 L=0.3, 1.15 pF
+    couplers and 5 kohm gate resistors took 18.2 ns to divide at tt and did not within 20
+    ns at ss_hot (the couplers charged through ~8 kohm, ~15 ns). Fix: 1 kohm gate
+    resistors.
+74. **Raising the buffer alone fell short** (28 units, 930 ohm: 0.350 V at ff devices with
+    high resistors, 1.62 V, 125 C): the divider gives only 0.28 V there and the buffer
+    does not fully switch. Fix: more divider current (15 units). A higher buffer load
+    (1.09 kohm at 30 units) gave less (0.377 V there) and took the pair's margin to
+    -0.026 V: past the output pole more R costs headroom only.
+75. **A VDD - VSG reference for the LO tails did not help**: a pfet_01v8 diode put the
+    reference at 0.53 V and the amplifier's tail out of saturation; an LVT diode moved the
+    weakest unit to ss_cold (34.8 uA). iq_bias kept VDD/2 over a res_high_po.
+76. **A cheaper clock-bias chain did not start the divider within 20 ns** (54 uA with a
+    regular NMOS start-up device: no division by 20 ns at ss_hot, ss_cold and at ss
+    devices with low resistors, 1.62 V, 125 C): the device stops a threshold below VDD
+    (~0.88 V at ss_cold) and the chain's 7 kohm charges the rest in ~23 ns. Fix: an LVT
+    start-up device W=4 (worst start 13.6 ns, ss_cold). At 0.6875 VDD the 0.3 Vpp start
+    took 20.08 ns at the last point; a 75 uA chain started but took the divider to 1.512
+    mA; 0.7 VDD with the W=4 device kept both.
+77. **After the LO path's repair the image rejection read 24.50 dB** (sample 2 of 20 at
+    tt; iq bench, the drawn core extracted). The LO's quadrature sigma at the gates fell to
+    0.40 deg, but the repair changed the divider's device count, which moves the kit's
+    mismatch draws for every device after it, the channels' too: on the new draws the
+    channels' own phase mismatch has a sigma of 2.3 to 2.7 deg against 1.03 to 1.27 on the
+    old (the first cut on the new draws: 24.37 dB; the new LO path on the old draws: 32.82
+    dB). With a perfect LO the old draws give 30.2 dB. Not fixed: the channels are the
+    single channel's blocks, shared with bielt; the row stays pending.
