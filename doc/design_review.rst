@@ -4,7 +4,7 @@ Design review table
 The project's one review table: every finding of the review of the plan (D1-D11),
 of the second reading of the plan (R1-R3), of the review of the first whole circuit
 (W1-W8), of the review of the signed-off IP (X1-X11) and of the review of the I/Q plan
-(I1-I5, for the pair that is not built yet), each with its failing case, severity, fix (or the reason for none), the test or
+(I1-I5: the pair converts, its self-test is not built), each with its failing case, severity, fix (or the reason for none), the test or
 run that shows it, and its status. "CI" means the test or bench runs in ``.ci/run``;
 "recorded" means a run made outside CI whose figures are in docs/. Circuit figures name
 the run that made them and whether they come from the schematic or the extracted core.
@@ -222,29 +222,29 @@ the run that made them and whether they come from the schematic or the extracted
      - 52% duty gives 3.6 degrees and, with 0.1 dB of imbalance, 29.9 dB of image rejection
      - high
      - budget 0.5% of duty for 1 degree; clock pairs and LO2's coupling sized for 5 mV of offset
-     - the iq bench with LO2 at 49.5% and 50.5% duty, and its mismatch run. Open: the I/Q pair is not built
+     - make iq-duty (the iq bench at tt, drawn cores extracted, 2026-12-25): 0.5% of duty costs 0.21 degrees each way (Q leads by 89.79 / 90.21 degrees), under the 1 degree; the clock pairs at W=64 L=0.3 (offset sigma ~1.3 mV) with 1.15 pF couplers. The mismatch run (row iq_image_rejection, 20 samples at tt, CI of 8b985c0): the LO's quadrature at the quad gates 0.40 degrees sigma (0.98 with the first cut's clock pairs). Done; the row itself misses, from the channels' mismatch (docs/failures.md 78), pending
    * - I2
      - with LO2 absent a CML divide-by-2 can run free near 2.4 GHz and give the self-test its IF
      - a part with no LO reads PASS
      - high
      - lo_detect, powered while ``ten``, whose lo_ok the sequencer ANDs into PASS
-     - the pair's bist with LO2 absent at ss_hot and ff_cold. Open: the I/Q pair is not built
+     - the pair's bist with LO2 absent at ss_hot and ff_cold. Open: the pair's self-test and lo_detect are not built; the divider's block bench shows it running free at 2.6 to 3.6 GHz with LO2 absent at most corners and crossings (make iq-blocks, make iq-crossings, 2026-12-25)
    * - I3
      - a bist of the pair costs 22 to 33 core-minutes; eight of them break CI's time
      - both configurations' CI passes 44 minutes on 8 cores
      - high
      - the pair's rows in CI cost at most 45 core-minutes, measured; the other corners are make records
-     - CI's wall and CPU time, printed (the single channel's CI: 16 min 58 s, 113.2 core-minutes, CI run of 5856e86). Open: the I/Q pair is not built
+     - the pair's rows in CI are the iq bench at the four corners and its 20 samples at tt, about 30 CPU s a run, and the planted fault at the four corners; ``.ci/run`` prints each configuration's wall and CPU time: bielt_iq 130 s and 14.7 core-minutes, the whole CI 22 min 0 s and 141.2 core-minutes (CI of 8b985c0, its first 4 minutes beside 4 other simulations). The pair's bist is not built yet (its self-test). Done for the converting pair
    * - I4
      - a CML buffer's near-sine LO commutates less than the single channel's trapezoid
      - 0.7 to 1.0 dB of gain lost, 8.4 to 8.7 dB at the fast, hot, low-supply crossing
      - medium
      - the LO at the gates set by its fundamental: at least that of a 0.77 Vpp sine at every corner and crossing
-     - the iq bench's gain at the crossings with the gate LO's fundamental printed. Open: the I/Q pair is not built
+     - make iq-crossings (the iq bench, drawn cores extracted, 2026-12-25): the LO at the gates 0.393 V at least (ff devices, high resistors, 1.62 V, 125 C) against the 0.385 V of a 0.77 Vpp sine, and each channel's gain 9.53 dB at least (fast devices, low resistors, 1.62 V, 125 C); at the corners 0.398 to 0.813 V (CI of 8b985c0). The buffers work past their output pole, so their tails (30 units of a VDD/R unit) were raised to 2.95 mA together against the plan's 2.5 (docs/failures.md 71). Done
    * - I5
      - one 100 uA IBIAS into two tail_mirrors gives each 50 uA
      - every tail at 0.65 mA, about -2.2 dB of gain, and the self-test fails at the fast, hot, low-supply crossing
      - medium
      - iq_bias: one reference, a 100 uA copy into each channel's tail_mirror and the divider's and buffers' tails
-     - the iq bench's tail currents and gain at every corner. Open: the I/Q pair is not built
+     - the iq bench prints each channel's two tails: 2.551 to 2.641 mA a channel at the corners and crossings (the single channel's 13 x 100 uA a side), gain 12.34 to 15.08 dB at the corners (CI of 8b985c0) and 9.53 dB at least at the crossings. Done
 

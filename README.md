@@ -43,10 +43,15 @@ Figures from ngspice runs of the transistors: every analog block as a hand-writt
 schematic, except the Gilbert core, which is drawn (layout/gilbert_core.tcl) and
 simulated as its extraction (Magic, capacitance only, each device's fingers joined); in
 the whole-IP benches the sequencer's RTL acts through d_cosim. Run: `.ci/run` on a clean
-clone of commit bd3a8d4 (2026-12-25; the CI runs of ac093b8 and 5856e86 gave every figure again) with an
-empty HOME and ../shared beside it, which ran
-`signoff run` on signoff/bielt.toml and signoff/gilbert_core.toml; the worst of the corners
-the row names (tt, ss_hot, ss_cold, ff_cold), or of its 20 fixed-seed mismatch samples.
+clone of commit 8b985c0 (2026-12-25) with an empty HOME and ../shared beside it, which
+ran `signoff run` on signoff/bielt.toml, signoff/bielt_iq.toml and
+signoff/gilbert_core.toml; the worst of the corners the row names (tt, ss_hot, ss_cold,
+ff_cold), or of its 20 fixed-seed mismatch samples. The RF termination moved out of
+gilbert_cell into rf_port in that commit: every row without mismatch reads as in the CI
+runs of bd3a8d4, ac093b8 and 5856e86 to the last digit printed; the rows of mismatch
+samples read other draws, since the kit draws in the netlist's device order (iip2 +46.19
+dBm at sample 4, against +45.41 at sample 13; model_iip2_error 0.06 to 0.09 dB, against
+0.09 to 0.12; selftest_threshold_mismatch unchanged).
 signoff's tables call the rows of kind models "schematic"; their decks took the extracted
 core (its netlist in place of the schematic's), as its notes say.
 
@@ -57,7 +62,7 @@ core (its netlist in place of the schematic's), as its notes say.
 | core_conversion_gain (gilbert_core) | core.gain_db | ≥ 8 dB | 12.82 dB | ss_hot | 12.82 .. 15.38 | met; extracted core, mixer path alone |
 | gilbert_core DRC, LVS, pex | KLayout and Magic DRC, netgen LVS | 0 errors, match | 0, 0; match | — | — | met (1894 µm²) |
 | iip3 | iip3.iip3_dbm | ≥ −8 dBm | −3.73 dBm | ss_cold | −3.73 .. −2.91 | met; extracted core |
-| iip2 | iip2.iip2_dbm | ≥ +20 dBm | +45.41 dBm | tt, sample 13 of 20 | 45.41 .. 83.14 | met; extracted core |
+| iip2 | iip2.iip2_dbm | ≥ +20 dBm | +46.19 dBm | tt, sample 4 of 20 | 46.19 .. 74.44 | met; extracted core (draws moved with rf_port, below) |
 | supply_current | conv.idd_ma | ≤ 7 mA | 3.97 mA | tt | — | met |
 | attenuator_steps | atten.step_error_db | ≤ 0.75 dB | 0.249 dB | ss_cold | 0.151 .. 0.249 | met; extracted core |
 | signature_pass | bist.pass | 1 | 1 (SIG 01111; 01110 at ff_cold) | every corner | — | met, from the worse start (floating gates at VSS) |
@@ -73,7 +78,7 @@ core (its netlist in place of the schematic's), as its notes say.
 | crossing_gain_fast_hot (project) | conv.gain_db | ≥ 8 dB | 9.35 dB | ff, 1.62 V, 125 °C | — | met; extracted core |
 | crossing_tail_margin_fast_hot (project) | conv.mt_tail_bot | ≥ 0.05 V | 0.074 V | ff, 1.62 V, 125 °C | — | met |
 | model_iip3_error (project) | model.iip3_error_db | ≤ 1 dB | 0.22 dB | tt | 0.01 .. 0.22 | met; the model's two-tone IIP3 against the extracted core's mixer path |
-| model_iip2_error (project) | model.iip2_error_db | ≤ 1 dB | 0.12 dB | tt | 0.09 .. 0.12 | met; against the worst of six mismatch samples of the mixer path at the corner |
+| model_iip2_error (project) | model.iip2_error_db | ≤ 1 dB | 0.09 dB | ss_hot | 0.06 .. 0.09 | met; against the worst of six mismatch samples of the mixer path at the corner |
 
 Planted faults, each caught in that run: the lon coupler tied to the lop pin (fails
 function_typical), a1 of the model taken at 2π × 2.405 GHz (fails model_gain), the pass
@@ -91,8 +96,51 @@ with their tests in doc/design_review.rst. The defect campaign (make faults, on 
 circuit): the signature flags 43.9% of 221 spot defects against the 80% aim (59.4% of 197
 before the noise design), the tester's DC at the pins and IDD 65.2%, either 76.5%, and 8
 faults escape (PASS and under 8 dB at ss_hot). Open beyond the rows (signoff/pending): the
-defect campaign's aim, the comparator's ramp and margin checks at ss_cold and 0.6 V, and
-the stacked devices under the 50 mV budget at the crossings.
+defect campaign's aim, the comparator's ramp and margin checks at ss_cold and 0.6 V, the
+stacked devices under the 50 mV budget at the crossings, and for the I/Q pair its image
+rejection and its self-test, not built.
+
+## The I/Q pair (bielt_iq)
+
+A second top level, `src/bielt_iq.sp`: two of the single channel's mixer chains on one
+RF port (rf_port), their LO in quadrature from a CML divide-by-2 of a 4.8 GHz input
+(lo_divider, one lo_buffer a phase), one IBIAS pin copied to both channels and the LO
+tails by iq_bias; the attenuator and each channel's rectifier and comparator are present
+and held off.
+
+```
+ LO2P/LO2N ─► lo_divider: 1.15 pF couplers, CML master-slave ÷2 ─► I (master) ─► lo_buffer ─► channel I's LO couplers
+                                                                └► Q (slave)  ─► lo_buffer ─► channel Q's LO couplers
+ IBIAS ─► iq_bias ─► 100 µA into each tail_mirror; vbd (VDD/2 over a res_high_po) to the divider's and buffers' tails
+ RFP/RFN ─► rf_port: 2 × 50 Ω to VRF ─► the Gm gates of both channels
+ channel I: tail_mirror + gilbert_cell + if_buffer ─► IFIP/IFIN   (rectifier, comparator: present, off)
+ channel Q: the same                               ─► IFQP/IFQN   (rectifier, comparator: present, off)
+ TSTP/TSTN ─► attenuator (off) ─► the RF port
+```
+
+Pins: RFP/RFN, LO2P/LO2N (4.8 GHz, 0.6 Vpp differential from 50 Ω a side),
+IFIP/IFIN and IFQP/IFQN (each as IFP/IFN), IBIAS, TSTP/TSTN, VDD, VSS. The datasheet's
+section on the pair has its diagram, pins, blocks and results by corner. Its rows are
+the project's own, in signoff/bielt_iq.toml; the iq bench (RF 2.42 GHz at −30 dBm, LO2
+4.8 GHz, a 20 MHz IF over one 50 ns window, both cores extracted) judges them (CI of
+8b985c0; the verdict SIGNOFF OPEN, the one miss on the pending list):
+
+| row | figure | limit | worst | at | least .. greatest | source |
+|---|---|---|---|---|---|---|
+| iq_gain | iq.gain_db | ≥ 8 dB | 12.34 dB | ss_hot | 12.34 .. 15.08 | met; the lesser channel, both cores extracted |
+| iq_gain_imbalance | iq.gain_imbalance_db | ≤ 0.2 dB | 0.0006 dB | ff_cold | — | met (the corners have no mismatch; up to 0.65 dB over the 20 samples at tt) |
+| iq_phase_error | iq.phase_error_deg | ≤ 2° | 0.003° | ff_cold | — | met (up to 5.31° over the 20 samples at tt) |
+| iq_image_rejection | iq.image_rejection_db | ≥ 30 dB | 24.50 dB | tt, sample 2 of 20 | 24.50 .. 55.22 | **not met** (3 of 20 under 30 dB); pending |
+| iq_supply_current | iq.idd_ma | ≤ 15 mA | 12.74 mA | tt | — | met |
+
+Planted fault: the Q buffer's outputs crossed (the pair takes the image band), caught by
+iq_phase_error at every corner (it reads a phase error of 180° there). Outside CI (docs/blocks.md): at the seven crossings each
+channel converts with at least 9.53 dB and the LO at the quad gates is at least 0.393 V
+(make iq-crossings); 0.5% of LO2's duty costs 0.21 degrees each way (make iq-duty); the
+divider divides from 4.70 to 5.00 GHz and with 0.3 Vpp at every corner and crossing and
+starts within 13.6 ns of power-up. Not yet: the pair's self-test, a drawn divider, a model
+of the pair; the image rejection misses at its worst mismatch sample, set by the
+channels' tail_mirrors (signoff/pending, docs/failures.md 78).
 
 ## Commands
 
@@ -120,6 +168,9 @@ Other verbs:
   and the failed runs are listed at the end), `make records` (the review's whole-IP runs:
   no LO, no IBIAS, RF pins terminated, power-up).
 - `make faults`: the spot-defect campaign on the Gilbert core (outside CI, hours).
+- `make iq` (the I/Q pair converting at CORNER), `make iq-blocks` (the pair's block
+  benches at the four corners), `make iq-duty` (LO2 at 49.5% and 50.5% duty) and `make
+  iq-crossings` (the pair at the crossings), all outside CI.
 - `make plots`: the datasheet's plots from the run records.
 - `make signoff` (the whole sign-off), `make clean`.
 
@@ -131,8 +182,8 @@ runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
 
 The project needs the machine's sign-off command, `signoff` (`signoff help`); it judges
 the rows of signoff/bielt.toml (which includes the locked limits, signoff/bielt.limits.toml)
-on ngspice runs of the transistors, the model and the sequencer's flow, and the drawn core
-in signoff/gilbert_core.toml. Its last line is the verdict, and only SIGNOFF PASS is
+on ngspice runs of the transistors, the model and the sequencer's flow, the drawn core in
+signoff/gilbert_core.toml, and the I/Q pair's own rows in signoff/bielt_iq.toml. Its last line is the verdict, and only SIGNOFF PASS is
 signed off; SIGNOFF OPEN means that everything that failed is on the pending list,
 signoff/pending, which CI prints.
 
@@ -140,15 +191,19 @@ The project also needs the tools that its benches and the sign-off call: ngspice
 Yosys, OpenVAF, OpenROAD with the ORFS flow ($FLOW_HOME), Magic, netgen and KLayout,
 which `.ci/run` checks for.
 
-`.ci/run` took 16 min 58 s of wall time and 113.2 core-minutes of CPU on this machine
+`.ci/run` took 22 min 0 s of wall time and 141.2 core-minutes of CPU on this machine
 (8 cores; CPU as bash's `times` counts it for everything that CI ran and waited for) on a
-clean clone of commit 5856e86 with an empty HOME, 2026-12-25: set-up, drawing and
-extracting the core, compiling the model, the tests, `make conv`, and both `signoff run`s
-(every bench at its corners and samples, one ngspice thread a run, the flow, and the four
-planted faults); both configurations read SIGNOFF PASS. The spec phase of bielt took 802 s. Its figures are those of the CI run of
-bd3a8d4 above, the circuit and benches being the same. The defect campaign (`make
-faults`), the crossings and the records are longer sweeps, run outside CI; their results
-are in the datasheet and docs/blocks.md.
+clean clone of commit 8b985c0 with an empty HOME, 2026-12-25: set-up, drawing and
+extracting the core, compiling the model, the tests, `make conv`, and the three `signoff
+run`s (every bench at its corners and samples, one ngspice thread a run, the flow, and the
+five planted faults). CI prints each configuration's own time: bielt 1078 s of wall time
+and 123.4 core-minutes, bielt_iq 130 s and 14.7 core-minutes, gilbert_core 10 s and 0.5.
+During its first 4 minutes a study's simulations (4 ngspice runs) shared the machine, so
+the wall time is an upper bound; the clean-clone CI of 5856e86, alone on the machine,
+took 16 min 58 s and 113.2 core-minutes for bielt and gilbert_core. bielt and
+gilbert_core read SIGNOFF PASS, bielt_iq SIGNOFF OPEN (its image-rejection row, on the
+pending list). The defect campaign (`make faults`), the crossings and the records are
+longer sweeps, run outside CI; their results are in the datasheet and docs/blocks.md.
 
 ## Where things are
 
@@ -164,13 +219,14 @@ are in the datasheet and docs/blocks.md.
   per-corner timing and the figures' reader).
 - `model/`: the Verilog-A model (bielt_mixer.va) and its bench (fit from block runs).
 - `benches/`: the decks of the rows (conv, iip3, iip2, atten, bist, bist_low, noise,
-  thr_mm, core), their common pin drive (benches/common), the block benches
-  (benches/blocks) and the crossings' configuration (benches/crossings.toml).
+  thr_mm, core, and the pair's iq), their common pin drive (benches/common), the block
+  benches (benches/blocks) and the crossings' configurations (benches/crossings.toml,
+  benches/crossings_iq.toml).
 - `meas/`: the measurements (post steps of the benches); `tools/faults.py`: the defect
   campaign; `tests/`: their tests, test inputs (tests/cases) and the planted faults
   (tests/faults).
-- `signoff/`: the configurations (bielt, gilbert_core), the project's copies of the locked
-  limits, and the pending list.
+- `signoff/`: the configurations (bielt, bielt_iq, gilbert_core), the project's copies of
+  the locked limits, and the pending list.
 - `doc/`: the datasheet and its plots (made by doc/plots.py, `make plots`), the review
   table (design_review.rst); `docs/`: design failures (failures.md), block bench records
   (blocks.md), the self-test budget (selftest.md).

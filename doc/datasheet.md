@@ -10,7 +10,8 @@ sequencer packs the verdicts into a pass/fail signature.
 Every figure here names the run that made it and whether it comes from the Verilog-A
 model, the schematic, or the drawn Gilbert core extracted (Magic, capacitance only; the
 rest of the IP is schematic in those runs). "CI" is `.ci/run` on a clean clone of the
-commit named, which runs `signoff run` on signoff/bielt.toml and signoff/gilbert_core.toml.
+commit named, which runs `signoff run` on signoff/bielt.toml, signoff/gilbert_core.toml
+and (from commit 8b985c0) signoff/bielt_iq.toml.
 
 ## Block diagram
 
@@ -207,8 +208,9 @@ specification's.
 | least VDS − VDSAT with LO and RF running (V): tail bottom / tail cascode / Gm / quad | 0.112 / 0.092 / 0.443 / 0.294 | 0.123 / 0.084 / 0.144 / 0.222 | 0.143 / 0.061 / 0.211 / 0.309 | 0.100 / 0.122 / 0.708 / 0.329 | ≥ 0.05 planned |
 | the same: bleed / follower / follower sink (V) | 0.541 / 0.931 / 0.436 | 0.507 / 0.956 / 0.128 | 0.638 / 1.067 / 0.178 | 0.555 / 0.911 / 0.706 | ≥ 0.05 planned |
 
-At typical only: IIP2 +45.41 dBm, the worst of 20 fixed-seed mismatch samples (sample 13;
-+45.41 to +83.14 dBm; limit +20); the self-test threshold's mismatch, 0.77 dB of tone at
+At typical only: IIP2 +46.19 dBm, the worst of 20 fixed-seed mismatch samples (sample 4;
++46.19 to +74.44 dBm; limit +20; CI run of 8b985c0, whose draws differ from the earlier
+runs' since rf_port became a cell of its own: +45.41 dBm at sample 13 before); the self-test threshold's mismatch, 0.77 dB of tone at
 worst over 20 samples (the project's budget 1 dB); the DSB noise figure, 13.44 dB (stretch
 row, 14 dB; an estimate, see Noise). At the crossing of least gain (ff devices with low
 resistors and capacitors, 1.62 V, 125 °C): 9.35 dB of gain and 0.074 V of tail margin, both
@@ -505,19 +507,22 @@ mismatch samples (seeds 1 to 6) of the mixer path under the iip2 bench's tones. 
 runs the model and the transistors' mixer path under conv's tone and the iip3 bench's two
 tones.
 
-From the CI run of commit bd3a8d4 (the model bench at each corner; fitted figures from
-its block runs, the transistors' figures from the mixer path with the core extracted):
+From the CI run of commit 8b985c0 (the model bench at each corner; fitted figures from
+its block runs, the transistors' figures from the mixer path with the core extracted; the
+fits and the gain and IIP3 figures are those of the CI run of bd3a8d4 again, while the
+six mismatch samples are other draws since rf_port became a cell of its own, which moved
+the kit's draws, so the IIP2 and IF-offset columns changed):
 
 | corner | a1 DC / RF (mS) | a3 (mA/V³) | c3 (1/V²) | k_sw | rl (Ω) | a_sf | gain: transistors / model (dB) | IIP3: transistors / model (dBm) | IIP2 set, worst of 6 (dBm) | IF offset (mV) | errors: gain / IIP3 / IIP2 (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 9.27 / 13.93 | −69.0 | −0.416 | 0.782 | 666 | 0.958 | 13.08 / 12.90 | −2.89 / −3.11 | +47.20 | +4.04 | 0.18 / 0.22 / 0.12 |
-| ss_hot | 7.76 / 12.82 | −67.3 | −0.473 | 0.710 | 774 | 0.943 | 12.82 / 12.50 | −3.40 / −3.39 | +37.57 | +3.64 | 0.32 / 0.01 / 0.10 |
-| ss_cold | 9.07 / 15.76 | −98.6 | −0.277 | 0.812 | 741 | 0.955 | 15.38 / 15.19 | −3.68 / −3.83 | +41.36 | +5.21 | 0.19 / 0.15 / 0.09 |
-| ff_cold | 11.31 / 15.37 | −81.1 | −0.440 | 0.820 | 565 | 0.963 | 12.98 / 12.78 | −3.17 / −3.27 | +52.92 | +4.15 | 0.21 / 0.10 / 0.09 |
+| tt | 9.27 / 13.93 | −69.0 | −0.416 | 0.782 | 666 | 0.958 | 13.08 / 12.90 | −2.89 / −3.11 | +46.21 | +18.77 | 0.18 / 0.22 / 0.08 |
+| ss_hot | 7.76 / 12.82 | −67.3 | −0.473 | 0.710 | 774 | 0.943 | 12.82 / 12.50 | −3.40 / −3.39 | +35.10 | +21.34 | 0.32 / 0.01 / 0.09 |
+| ss_cold | 9.07 / 15.76 | −98.6 | −0.277 | 0.812 | 741 | 0.955 | 15.38 / 15.19 | −3.68 / −3.83 | +38.52 | +22.46 | 0.19 / 0.15 / 0.07 |
+| ff_cold | 11.31 / 15.37 | −81.1 | −0.440 | 0.820 | 565 | 0.963 | 12.98 / 12.78 | −3.17 / −3.27 | +50.52 | +16.33 | 0.21 / 0.10 / 0.06 |
 
 Rows model_gain (locked), model_iip3_error and model_iip2_error hold each error to 1 dB at
 every corner; all met. The six samples are the mixer path's, not the iip2 row's whole IP
-(whose worst of 20 at tt is +45.41 dBm); the worst of six sits near the 86th percentile.
+(whose worst of 20 at tt is +46.19 dBm in the CI run of 8b985c0).
 The bench costs about 100 CPU s a corner (two ngspice at a time).
 
 Two tones over input power at tt (make two-tone, 2026-12-25, the final circuit: the
@@ -563,6 +568,121 @@ matched (CI, signoff/gilbert_core.toml). The rows simulate its extraction, capac
 device's fingers joined (layout/merge_fingers.py), which signoff's pex check holds to the
 schematic and to Magic's capacitance.
 
+## The I/Q pair (bielt_iq)
+
+`bielt_iq` is a second top level beside `bielt`: two of the single channel's mixer
+chains on one RF port, their LO in quadrature from a CML divide-by-2 of a 4.8 GHz input,
+with the attenuator and each channel's rectifier and comparator present and held off.
+Its rows are the project's own, in signoff/bielt_iq.toml (kind models, the four corners
+of the lock); both channels' Gilbert cores are the drawn core's extraction. It has no
+self-test yet.
+
+```
+ LO2P/LO2N ─► lo_divider: 1.15 pF couplers, CML master-slave ÷2 ─► I (master) ─► lo_buffer ─► channel I's LO couplers
+                                                                └► Q (slave)  ─► lo_buffer ─► channel Q's LO couplers
+ IBIAS ─► iq_bias ─► 100 µA into each tail_mirror; vbd (VDD/2 over a res_high_po) to the divider's and buffers' tails
+ RFP/RFN ─► rf_port: 2 × 50 Ω to VRF ─► the Gm gates of both channels
+ channel I: tail_mirror + gilbert_cell + if_buffer ─► IFIP/IFIN   (rectifier, comparator: present, off)
+ channel Q: the same                               ─► IFQP/IFQN   (rectifier, comparator: present, off)
+ TSTP/TSTN ─► attenuator (off) ─► the RF port
+```
+
+### Pins
+
+| pin | kind | drive or load (as the iq bench applies it) |
+|---|---|---|
+| VDD, VSS | supply | as `bielt` |
+| RFP, RFN | RF in | 100 Ω differential on chip (rf_port), both channels' Gm gates; AC-couple the source |
+| LO2P, LO2N | LO in | 4.8 GHz (4.70 to 5.00 GHz for an LO of 2.35 to 2.50 GHz), 0.6 V peak-to-peak differential open-circuit, 50 Ω a side, 50 ps edges; AC-coupled on chip (1.15 pF each into the divider's clock gates, 1 kΩ from 0.7 VDD) |
+| IFIP/IFIN, IFQP/IFQN | IF out | each pair as IFP/IFN: 2 pF from each pin to VSS and 10 kΩ between |
+| IBIAS | bias in | 100 µA into the pin, through 50 Ω |
+| TSTP, TSTN | test tone | a 100 Ω source at 0 V (the test hardware is held off) |
+
+Not yet: TEST_EN, CLK, RST_N, PASS, DONE and SIG[9:0] (the pair's self-test).
+
+### Blocks
+
+- **rf_port** (rfp rfn vrf vss): the single channel's termination, now a block (above).
+  Both channels' tail_mirrors drive its VRF.
+- **iq_bias** (ibias ibias_i ibias_q vbd vdd vss): IBIAS into an NMOS diode (W=80 L=4),
+  a 1/10 copy into an LVT PMOS diode and two 10× LVT PMOS copies (W=160 L=4, sigma
+  0.254% between them over 20 samples) into the channels' tail_mirrors, so each channel
+  sees the single channel's 100 µA; and vbd, a unit nfet (W=4 L=0.5) carrying VDD/2 over
+  a res_high_po, held by a small amplifier: 50.5 µA at tt, 38.3 µA at ss_hot, 65.9 µA at
+  ff_cold, so that a CML stage's tail × load holds over the resistor corners. 0.285 mA
+  from VDD at tt. It is the pair's one feedback loop: from power-up it settles within
+  0.02% by 2 µs with no ringing at each corner (its block bench); its loop gain was not
+  analysed in AC.
+- **lo_divider** (lo2p lo2n ip in qp qn vbd vdd vss): two CML latches in a loop (clock
+  pair W=64 L=0.3, tracking W=16, regenerating W=12, 680 Ω res_high_po loads, 15-unit
+  tails), clocked in antiphase by LO2 through 1.15 pF couplers onto gates biased at
+  0.7 VDD; I from the master, Q from the slave, which lags it by 90°. 1.48 mA at tt.
+  The clock pairs are sized for the quadrature under mismatch (offset sigma ~1.3 mV by
+  the kit's Vth mismatch; 0.167 degrees a mV of offset in a static-offset run of the iq
+  bench at tt, 2026-12-25); an LVT device charges the couplers at power-up.
+- **lo_buffer** (inp inn outp outn vbd vdd vss), one a phase: an NMOS pair (W=16.8,
+  ~27 fF at the input) on 860 Ω loads with a 30-unit tail, into the channel's 2 pF
+  couplers. It works past its output pole, so the LO at the gates goes as its tail
+  current over the gates' capacitance. 1.48 mA each at tt; together 2.95 mA against the
+  plan's 2.5 (docs/failures.md 71).
+
+### Results by corner
+
+From the CI run of commit 8b985c0 (`signoff run signoff/bielt_iq.toml`, 2026-12-25): the iq bench,
+RF 2.42 GHz at −30 dBm available from 100 Ω, LO2 4.8 GHz, IF 20 MHz over one 50 ns
+window; both channels' cores extracted, every other block on its schematic. At the
+corners there is no mismatch, so the two channels read alike.
+
+| figure | tt | ss_hot | ss_cold | ff_cold | row |
+|---|---|---|---|---|---|
+| conversion gain, each channel (dB) | 12.99 | 12.34 | 15.08 | 12.51 | iq_gain ≥ 8 |
+| gain imbalance (dB) | 0.0001 | 0.00004 | 0.000002 | 0.0006 | iq_gain_imbalance ≤ 0.2 |
+| phase error (deg) | 0.001 | 0.0007 | 0.00004 | 0.003 | iq_phase_error ≤ 2 |
+| supply current, test mode off (mA) | 12.74 | 11.44 | 11.38 | 14.50 | iq_supply_current ≤ 15 at tt |
+| LO at the quad gates, fundamental (V peak) | 0.620 | 0.398 | 0.543 | 0.813 | ≥ 0.385 planned |
+| each channel's two tails (mA) | 2.612 | 2.598 | 2.551 | 2.637 | — |
+| least VDS − VDSAT, quad / tail cascode / tail bottom / Gm (V) | 0.088 / 0.096 / 0.114 / 0.462 | 0.154 / 0.084 / 0.123 / 0.131 | 0.154 / 0.062 / 0.140 / 0.230 | **0.013** / 0.128 / 0.104 / 0.755 | ≥ 0.05 planned |
+| the same, divider clock pair / divider tail / buffer pair / buffer tail (V) | 0.080 / 0.245 / **0.013** / 0.373 | **−0.020** / 0.140 / 0.125 / 0.219 | **0.049** / 0.157 / 0.121 / 0.252 | 0.191 / 0.349 / **−0.043** / 0.540 | ≥ 0.05 planned |
+
+Under mismatch (the iq_image_rejection row, 20 fixed-seed samples at tt, the same CI
+run): the image rejection is 24.50 dB at its worst (sample 2; 24.50 to 55.22 dB, three
+samples under 30), against 30 dB: not met, on the pending list. Over the 20 samples the
+imbalance reaches 0.65 dB and the phase error 5.31° (both sample 2), the gain stays
+within 12.54 to 13.08 dB and the current within 12.32 to 13.09 mA. The IF phase error
+has a sigma of 2.50°: the LO's quadrature at the quad gates 0.40° of it, the two
+channels' own phase mismatch 2.29° (computed from the run's records, meas.iq's DFT at
+the gates and at the IF).
+
+What sets the channels' mismatch (docs/failures.md 78; a study with mismatch on in one
+group of devices at a time over the same 20 draws): tail_mirror, 2.39° of the 2.50°. The
+quad's DC current is the tail's less the bleed's (1.3 − 0.78 mA a side), so a tail or
+bleed-replica error shows about 2.5 and 1.5 times in it, and the quad's gm sets a pole at
+its sources near the RF whose phase follows it. The Gm pair, the quad's own mismatch and
+the IF buffer add under 0.02° each. The cures are in the single channel's tail_mirror
+and bleed, which bielt shares: none is simulated yet.
+
+The crossings, LO2's duty and the block benches at the corners are in docs/blocks.md:
+each channel converts with at least 9.53 dB at the seven crossings (fast devices, low
+resistors, 1.62 V, 125 °C), the LO at the gates is at least 0.393 V there, and 0.5% of
+LO2's duty costs 0.21 degrees each way (make iq-duty, tt).
+
+The plan's tighter budgets, against what the pair gives: imbalance 0.1 dB and phase
+error 1° at every corner (met by a wide margin at the corners, which have no mismatch);
+image rejection 35 dB at every corner (the corners read the measurement's 80 dB cap) and
+30 dB at the worst of 20 samples at tt (24.50 dB, not met); the buffers' 2.5 mA (2.95 mA);
+the divider's 1.5 mA (1.48 mA); iq_bias's 0.3 mA (0.285 mA); the pair's 15 mA (12.74 mA).
+
+### What the pair does not have yet
+
+- Its self-test: lo_detect, a verdict from each channel's comparator into the sequencer,
+  SIG[9:0] and the pins that carry them. Without lo_detect, a part with no LO could pass:
+  the divider runs free near 2.6 to 3.6 GHz with LO2 absent at most corners (docs/blocks.md).
+- A drawn divider or buffer: the LO path is schematic, with wire-load estimates in
+  bielt_iq_analog (the divider's outputs 10 fF, the buffers' outputs 20 fF a side).
+- A model of the pair.
+- The image rejection at its worst mismatch sample (above), and the stacked devices'
+  50 mV margins in the LO path and at the quad where the LO is largest.
+
 ## What is not met
 
 - The defect campaign's aim: the signature flags 43.9% of the spot defects against the
@@ -585,3 +705,7 @@ schematic and to Magic's capacitance.
 - Not checked here: antenna rules on the drawn core, the core's wire resistance (its
   extraction is capacitance only), mismatch at corners other than typical (the model
   bench's six samples aside), and the noise of the clocked self-test circuits.
+- The I/Q pair's image rejection at its worst mismatch sample: 24.50 dB against 30 dB
+  (sample 2 of 20 at tt, CI of 8b985c0), set by the channels' tail_mirrors (The I/Q pair,
+  above); and its stacked devices under the 50 mV budget in the LO path and at the quad
+  where the LO is largest (iq_margins on the pending list).

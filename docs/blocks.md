@@ -266,3 +266,98 @@ holds), `make records` at tt and bist_power_up at the other three corners.
 | bist from power-up | ss_hot | 01111 | PASS | W1 (before the settling cycles: 11110, FAIL; docs/failures.md 21, 22) |
 | bist from power-up | ss_cold | 01111 | PASS | W1 |
 | bist from power-up | ff_cold | 01110 | PASS | W1 |
+
+## The I/Q pair (signoff/bielt_iq.toml)
+
+The pair's block benches and the iq bench, run through `signoff sim` on the circuit of
+commit 8b985c0 (2026-12-25): `make iq-blocks` (the block benches at the four corners,
+schematics), `make iq-crossings` (the block benches on the schematics and the iq bench
+with the drawn core extracted in both channels, at the seven crossings of the single
+channel, benches/crossings_iq.toml) and `make iq-duty` (the iq bench at tt with LO2 at
+49.5% and 50.5% duty). The iq bench: RF 2.42 GHz at −30 dBm available from 100 Ω, LO2
+4.8 GHz at 0.6 Vpp differential from 50 Ω a side, IF 20 MHz over 40-90 ns; the LO at the
+gates is the fundamental of glp − gln at each channel's quad (V peak); margins are each
+device's least VDS − VDSAT over the window (V). Nominal runs have no mismatch, so the two
+channels read alike there: imbalance and phase error are under 0.002 dB and 0.002 degrees
+at every point.
+
+### lo_divider (lo_divider)
+
+From power-up (every node at 0 V, VDD and an ideal 50 µA unit reference rising in 1 ns,
+a 1 µA kick into ip at 3-6 ns), each output loaded with 40 fF; figures over 20-28 ns.
+Divides = the output's frequency is half LO2's; swing = the least of the four outputs'
+differential peaks (V); start = the first I crossing after which every half-period is
+regular; duty cost = the change of quadrature with LO2 at 49.5% / 50.5%; free-running =
+with LO2 absent (0: none).
+
+| point | divides 4.8 / 4.7 / 5.0 GHz, 4.8 at 0.3 Vpp | swing (V), 0.6 / 0.3 Vpp | start (ns), 0.6 / 0.3 Vpp | duty cost (deg) | current (mA) | free-running (GHz) |
+|---|---|---|---|---|---|---|
+| tt | 1 1 1 1 | 0.436 / 0.370 | 6.1 / 6.7 | 0.065 | 1.482 | 3.01 |
+| ss_hot | 1 1 1 1 | 0.428 / 0.365 | 9.7 / 12.2 | 0.010 | 1.380 | 2.64 |
+| ss_cold (= slow_cold_lo) | 1 1 1 1 | 0.447 / 0.389 | 10.1 / 13.6 | 0.019 | 1.352 | 2.98 |
+| ff_cold | 1 1 1 1 | 0.391 / 0.333 | 5.3 / 5.7 | 0.221 | 1.503 | 3.62 |
+| slow_cold_hi | 1 1 1 1 | 0.495 / 0.437 | 5.7 / 5.7 | 0.055 | 1.513 | 2.85 |
+| fast_hot_lo | 1 1 1 1 | 0.349 / **0.286** | 7.8 / 8.0 | 0.079 | 1.453 | none |
+| ffrh_hot_lo | 1 1 1 1 | 0.454 / 0.389 | 7.4 / 7.6 | 0.040 | 1.433 | 2.56 |
+| ffrh_cold_hi | 1 1 1 1 | 0.489 / 0.433 | 5.1 / 5.3 | 0.086 | 1.486 | 2.89 |
+| ssrl_hot_lo | 1 1 1 1 | 0.330 / **0.270** | 8.8 / 12.0 | 0.060 | 1.440 | none |
+| ssrl_cold_hi | 1 1 1 1 | 0.394 / 0.334 | 5.9 / 6.1 | 0.219 | 1.537 | 3.53 |
+
+It divides at every point from 4.70 to 5.00 GHz and with 0.3 Vpp, and starts within
+13.6 ns. With 0.3 Vpp its swing falls under the buffers' 0.3 V design input at the two
+hot, low-supply, low-resistor points; the buffers still give the gates their LO there
+(the iq bench below). Under mismatch (`signoff sim ... lo_divider --corner tt --samples 20`,
+2026-12-25): 0.60 deg sigma of quadrature with the first cut's clock pairs (W=24 L=0.15),
+which set it (docs/failures.md 72), and 0.25 deg with the final W=64 L=0.3. It runs free
+near 2.6-3.6 GHz with LO2 absent at most points: the pair's self-test needs the LO
+detector (review I2), which is not built.
+
+### lo_buffer and iq_bias (lo_buffer, iq_bias)
+
+lo_buffer: the mixer chain as conv_cell has it (schematic core) with its LO from one
+buffer, driven by an ideal 2.4 GHz sine at VDD − 0.2 V and 0.3 V peak (the divider's
+least), vbd from iq_bias. iq_bias: the channel copies into two tail_mirrors, the vbd unit
+and a 30-unit buffer load.
+
+| corner | LO at the gates (V) | buffer (mA) | input (fF) | gain (dB, 20 MHz) | tail / pair margin at the op (V) | copies I / Q (µA) | vbd unit (µA) | iq_bias (mA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.549 | 1.479 | 26.8 | 13.38 | 0.407 / 0.414 | 101.1 / 101.1 | 50.5 | 0.285 |
+| ss_hot | 0.436 | 1.118 | 24.3 | 13.14 | 0.231 / 0.407 | 100.0 / 100.0 | 38.3 | 0.266 |
+| ss_cold | 0.556 | 1.211 | 26.4 | 15.49 | 0.268 / 0.519 | 98.4 / 98.4 | 41.8 | 0.268 |
+| ff_cold | 0.631 | 1.930 | 29.3 | 13.28 | 0.593 / 0.401 | 102.6 / 102.6 | 65.9 | 0.309 |
+
+The vbd unit is VDD/2 over a res_high_po (an amplifier holds it), so the LO tails track
+1/R and VDD: 38.3 to 65.9 µA over the corners. The copies match to sigma 0.254% (20
+samples at tt). From power-up the unit settles within 0.02% by 2 µs with no ringing at
+each corner; the loop's stability was not analysed in AC.
+
+### The pair converting at the crossings (iq, the drawn core extracted)
+
+| point | gain (dB) | LO at the gates (V) | supply (mA) | tail (mA a channel) | least margins (V): quad / tail cascode / tail bottom / Gm / divider clock pair / divider tail / buffer pair / buffer tail |
+|---|---|---|---|---|---|
+| slow_cold_lo | 15.08 | 0.543 | 11.38 | 2.551 | 0.154 / 0.062 / 0.140 / 0.230 / 0.049 / 0.157 / 0.121 / 0.252 |
+| slow_cold_hi | 15.28 | 0.727 | 12.92 | 2.618 | 0.072 / 0.127 / 0.147 / 0.536 / 0.116 / 0.342 / **−0.024** / 0.476 |
+| fast_hot_lo | **9.53** | 0.475 | 12.70 | 2.622 | 0.136 / 0.082 / 0.077 / 0.378 / **0.019** / 0.145 / 0.064 / 0.253 |
+| ffrh_hot_lo | 11.12 | **0.393** | 11.59 | 2.625 | 0.141 / 0.102 / 0.135 / 0.211 / **0.014** / 0.198 / 0.081 / 0.312 |
+| ffrh_cold_hi | 14.83 | 0.680 | 12.98 | 2.641 | **0.026** / 0.155 / 0.158 / 0.580 / 0.179 / 0.389 / **−0.033** / 0.584 |
+| ssrl_hot_lo | 10.59 | 0.460 | 12.54 | 2.592 | 0.185 / 0.051 / 0.066 / 0.302 / **−0.018** / 0.088 / 0.130 / 0.160 |
+| ssrl_cold_hi | 12.82 | 0.861 | 14.44 | 2.612 | 0.076 / 0.091 / 0.095 / 0.729 / 0.127 / 0.302 / **−0.027** / 0.429 |
+
+Each channel converts with at least 9.53 dB (fast devices, low resistors, 1.62 V,
+125 °C; the single channel's conv gives 9.35 dB there at a 5 MHz IF) and the LO at the
+gates is at least 0.393 V against the 0.385 V of a 0.77 Vpp sine. Under the plan's 50 mV
+of margin: the buffer pair (a switch, in triode at the bottom of its swing where the LO
+is largest), the divider's clock pair at the hot, low-supply points and the quad where
+the LO is largest; on the pending list (iq_margins).
+
+### LO2's duty (make iq-duty, tt)
+
+| LO2 duty | Q's lead (deg) | phase error (deg) | LO quadrature at the gates (deg) |
+|---|---|---|---|
+| 49.5% | 89.79 | 0.213 | 0.179 |
+| 50.5% | 90.21 | 0.211 | 0.179 |
+
+0.5% of duty costs 0.21 degrees each way, under the 1 degree of the plan (review I1):
+less than the 0.9 degrees that 180° × duty gives. LO2's on-chip coupling takes off the
+trapezoid's mean, which by calculation halves the duty's shift of the crossings at the
+clock gates; the rest of the difference was not examined.

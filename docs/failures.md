@@ -590,3 +590,20 @@ benches/crossings_iq.toml, 2026-12-25), unless an entry names the iq bench.
     old (the first cut on the new draws: 24.37 dB; the new LO path on the old draws: 32.82
     dB). With a perfect LO the old draws give 30.2 dB. Not fixed: the channels are the
     single channel's blocks, shared with bielt; the row stays pending.
+78. **The channels' own phase mismatch comes from tail_mirror** (iq bench, 20 samples at
+    tt, mismatch on in one group of devices at a time and off elsewhere by the kit's mult
+    parameter, which divides only the mismatch draw: same nominal figures, the same 20
+    draws as the whole run). IF phase sigma by group: tail_mirror 2.39 deg of the whole
+    2.50 (gain difference 0.173 of 0.214 dB), the bleed PMOS 0.12, iq_bias's copies 0.09,
+    RL 0.05, the quad 0.02, the Gm pair and if_buffer under 0.01. Cause: the quad's DC
+    current is the tail's less the bleed's (1.3 - 0.78 mA a side), so a tail error shows
+    about 2.5 times in it, a bleed error 1.5 times; the quad's gm sets a pole at csp/csn
+    near the RF, and the pole's phase follows it (1 fF more at one csp moves the phase
+    0.035 deg). Static offsets: the tail reference XMrb 0.62 deg/mV (Vth sigma 1.06 mV),
+    the bleed replica's current source XMbrb 0.42 deg/mV (1.5 mV), the PMOS replica XMpr
+    0.074 deg/mV (4.8 mV). A third attempt, VLO 0.08 V lower (XRa L 12.37 -> 17.5),
+    doubled the quad's margin and gave 26.2 dB worst (phase sigma 2.16 deg; tt only), not
+    enough. Not fixed: the cures are in tail_mirror and the bleed, which bielt shares
+    (four times the area in the reference and the bleed replica, about +0.45 mA a
+    channel; a smaller bleed ratio, at about 3.7 dB of gain; less capacitance at csp); none
+    has been simulated.
