@@ -234,7 +234,7 @@ the run that made them and whether they come from the schematic or the extracted
      - both configurations' CI passes 44 minutes on 8 cores
      - high
      - the pair's rows in CI cost at most 45 core-minutes, measured; the other corners are make records
-     - the pair's rows in CI are the iq bench at the four corners and its 20 samples at tt, about 30 CPU s a run, and the planted fault at the four corners; ``.ci/run`` prints each configuration's wall and CPU time: bielt_iq 130 s and 14.7 core-minutes, the whole CI 22 min 0 s and 141.2 core-minutes (CI of 8b985c0, its first 4 minutes beside 4 other simulations). The pair's bist is not built yet (its self-test). Done for the converting pair
+     - the pair's rows in CI are the iq bench at the four corners and its 20 samples at tt, about 30 CPU s a run, and the planted fault at the four corners; ``.ci/run`` prints each configuration's wall and CPU time: bielt_iq 148 s and 14.5 core-minutes, the whole CI 19 min 49 s and 131.0 core-minutes on 8 cores (CI of 95aae73). The pair's bist is not built yet (its self-test). Done for the converting pair
    * - I4
      - a CML buffer's near-sine LO commutates less than the single channel's trapezoid
      - 0.7 to 1.0 dB of gain lost, 8.4 to 8.7 dB at the fast, hot, low-supply crossing

@@ -191,19 +191,20 @@ The project also needs the tools that its benches and the sign-off call: ngspice
 Yosys, OpenVAF, OpenROAD with the ORFS flow ($FLOW_HOME), Magic, netgen and KLayout,
 which `.ci/run` checks for.
 
-`.ci/run` took 22 min 0 s of wall time and 141.2 core-minutes of CPU on this machine
-(8 cores; CPU as bash's `times` counts it for everything that CI ran and waited for) on a
-clean clone of commit 8b985c0 with an empty HOME, 2026-12-25: set-up, drawing and
-extracting the core, compiling the model, the tests, `make conv`, and the three `signoff
-run`s (every bench at its corners and samples, one ngspice thread a run, the flow, and the
-five planted faults). CI prints each configuration's own time: bielt 1078 s of wall time
-and 123.4 core-minutes, bielt_iq 130 s and 14.7 core-minutes, gilbert_core 10 s and 0.5.
-During its first 4 minutes a study's simulations (4 ngspice runs) shared the machine, so
-the wall time is an upper bound; the clean-clone CI of 5856e86, alone on the machine,
-took 16 min 58 s and 113.2 core-minutes for bielt and gilbert_core. bielt and
-gilbert_core read SIGNOFF PASS, bielt_iq SIGNOFF OPEN (its image-rejection row, on the
-pending list). The defect campaign (`make faults`), the crossings and the records are
-longer sweeps, run outside CI; their results are in the datasheet and docs/blocks.md.
+`.ci/run` took 19 min 49 s of wall time and 131.0 core-minutes of CPU on this machine
+(8 cores, nothing else running; CPU as bash's `times` counts it for everything that CI
+ran and waited for) on a clean clone of commit 95aae73 with an empty HOME, 2026-12-25:
+set-up, drawing and extracting the core, compiling the model, the tests, `make conv`, and
+the three `signoff run`s (every bench at its corners and samples, one ngspice thread a
+run, the flow, and the five planted faults). CI prints each configuration's own time:
+bielt 941 s of wall time and 113.5 core-minutes, bielt_iq 148 s and 14.5 core-minutes,
+gilbert_core 12 s and 0.6. Every figure of the three configurations equals that of the
+CI run of 8b985c0 (the circuit and benches are the same; that run took 22 min 0 s and
+141.2 core-minutes with 4 other simulations sharing the machine in its first minutes).
+bielt and gilbert_core read SIGNOFF PASS, bielt_iq SIGNOFF OPEN (its image-rejection
+row, on the pending list). The defect campaign (`make faults`), the crossings and the
+records are longer sweeps, run outside CI; their results are in the datasheet and
+docs/blocks.md.
 
 ## Where things are
 
