@@ -228,7 +228,7 @@ the run that made them and whether they come from the schematic or the extracted
      - a part with no LO reads PASS
      - high
      - lo_detect, powered while ``ten``, whose lo_ok the sequencer ANDs into PASS
-     - the pair's bist with LO2 absent at ss_hot and ff_cold. Open: the pair's self-test and lo_detect are not built; the divider's block bench shows it running free at 2.6 to 3.6 GHz with LO2 absent at most corners and crossings (make iq-blocks, make iq-crossings, 2026-12-25)
+     - the pair's bist with LO2 absent at ss_hot and ff_cold. Open: the pair's self-test and lo_detect are not built; the divider's block bench, on the real bias and buffers, shows it running free at 2.8 to 4.3 GHz with LO2 absent at most corners and crossings (make iq-blocks, make iq-crossings, 2026-12-25)
    * - I3
      - a bist of the pair costs 22 to 33 core-minutes; eight of them break CI's time
      - both configurations' CI passes 44 minutes on 8 cores

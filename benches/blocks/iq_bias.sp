@@ -1,4 +1,4 @@
-iq_bias -- the channel copies, the vbd unit current, the copies' margins and the block's supply current
+iq_bias -- the channel copies, the vbd unit current, the copies' margins, the block's supply current, its loop's peaking and its start
 .include src/iq_bias.sp
 .include src/tail_mirror.sp
 
@@ -21,6 +21,9 @@ Vspi spi 0 0.4
 Vsni sni 0 0.4
 Vspq spq 0 0.4
 Vsnq snq 0 0.4
+
+* a 1 uA AC probe into the amplifier's loop at x (DC 0: it leaves the op and the transient alone)
+Iinj 0 xb.x DC 0 AC 1u
 
 * a tail unit of the LO blocks at VDS 0.6 V, and a buffer load (res_high_po W=4 L=9.34) under 0.5 V
 XMt dt vbd 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -65,6 +68,15 @@ echo "v_vbd = $&v(vbd)"
 echo "v_pd = $&v(xb.pd)"
 set iu_op = "$&tail_unit_ua"
 
+* ---- the amplifier's loop: 1 uA of AC into x (Iinj), the closed loop's impedance there,
+* its peak over its low-frequency value (a flat response reads 0 dB)
+ac dec 50 100k 2g
+let zx = mag(v(xb.x))/1u
+let loop_peak_db = 20*log10(vecmax(zx)/zx[0])
+let loop_peak_kohm = vecmax(zx)/1k
+echo "loop_peak_db = $&loop_peak_db"
+echo "loop_peak_kohm = $&loop_peak_kohm"
+
 * ---- power-up: every node at 0 V, IBIAS rising in 1 ns; the unit current after 2 us and its ripple
 save vdt#branch vmi#branch
 tran 1n 2u 0 uic
@@ -75,5 +87,11 @@ let start_unit_err_pct = 100*(iu_end/$iu_op - 1)
 let start_unit_ripple_ua = vecmax(iu_tail) - vecmin(iu_tail)
 echo "start_unit_err_pct = $&start_unit_err_pct"
 echo "start_unit_ripple_ua = $&start_unit_ripple_ua"
+* the time for the unit current to reach half its final value, ns
+let iu = -1e6*vdt#branch
+let iu_half = 0.5*iu_end
+meas tran t_half when iu=iu_half rise=1
+let start_unit_half_ns = t_half*1e9
+echo "start_unit_half_ns = $&start_unit_half_ns"
 .endc
 .end

@@ -16,10 +16,13 @@ Rib nib ibias 50
 Xb ibias ibias_i ibias_q vbd vdd 0 iq_bias
 Rq ibias_q 0 9.5k ; the Q channel's tail_mirror: 100 uA at its ~0.95 V
 
-* LO: the divider's least, an ideal 2.4 GHz sine, 0.3 V peak differential about VDD - locm
+* LO: the divider's least, a 2.4 GHz sine, 0.3 V peak differential open-circuit about
+* VDD - locm, from the divider's 680 ohm loads a side
 .param locm=0.2
-Vlop inp 0 DC {vdd-locm} AC 0.5 SIN({vdd-locm} 0.15 2.4G)
-Vlon inn 0 DC {vdd-locm} AC 0.5 180 SIN({vdd-locm} -0.15 2.4G)
+Vlop los_p 0 DC {vdd-locm} AC 0.5 SIN({vdd-locm} 0.15 2.4G)
+Vlon los_n 0 DC {vdd-locm} AC 0.5 180 SIN({vdd-locm} -0.15 2.4G)
+Rlsp los_p inp 680
+Rlsn los_n inn 680
 Xlb inp inn lop_b lon_b vbd vddlb 0 lo_buffer
 * ~20 fF of wire a side from the buffer to the channel's couplers
 Rwp lop_b lop 1
@@ -68,7 +71,7 @@ set vsat_p = "$&vsat_p"
 
 * ---- input capacitance a side at 2.4 GHz, driven differentially (Miller included) ----
 ac lin 1 2.4G 2.4G
-let cin = imag(i(vlop))/(2*pi*2.4e9*0.5)
+let cin = imag(i(vlop)/v(inp))/(2*pi*2.4e9)
 let cin_ff = -1e15*real(cin)
 echo "cin_ff = $&cin_ff"
 

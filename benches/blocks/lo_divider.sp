@@ -1,14 +1,22 @@
 lo_divider: division, quadrature, swing, CM, current and start from power-up; free-running frequency with LO2 absent
-* Each case starts at power-up: every node at 0 V (tran uic), VDD and the 50 uA
-* reference rising in 1 ns. Ikick, 1 uA into ip from 3 ns to 6 ns, stands in for the
-* noise that breaks a symmetric divider's balance on silicon.
+* Each case starts at power-up: every node at 0 V (tran uic), VDD and IBIAS rising in
+* 1 ns; vbd from iq_bias as the pair has it. Ikick, 1 uA into ip from 3 ns to 6 ns,
+* stands in for the noise that breaks a symmetric divider's balance on silicon.
+.include src/iq_bias.sp
 .include src/lo_divider.sp
+.include src/lo_buffer.sp
 
 Vdd vdd 0 {vdd} PWL(0 0 1n {vdd})
+* the divider's own supply, to read its current
+Vmd vdd vddd 0
 
-* vbd: bench-only 50 uA into one unit diode
-Iref 0 vbd PWL(0 0 1n 50u)
-XMu vbd vbd 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* IBIAS: 100 uA into the pin through 50 ohm; iq_bias makes vbd, its channel copies into
+* ~0.95 V as the tail_mirrors' inputs take them
+Iib 0 nib PWL(0 0 1n 100u)
+Rib nib ibias 50
+Xb ibias ibi ibq vbd vdd 0 iq_bias
+Rqi ibi 0 9.5k
+Rqq ibq 0 9.5k
 
 * LO2: open-circuit trapezoid, 50 ohm a side, DC 0, 50 ps edges; set per case below
 Vsp sp 0 PULSE(-0.15 0.15 0 50p 50p 54.17p 208.33p)
@@ -16,21 +24,28 @@ Rsp sp lo2p 50
 Vsn sn 0 PULSE(0.15 -0.15 0 50p 50p 54.17p 208.33p)
 Rsn sn lo2n 50
 
-Xd lo2p lo2n ip in qp qn vbd vdd 0 lo_divider
+Xd lo2p lo2n ip in qp qn vbd vddd 0 lo_divider
 
-* a buffer input (30 fF) and its wire (10 fF), a side
-Clip ip 0 40f
-Clin in 0 40f
-Clqp qp 0 40f
-Clqn qn 0 40f
+* its load: each phase's lo_buffer through 10 fF of wire a side, each buffer into ~20 fF
+* of wire and a channel's LO couplers on the quad gates (~0.1 pF a side)
+Clip ip 0 10f
+Clin in 0 10f
+Clqp qp 0 10f
+Clqn qn 0 10f
+Xbi ip in bip bin vbd vdd 0 lo_buffer
+Xbq qp qn bqp bqn vbd vdd 0 lo_buffer
+Cbip bip 0 0.12p
+Cbin bin 0 0.12p
+Cbqp bqp 0 0.12p
+Cbqn bqn 0 0.12p
 
 Ikick 0 ip PWL(0 0 3n 0 3.1n 1u 6n 1u 6.1n 0)
 
 .control
 set noaskquit
-* figures over 20 ns to 28 ns of each case
-let tw0 = 20n
-let tstop = 28n
+* figures over 200 ns to 208 ns of each case: iq_bias brings vbd up in ~80-140 ns from power-up
+let tw0 = 200n
+let tstop = 208n
 let vd = @vdd[dc]
 * cases: 4g8 (4.8 GHz, 0.6 Vpp differential, 50% duty), 4g7 and 5g0 (4.70, 5.00 GHz),
 * 4g8_0v3 (0.3 Vpp), d49p5 and d50p5 (49.5%, 50.5% duty), and LO2 absent
@@ -97,7 +112,7 @@ repeat 7
   let pw = ds[idx]*tin - 50p
   alter @Vsp[pulse] = [ $&am $&a 0 50p 50p $&pw $&tin ]
   alter @Vsn[pulse] = [ $&a $&am 0 50p 50p $&pw $&tin ]
-  save v(ip) v(in) v(qp) v(qn) i(vdd)
+  save v(ip) v(in) v(qp) v(qn) i(vmd)
   tran 5p $&tstop 0 10p uic
   let vi = v(ip) - v(in)
   let vq = v(qp) - v(qn)
@@ -137,7 +152,7 @@ repeat 7
     let dv = (nbad eq 0) & (swing gt 0.1)
     let phe = 360*(lag/24)/tout - 90
     * start: the earliest ip-in crossing after which every half-period is within 10%
-    * of an LO2 period and peaks over half the swing, found going back from 20 ns
+    * of an LO2 period and peaks over half the swing, found going back from 200 ns
     let tcur = t0
     let going = 1
     let nst = 0
@@ -159,7 +174,7 @@ repeat 7
         let going = 0
       end
       let nst = nst + 1
-      if nst gt 200
+      if nst gt 1000
         let going = 0
       end
     end
@@ -177,7 +192,7 @@ repeat 7
       meas tran m.cmqn avg v(qn) from=$&tw0 to=$&tstop
       let cm = (m.cmi + m.cmin + m.cmq + m.cmqn)/4
       let cmd = vd - cm
-      let idd = -i(vdd)
+      let idd = i(vmd)
       meas tran m.idd avg idd from=$&tw0 to=$&tstop
       let idd_ma = m.idd*1e3
       echo out_cm_v = $&cm

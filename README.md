@@ -98,7 +98,8 @@ before the noise design), the tester's DC at the pins and IDD 65.2%, either 76.5
 faults escape (PASS and under 8 dB at ss_hot). Open beyond the rows (signoff/pending): the
 defect campaign's aim, the comparator's ramp and margin checks at ss_cold and 0.6 V, the
 stacked devices under the 50 mV budget at the crossings, and for the I/Q pair its image
-rejection and its self-test, not built.
+rejection, its margins, its start from power-up, iq_bias's loop and its self-test, not
+built.
 
 ## The I/Q pair (bielt_iq)
 
@@ -137,10 +138,12 @@ Planted fault: the Q buffer's outputs crossed (the pair takes the image band), c
 iq_phase_error at every corner (it reads a phase error of 180° there). Outside CI (docs/blocks.md): at the seven crossings each
 channel converts with at least 9.53 dB and the LO at the quad gates is at least 0.393 V
 (make iq-crossings); 0.5% of LO2's duty costs 0.21 degrees each way (make iq-duty); the
-divider divides from 4.70 to 5.00 GHz and with 0.3 Vpp at every corner and crossing and
-starts within 13.6 ns of power-up. Not yet: the pair's self-test, a drawn divider, a model
-of the pair; the image rejection misses at its worst mismatch sample, set by the
-channels' tail_mirrors (signoff/pending, docs/failures.md 78).
+divider divides from 4.70 to 5.00 GHz and with 0.3 Vpp at every corner and crossing
+(make iq-blocks, make iq-crossings, the divider on the real bias and buffers). Not yet:
+the pair's self-test, a drawn divider, a model of the pair; the image rejection misses at
+its worst mismatch sample, set by the channels' tail_mirrors (docs/failures.md 78); the
+LO starts 86 to 143 ns after power-up, not within 20 ns, since iq_bias comes up slowly,
+and iq_bias's loop is underdamped (docs/failures.md 79, 80); all on signoff/pending.
 
 ## Commands
 

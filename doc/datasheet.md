@@ -610,13 +610,17 @@ Not yet: TEST_EN, CLK, RST_N, PASS, DONE and SIG[9:0] (the pair's self-test).
   sees the single channel's 100 µA; and vbd, a unit nfet (W=4 L=0.5) carrying VDD/2 over
   a res_high_po, held by a small amplifier: 50.5 µA at tt, 38.3 µA at ss_hot, 65.9 µA at
   ff_cold, so that a CML stage's tail × load holds over the resistor corners. 0.285 mA
-  from VDD at tt. It is the pair's one feedback loop: from power-up it settles within
-  0.02% by 2 µs with no ringing at each corner (its block bench); its loop gain was not
-  analysed in AC.
+  from VDD at tt. It is the pair's one feedback loop, and it is slow and underdamped: from
+  power-up its unit current reaches half its value in 76 to 125 ns at the corners, so the
+  divider starts 86 to 143 ns after power-up (the plan asks 20 ns), and a small-signal
+  current into its regulated node peaks the closed loop's impedance 50 to 55 dB over its
+  low-frequency value, about 30 degrees of phase margin (its block bench; docs/failures.md
+  79, 80; on the pending list).
 - **lo_divider** (lo2p lo2n ip in qp qn vbd vdd vss): two CML latches in a loop (clock
   pair W=64 L=0.3, tracking W=16, regenerating W=12, 680 Ω res_high_po loads, 15-unit
   tails), clocked in antiphase by LO2 through 1.15 pF couplers onto gates biased at
-  0.7 VDD; I from the master, Q from the slave, which lags it by 90°. 1.48 mA at tt.
+  0.7 VDD; I from the master, Q from the slave, which lags it by 90°. 1.50 mA at tt (its block bench on
+  the real bias).
   The clock pairs are sized for the quadrature under mismatch (offset sigma ~1.3 mV by
   the kit's Vth mismatch; 0.167 degrees a mV of offset in a static-offset run of the iq
   bench at tt, 2026-12-25); an LVT device charges the couplers at power-up.
@@ -670,18 +674,19 @@ The plan's tighter budgets, against what the pair gives: imbalance 0.1 dB and ph
 error 1° at every corner (met by a wide margin at the corners, which have no mismatch);
 image rejection 35 dB at every corner (the corners read the measurement's 80 dB cap) and
 30 dB at the worst of 20 samples at tt (24.50 dB, not met); the buffers' 2.5 mA (2.95 mA);
-the divider's 1.5 mA (1.48 mA); iq_bias's 0.3 mA (0.285 mA); the pair's 15 mA (12.74 mA).
+the divider's 1.5 mA (1.50 mA); iq_bias's 0.3 mA (0.285 mA); the pair's 15 mA (12.74 mA).
 
 ### What the pair does not have yet
 
 - Its self-test: lo_detect, a verdict from each channel's comparator into the sequencer,
   SIG[9:0] and the pins that carry them. Without lo_detect, a part with no LO could pass:
-  the divider runs free near 2.6 to 3.6 GHz with LO2 absent at most corners (docs/blocks.md).
+  the divider runs free at 2.8 to 4.3 GHz with LO2 absent at most corners (docs/blocks.md).
 - A drawn divider or buffer: the LO path is schematic, with wire-load estimates in
   bielt_iq_analog (the divider's outputs 10 fF, the buffers' outputs 20 fF a side).
 - A model of the pair.
 - The image rejection at its worst mismatch sample (above), and the stacked devices'
   50 mV margins in the LO path and at the quad where the LO is largest.
+- A start within 20 ns of power-up, and a well-damped bias loop (iq_bias, above).
 
 ## What is not met
 
@@ -707,5 +712,7 @@ the divider's 1.5 mA (1.48 mA); iq_bias's 0.3 mA (0.285 mA); the pair's 15 mA (1
   bench's six samples aside), and the noise of the clocked self-test circuits.
 - The I/Q pair's image rejection at its worst mismatch sample: 24.50 dB against 30 dB
   (sample 2 of 20 at tt, CI of 8b985c0), set by the channels' tail_mirrors (The I/Q pair,
-  above); and its stacked devices under the 50 mV budget in the LO path and at the quad
-  where the LO is largest (iq_margins on the pending list).
+  above); its stacked devices under the 50 mV budget in the LO path and at the quad
+  where the LO is largest (iq_margins); its start from power-up, 86 to 143 ns against
+  the plan's 20 ns (iq_start); and iq_bias's underdamped loop (iq_bias_loop), all on the
+  pending list.

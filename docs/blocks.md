@@ -283,53 +283,69 @@ at every point.
 
 ### lo_divider (lo_divider)
 
-From power-up (every node at 0 V, VDD and an ideal 50 µA unit reference rising in 1 ns,
-a 1 µA kick into ip at 3-6 ns), each output loaded with 40 fF; figures over 20-28 ns.
-Divides = the output's frequency is half LO2's; swing = the least of the four outputs'
-differential peaks (V); start = the first I crossing after which every half-period is
-regular; duty cost = the change of quadrature with LO2 at 49.5% / 50.5%; free-running =
-with LO2 absent (0: none).
+From power-up (every node at 0 V, VDD and IBIAS rising in 1 ns, vbd from the real
+iq_bias, a 1 µA kick into ip at 3-6 ns), each output into a real lo_buffer through 10 fF
+of wire, each buffer into 0.12 pF a side; figures over 200-208 ns. Divides = the output's
+frequency is half LO2's; swing = the least of the four outputs' differential peaks (V);
+start = the first I crossing after which every half-period is regular; duty cost = the
+change of quadrature with LO2 at 49.5% / 50.5%; free-running = with LO2 absent (none: no
+output over 50 mV). Run on the bench of the commit after 1f1d692 (2026-12-25; `make
+iq-blocks`, and the block benches of `make iq-crossings`), the circuit of 8b985c0.
 
-| point | divides 4.8 / 4.7 / 5.0 GHz, 4.8 at 0.3 Vpp | swing (V), 0.6 / 0.3 Vpp | start (ns), 0.6 / 0.3 Vpp | duty cost (deg) | current (mA) | free-running (GHz) |
+| point | divides 4.8 / 4.7 / 5.0 GHz, 4.8 at 0.3 Vpp | swing (V), 0.6 / 0.3 Vpp | start (ns), 0.6 / 0.3 Vpp | duty cost (deg), 49.5 / 50.5% | current (mA) | free-running (GHz) |
 |---|---|---|---|---|---|---|
-| tt | 1 1 1 1 | 0.436 / 0.370 | 6.1 / 6.7 | 0.065 | 1.482 | 3.01 |
-| ss_hot | 1 1 1 1 | 0.428 / 0.365 | 9.7 / 12.2 | 0.010 | 1.380 | 2.64 |
-| ss_cold (= slow_cold_lo) | 1 1 1 1 | 0.447 / 0.389 | 10.1 / 13.6 | 0.019 | 1.352 | 2.98 |
-| ff_cold | 1 1 1 1 | 0.391 / 0.333 | 5.3 / 5.7 | 0.221 | 1.503 | 3.62 |
-| slow_cold_hi | 1 1 1 1 | 0.495 / 0.437 | 5.7 / 5.7 | 0.055 | 1.513 | 2.85 |
-| fast_hot_lo | 1 1 1 1 | 0.349 / **0.286** | 7.8 / 8.0 | 0.079 | 1.453 | none |
-| ffrh_hot_lo | 1 1 1 1 | 0.454 / 0.389 | 7.4 / 7.6 | 0.040 | 1.433 | 2.56 |
-| ffrh_cold_hi | 1 1 1 1 | 0.489 / 0.433 | 5.1 / 5.3 | 0.086 | 1.486 | 2.89 |
-| ssrl_hot_lo | 1 1 1 1 | 0.330 / **0.270** | 8.8 / 12.0 | 0.060 | 1.440 | none |
-| ssrl_cold_hi | 1 1 1 1 | 0.394 / 0.334 | 5.9 / 6.1 | 0.219 | 1.537 | 3.53 |
+| tt | 1 1 1 1 | 0.432 / 0.360 | **104.0 / 105.3** | 0.137 / 0.144 | 1.502 | 3.47 |
+| ss_hot | 1 1 1 1 | 0.323 / **0.272** | **133.2 / 136.1** | 0.058 / 0.072 | 1.137 | 2.77 |
+| ss_cold (= slow_cold_lo) | 1 1 1 1 | 0.389 / 0.342 | **142.4 / 143.0** | 0.122 / 0.142 | 1.227 | 3.11 |
+| ff_cold | 1 1 1 1 | 0.492 / 0.418 | **86.3 / 86.9** | 0.331 / 0.320 | 1.951 | 4.27 |
+| slow_cold_hi | 1 1 1 1 | 0.510 / 0.434 | **121.1 / 121.5** | 0.115 / 0.115 | 1.559 | 3.31 |
+| fast_hot_lo | 1 1 1 1 | 0.325 / **0.258** | **92.2 / 98.0** | 0.151 / 0.173 | 1.433 | none |
+| ffrh_hot_lo | 1 1 1 1 | 0.313 / **0.261** | **119.7 / 123.2** | 0.025 / 0.027 | 1.084 | none |
+| ffrh_cold_hi | 1 1 1 1 | 0.480 / 0.411 | **109.3 / 109.9** | 0.115 / 0.126 | 1.466 | 3.32 |
+| ssrl_hot_lo | 1 1 1 1 | 0.317 / **0.253** | **103.6 / 113.6** | 0.144 / 0.158 | 1.490 | none |
+| ssrl_cold_hi | 1 1 1 1 | 0.512 / 0.435 | **95.5 / 96.5** | 0.320 / 0.317 | 2.064 | 4.21 |
 
-It divides at every point from 4.70 to 5.00 GHz and with 0.3 Vpp, and starts within
-13.6 ns. With 0.3 Vpp its swing falls under the buffers' 0.3 V design input at the two
-hot, low-supply, low-resistor points; the buffers still give the gates their LO there
-(the iq bench below). Under mismatch (`signoff sim ... lo_divider --corner tt --samples 20`,
-2026-12-25): 0.60 deg sigma of quadrature with the first cut's clock pairs (W=24 L=0.15),
-which set it (docs/failures.md 72), and 0.25 deg with the final W=64 L=0.3. It runs free
-near 2.6-3.6 GHz with LO2 absent at most points: the pair's self-test needs the LO
-detector (review I2), which is not built.
+It divides at every point from 4.70 to 5.00 GHz and with 0.3 Vpp. It does not start
+within 20 ns of power-up: 86 to 143 ns, because iq_bias brings vbd up in 76 to 125 ns
+(the iq_bias bench's start_unit_half_ns, the unit current's 50% point from power-up, at
+the corners; docs/failures.md 79); on the pending list (iq_start). The first form of this
+bench fed vbd from an ideal 50 µA and loaded each output with 40 fF: it gave starts of
+5.1 to 13.6 ns and hid both the start and the swing's fall where the unit is least (0.45
+V against 0.31 V at ffrh_hot_lo). With 0.3 Vpp the swing falls under the buffers' 0.3 V
+design input at the hot, low-supply points; the buffers still give the gates their LO
+there (the iq bench below). The current tracks the vbd unit, 1.08 to 2.06 mA; 1.50 mA at
+tt, the plan's budget. Under mismatch (`signoff sim ... lo_divider --corner tt --samples
+20`, first form of the bench, 2026-12-25): 0.60 deg sigma of quadrature with the first
+cut's clock pairs (W=24 L=0.15), which set it (docs/failures.md 72), and 0.25 deg with
+the final W=64 L=0.3. It runs free at 2.8 to 4.3 GHz with LO2 absent at most points: the
+pair's self-test needs the LO detector (review I2), which is not built.
 
 ### lo_buffer and iq_bias (lo_buffer, iq_bias)
 
 lo_buffer: the mixer chain as conv_cell has it (schematic core) with its LO from one
-buffer, driven by an ideal 2.4 GHz sine at VDD − 0.2 V and 0.3 V peak (the divider's
-least), vbd from iq_bias. iq_bias: the channel copies into two tail_mirrors, the vbd unit
-and a 30-unit buffer load.
+buffer, driven by a 2.4 GHz sine of 0.3 V peak differential open-circuit at VDD − 0.2 V
+(the divider's least) through 680 Ω a side (the divider's loads), vbd from iq_bias; the
+same commit as the divider's runs above. iq_bias: the channel copies into two
+tail_mirrors, the vbd unit and a 30-unit buffer load (`make iq-blocks`, circuit of
+8b985c0).
 
 | corner | LO at the gates (V) | buffer (mA) | input (fF) | gain (dB, 20 MHz) | tail / pair margin at the op (V) | copies I / Q (µA) | vbd unit (µA) | iq_bias (mA) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.549 | 1.479 | 26.8 | 13.38 | 0.407 / 0.414 | 101.1 / 101.1 | 50.5 | 0.285 |
-| ss_hot | 0.436 | 1.118 | 24.3 | 13.14 | 0.231 / 0.407 | 100.0 / 100.0 | 38.3 | 0.266 |
-| ss_cold | 0.556 | 1.211 | 26.4 | 15.49 | 0.268 / 0.519 | 98.4 / 98.4 | 41.8 | 0.268 |
-| ff_cold | 0.631 | 1.930 | 29.3 | 13.28 | 0.593 / 0.401 | 102.6 / 102.6 | 65.9 | 0.309 |
+| tt | 0.510 | 1.479 | 26.8 | 13.32 | 0.407 / 0.414 | 101.1 / 101.1 | 50.5 | 0.285 |
+| ss_hot | 0.410 | 1.118 | 24.3 | 13.03 | 0.231 / 0.407 | 100.0 / 100.0 | 38.3 | 0.266 |
+| ss_cold | 0.521 | 1.210 | 26.4 | 15.44 | 0.268 / 0.519 | 98.4 / 98.4 | 41.8 | 0.268 |
+| ff_cold | 0.581 | 1.930 | 29.3 | 13.24 | 0.593 / 0.401 | 102.6 / 102.6 | 65.9 | 0.309 |
 
-The vbd unit is VDD/2 over a res_high_po (an amplifier holds it), so the LO tails track
-1/R and VDD: 38.3 to 65.9 µA over the corners. The copies match to sigma 0.254% (20
-samples at tt). From power-up the unit settles within 0.02% by 2 µs with no ringing at
-each corner; the loop's stability was not analysed in AC.
+At the crossings the buffer bench gives 0.419 V at the gates at least (ffrh_hot_lo) and
+27 to 28 fF of input. The vbd unit is VDD/2 over a res_high_po (an amplifier holds it),
+so the LO tails track 1/R and VDD: 38.3 to 65.9 µA over the corners. The copies match to
+sigma 0.254% (20 samples at tt). From power-up the unit reaches its final value within
+0.02% by 2 µs at each corner, but takes 76 to 125 ns to reach half of it (above). Its
+loop is underdamped: a small-signal current into x peaks the closed loop's impedance
+there at 133 kΩ at tt, 1.9 times Rv's 70 kΩ and 52.9 dB over its value at low frequency
+(121 to 174 kΩ, 50.0 to 55.1 dB at the corners; the iq_bias bench's loop_peak figures),
+about 30 degrees of phase margin by a two-pole estimate (docs/failures.md 80); on the
+pending list (iq_bias_loop).
 
 ### The pair converting at the crossings (iq, the drawn core extracted)
 

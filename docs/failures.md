@@ -607,3 +607,24 @@ benches/crossings_iq.toml, 2026-12-25), unless an entry names the iq bench.
     (four times the area in the reference and the bleed replica, about +0.45 mA a
     channel; a smaller bleed ratio, at about 3.7 dB of gain; less capacitance at csp); none
     has been simulated.
+79. **The pair's divider does not start within 20 ns of power-up.** Its block bench fed
+    vbd from an ideal 50 uA reference and loaded each output with 40 fF: starts of 5.1
+    to 13.6 ns. With the real iq_bias and lo_buffers as its load (the bench since the
+    commit after 1f1d692) it starts 86 to 143 ns after power-up: iq_bias brings the unit
+    current to half its value in 76 to 125 ns (its bench's start_unit_half_ns at the
+    corners). Cause: the amplifier's 5 uA tail slews the gate node of the unit's PMOS
+    copies, which carries their gates (W=4 and W=16 at L=2, ~0.35 pF) and the 0.2 pF
+    compensation MIM, and VDD/2 comes through 93 kohm onto a 0.2 pF MIM (19 ns). The
+    same bench shows the swing where the unit is least: 0.313 V at ff devices with high
+    resistors, 1.62 V, 125 C (0.454 V with the ideal reference). Not fixed: a faster
+    start needs the amplifier's current, the gate node's capacitance and the loop's
+    compensation (entry 80) changed together, and the pair's figures run again.
+80. **iq_bias's loop is underdamped.** A small-signal current into the regulated node x
+    sees a closed-loop impedance that peaks at 133 kohm at tt, 1.9 times Rv's 70 kohm and
+    52.9 dB over its low-frequency value (50.0 to 55.1 dB at the corners; the iq_bias
+    bench's loop_peak figures, added with this finding): about 30 degrees of phase margin
+    by a two-pole estimate. Cause, by a hand estimate not simulated apart: the second pole at x (Rv's 70 kohm
+    against the amplifier's W=8 L=1 input gate, ~75 fF, near 30 MHz) sits under the loop's
+    crossover.
+    The start-up transient shows no ringing at the corners because the loop slews there.
+    Not fixed (entry 79).
