@@ -1,7 +1,7 @@
 # Bielt: the designer's verbs. Each target does its own set-up.
 #   make conv      the conversion at typical: conversion gain and supply current
 #   make test      the measurements' known-answer tests (pytest)
-#   make logic     the sequencer's self-checking bench and reset test (Icarus)
+#   make logic     the sequencer's self-checking bench and reset test (Icarus), both forms
 #   make layout    draws the Gilbert core in Magic (build/layout/gilbert_core.gds)
 #   make blocks    the block benches outside the rows, at tt (build/blocks/)
 #   make corners   the block benches at the four corners
@@ -20,9 +20,12 @@
 #   make plots     the datasheet's plots (doc/*.png) from the run records
 #   make iq        the I/Q pair converting at CORNER (signoff/bielt_iq.toml): each channel's
 #                  gain, imbalance, quadrature, image rejection and supply current
-#   make iq-blocks the pair's block benches (divider, buffer, bias) at the four corners
+#   make iq-blocks the pair's block benches (divider, buffer, bias, LO detector) at the four corners
 #   make iq-duty   the iq bench with LO2 at 49.5% and 50.5% duty, at tt
 #   make iq-crossings the iq bench and the pair's block benches at the crossings
+#   make iq-records the pair's self-test outside CI (build/iq-records/): at the other
+#                  corners, with the tone 10 dB lower, with LO2 absent, with IBIAS absent,
+#                  from power-up, and with a bridge across one channel's Gm drains
 #   make clean
 SHELL := /bin/bash
 PY := build/py/bin/python
@@ -31,8 +34,11 @@ J ?= 4
 # the power-up record: TEST_EN 1 us after power-up, so its run is 0.94 us longer
 POWER_UP_STOP := 3.0u
 POWER_UP_FROM := 2.85u
+# the pair's: TEST_EN at 1 us, the tone on at ~1.93 us, DONE at ~2.89 us
+IQ_POWER_UP_STOP := 2.92u
+IQ_POWER_UP_FROM := 1.90u
 
-.PHONY: setup rtl conv test logic layout blocks corners crossings records faults signoff model model-sweep two-tone plots iq iq-blocks iq-duty iq-crossings clean
+.PHONY: setup rtl conv test logic layout blocks corners crossings records faults signoff model model-sweep two-tone plots iq iq-blocks iq-duty iq-crossings iq-records clean
 
 setup: build/py/.done
 build/py/.done: requirements.txt
@@ -40,10 +46,12 @@ build/py/.done: requirements.txt
 	$(PY) -m pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-rtl: build/rtl/sequencer.vvp
-build/rtl/sequencer.vvp: rtl/sequencer.sv
+# the sequencer's two forms as Icarus images for the whole-IP decks (d_cosim):
+# `sequencer` for bielt, `sequencer_iq` for bielt_iq
+rtl: build/rtl/sequencer.vvp build/rtl/sequencer_iq.vvp
+build/rtl/%.vvp: rtl/sequencer.sv
 	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ rtl/sequencer.sv
+	iverilog -g2012 -Wall -s $* -o $@ rtl/sequencer.sv
 
 # The figures come from what the run writes: the conv bench's post step (meas.conv) prints
 # gain_db and idd_ma in the corner's post.log; a run that leaves either unread fails.
@@ -61,6 +69,7 @@ test: setup
 
 logic:
 	sh rtl/run_bench.sh
+	sh rtl/run_bench.sh iq
 
 # The drawn Gilbert core: Magic draws it from the kit's device generators and writes
 # build/layout/gilbert_core.gds (never committed); signoff checks and extracts it.
@@ -204,7 +213,7 @@ plots: setup layout
 # mismatch samples), at LO2's duty off 50%, and at the crossings; the pair's block benches
 # on the schematics. Figures on signoff sim's last lines, decks and logs in build/iq*/,
 # recorded in docs/blocks.md.
-IQ_BLOCKS := lo_divider lo_buffer iq_bias
+IQ_BLOCKS := lo_divider lo_buffer iq_bias lo_detect
 iq: setup layout
 	signoff sim signoff/bielt_iq.toml iq --corner $(CORNER) --samples 0 --out build/iq/$(CORNER)
 iq-blocks: setup
@@ -218,6 +227,47 @@ iq-crossings: setup layout
 	  signoff sim benches/crossings_iq.toml iq --corner $$c --at vdd=$$v --at temp=$$t --samples 0 \
 	    --out build/iq-crossings/$$n-iq || failed="$$failed $$n(iq)"; done; \
 	if [ -n "$$failed" ]; then echo "iq-crossings: runs that failed:$$failed"; exit 1; fi
+
+# The pair's self-test records (outside CI; CI runs iq_bist at ss_hot alone): iq_bist at
+# the other three corners; and benches of iq_bist changed by one stated substitution (sed),
+# written to build/iq-records/ with a first line that says so and run through signoff sim
+# from a configuration there that includes signoff/bielt_iq.toml: the tone 10 dB lower
+# at every corner, LO2 absent at ss_hot and ff_cold, LO2 the iq bench's trapezoid at
+# ss_hot, IBIAS absent at tt, from power-up at
+# tt (every node at 0 V, TEST_EN 1 us later), and a 110 ohm bridge across the Q channel's
+# Gm drains at tt. meas.iq_selftest reads each run; recorded in docs/blocks.md.
+IQREC := build/iq-records
+IQ_RECORDS := iq_bist_low iq_bist_no_lo2 iq_bist_trapezoid iq_bist_no_ibias iq_bist_power_up iq_bist_bridge_q
+iq-records: setup rtl layout
+	mkdir -p $(IQREC)
+	sed 's/^Vlo2p lo2ps 0 SIN.*/Vlo2p lo2ps 0 0/; s/^Vlo2n lo2ns 0 SIN.*/Vlo2n lo2ns 0 0/' benches/common/lo2_sine.sp > $(IQREC)/lo2_absent.sp
+	test $$(grep -c ' 0 0$$' $(IQREC)/lo2_absent.sp) = 2
+	sed 's/^Ibias 0 ibs .*/Ibias 0 ibs 0/' benches/common/pins_iq.sp > $(IQREC)/pins_no_ibias.sp
+	{ echo '* iq_bist with the tone 10 dB lower, -35 dBm (generated by make iq-records from benches/iq_bist.sp)'; \
+	  sed '1d; s/^Vtp tps 0 SIN(0 25.149m 2.42G)/Vtp tps 0 SIN(0 7.953m 2.42G)/; s/^Vtn tns 0 SIN(0 -25.149m 2.42G)/Vtn tns 0 SIN(0 -7.953m 2.42G)/' benches/iq_bist.sp; } > $(IQREC)/iq_bist_low.sp
+	test $$(grep -c '7.953m' $(IQREC)/iq_bist_low.sp) = 2
+	{ echo '* iq_bist with LO2 absent, its sources at 0 V behind their 50 ohm (generated by make iq-records from benches/iq_bist.sp)'; \
+	  sed '1d; s#benches/common/lo2_sine.sp#$(IQREC)/lo2_absent.sp#' benches/iq_bist.sp; } > $(IQREC)/iq_bist_no_lo2.sp
+	{ echo '* iq_bist with LO2 the trapezoid of the iq bench (generated by make iq-records from benches/iq_bist.sp)'; \
+	  sed '1d; s#^\.param ib0=100u$$#.param ib0=100u lo2duty=0.5#; s#benches/common/lo2_sine.sp#benches/common/lo2_trapezoid.sp#' benches/iq_bist.sp; } > $(IQREC)/iq_bist_trapezoid.sp
+	grep -q 'lo2duty=0.5' $(IQREC)/iq_bist_trapezoid.sp
+	{ echo '* iq_bist with IBIAS absent (generated by make iq-records from benches/iq_bist.sp)'; \
+	  sed '1d; s#benches/common/pins_iq.sp#$(IQREC)/pins_no_ibias.sp#' benches/iq_bist.sp; } > $(IQREC)/iq_bist_no_ibias.sp
+	{ echo '* iq_bist from power-up: every node at 0 V, IBIAS ramping from 0, the kick at 3-6 ns, TEST_EN at 1 us (generated by make iq-records from benches/iq_bist.sp)'; \
+	  sed '1d; /^\.ic /d; /floating gates at VSS at the start/d; s#^\.param ib0=100u#.param ib0=0#; s#^Ikick .*#Ikick 0 xip.xan.lip PWL(0 0 3n 0 3.01n 1u 6n 1u 6.01n 0)#; s#PWL(0 0 60n 0 60.1n {vdd})#PWL(0 0 1u 0 1.0001u {vdd})#; s#^tran 10p 1.97u 0.98u 10p$$#tran 10p $(IQ_POWER_UP_STOP) $(IQ_POWER_UP_FROM) 10p uic#' benches/iq_bist.sp; } > $(IQREC)/iq_bist_power_up.sp
+	grep -q ' uic$$' $(IQREC)/iq_bist_power_up.sp
+	{ echo '* iq_bist with a 110 ohm bridge across the Q channel s Gm drains (generated by make iq-records from benches/iq_bist.sp)'; \
+	  sed '1d; s#^Rte tes test_en 50#Rte tes test_en 50\nRbridge xip.xan.xgcq.csp xip.xan.xgcq.csn 110#' benches/iq_bist.sp; } > $(IQREC)/iq_bist_bridge_q.sp
+	grep -q '^Rbridge' $(IQREC)/iq_bist_bridge_q.sp
+	{ echo 'include = "signoff/bielt_iq.toml"'; for r in $(IQ_RECORDS); do \
+	  printf '[[bench]]\nname = "%s"\ndeck = "$(IQREC)/%s.sp"\npost = "$(PY) -m meas.iq_selftest"\nminutes = 90\n' $$r $$r; done; } > $(IQREC)/records.toml
+	@failed=""; \
+	signoff sim signoff/bielt_iq.toml iq_bist --corner tt,ss_cold,ff_cold --samples 0 -j $(J) --out $(IQREC)/bist || failed="$$failed bist"; \
+	signoff sim $(IQREC)/records.toml iq_bist_low --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j $(J) --out $(IQREC)/low || failed="$$failed low"; \
+	signoff sim $(IQREC)/records.toml iq_bist_no_lo2 --corner ss_hot,ff_cold --samples 0 -j $(J) --out $(IQREC)/no_lo2 || failed="$$failed no_lo2"; \
+	signoff sim $(IQREC)/records.toml iq_bist_trapezoid --corner ss_hot --samples 0 --out $(IQREC)/trapezoid || failed="$$failed trapezoid"; \
+	signoff sim $(IQREC)/records.toml iq_bist_no_ibias iq_bist_power_up iq_bist_bridge_q --corner tt --samples 0 -j $(J) --out $(IQREC)/tt || failed="$$failed tt"; \
+	if [ -n "$$failed" ]; then echo "iq-records: runs that failed:$$failed"; exit 1; fi
 
 clean:
 	rm -rf build

@@ -2,7 +2,10 @@
 .param ib0=100u lo2duty=0.5
 .include src/bielt_iq.sp
 .include benches/common/pins_iq.sp
-Xip rfp rfn lo2p lo2n ifip ifin ifqp ifqn ibias tstp tstn vdd 0 bielt_iq
+.include benches/common/lo2_trapezoid.sp
+.include benches/common/outputs_iq.sp
+Xip rfp rfn lo2p lo2n ifip ifin ifqp ifqn ibias tstp tstn test_en clk rst_n pass done
++ sig0 sig1 sig2 sig3 sig4 sig5 sig6 sig7 sig8 sig9 vdd 0 bielt_iq
 
 * RF: 2.42 GHz, -30 dBm available = 28.3 mV peak differential open-circuit, 50 ohm a side, AC-coupled
 Vrfp rfps 0 SIN(0 14.142m 2.42G)
@@ -14,6 +17,9 @@ Crfn rfnr rfn 100p
 * test tone input: its 100 ohm source, at 0 V in normal mode
 Rtstp tstp 0 50
 Rtstn tstn 0 50
+* TEST_EN low: the sequencer idles, CLK running
+Vte tes 0 0
+Rte tes test_en 50
 * START
 * The divider's two latches start balanced at the operating point, which a simulation
 * keeps; a 10 uA, 100 ps pulse into the master's output stands in for the noise that
@@ -65,6 +71,9 @@ save @m.xip.xan.xbli.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xip.xan.xbli.xm1.msky1
 save @m.xip.xan.xblq.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xip.xan.xblq.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xip.xan.xtmi.xmtcp.msky130_fd_pr__nfet_01v8[id] @m.xip.xan.xtmi.xmtcn.msky130_fd_pr__nfet_01v8[id]
 save @m.xip.xan.xtmq.xmtcp.msky130_fd_pr__nfet_01v8[id] @m.xip.xan.xtmq.xmtcn.msky130_fd_pr__nfet_01v8[id]
+* KLU as the matrix solver: ~10% less time than Sparse on the pair, the same figures
+* (the iq bench at tt, 2026-12-25)
+option klu
 * start from the operating point; keep 39-90 ns: meas.iq takes its figures over 40-90 ns, one IF period
 tran 10p 90n 39n 10p
 let port = v(rfp) - v(rfn)

@@ -7,7 +7,8 @@ BIELT_ROOT := $(patsubst %/,%,$(dir $(BIELT_FLOW)))
 SC_LIB_DIR := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 
 export PLATFORM      = sky130hd
-export DESIGN_NAME   = sequencer
+# the form: sequencer (bielt) or sequencer_iq (bielt_iq), as flow/run.sh sets it
+export DESIGN_NAME   = $(or $(BIELT_SEQUENCER_TOP),sequencer)
 export VERILOG_FILES = $(BIELT_ROOT)/rtl/sequencer.sv
 export SDC_FILE      = $(BIELT_FLOW)/constraint.sdc
 
@@ -45,10 +46,11 @@ export POST_CTS_TCL           = $(BIELT_FLOW)/post_cts.tcl
 # corners.tcl) by this name.
 export BIELT_SEQUENCER_SDC    = $(BIELT_FLOW)/constraint.sdc
 
-# 31 flip-flops and some 70 gates, 1,350 um2 as synthesised: 30% of the core gives a
-# square die of 71 um, wide enough for two met4/met5 straps of the kit's grid (27 um
-# pitch) and the 15 pins on its edges, and room for port buffers, the clock tree and
-# taps (38% once they are in) with no congestion on met1 to met5.
+# The single form: 31 flip-flops and some 70 gates, 1,350 um2 as synthesised: 30% of
+# the core gives a square die of 71 um, wide enough for two met4/met5 straps of the
+# kit's grid (27 um pitch) and the 15 pins on its edges, and room for port buffers, the
+# clock tree and taps (38% once they are in) with no congestion on met1 to met5. The
+# pair's form, 45 flip-flops and 22 pins, grows its die by the same share.
 export CORE_UTILIZATION = 30
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 2

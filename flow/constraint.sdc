@@ -29,12 +29,16 @@ set_timing_derate -late 1.05
 
 set outside [at_mean_arrival clk]
 
-# verdict: the comparator decides on CLK's rising edge and is sampled here on the
-# falling edge, 10 ns later. Its worst CLK to out is 8.29 ns (the comparator's block
-# bench at the crossings): 8.5 ns leaves 1.5 ns for the way in and the setup. It
-# cannot change before the edge that clocks it: min 0.
-set_input_delay {*}$outside -max 8.5 [get_ports verdict]
-set_input_delay {*}$outside -min 0.0 [get_ports verdict]
+# verdict (the pair's verdict_i, verdict_q): a comparator decides on CLK's rising edge
+# and is sampled here on the falling edge, 10 ns later. Its worst CLK to out is 8.29 ns
+# (the comparator's block bench at the crossings): 8.5 ns leaves 1.5 ns for the way in
+# and the setup. It cannot change before the edge that clocks it: min 0. The pair's
+# lo_ok, sampled with them, is a level that moves only with LO2 or `ten`; it gets the
+# verdicts' budget.
+set sampled [get_ports {verdict*}]
+if {[llength [get_ports -quiet lo_ok]]} { lappend sampled [get_ports lo_ok] }
+set_input_delay {*}$outside -max 8.5 $sampled
+set_input_delay {*}$outside -min 0.0 $sampled
 
 # rst_n, test_en: asynchronous pins. They only assert the clear of the two-flop
 # synchroniser, whose release is synchronous, so no edge relation holds: a fifth of

@@ -2,8 +2,11 @@
 # The sequencer through the kit's stock OpenROAD flow (ORFS, sky130hd, corners ss hot,
 # ss cold and ff, 5% derate), RTL to routed layout, from the project's root:
 #
-#   sh flow/run.sh                 run folder $SIGNOFF_DIR, or the project's build/flow
+#   sh flow/run.sh                 the single channel's form, `sequencer` (bielt)
+#   sh flow/run.sh iq              the I/Q pair's form, `sequencer_iq` (bielt_iq)
 #   NUM_CORES=2 sh flow/run.sh     the flow's threads (default: nproc)
+#
+# The run folder is $SIGNOFF_DIR, or the project's build/flow/FORM.
 #
 # Each run starts afresh. The flow's work folders (results, logs, reports, objects)
 # and each corner's timing (sta/) go under the run folder, never under $FLOW_HOME.
@@ -18,12 +21,19 @@ set -eu
 : "${FLOW_HOME:?the kit's ORFS flow folder}"
 : "${PDK_ROOT:?the kit's PDK folder}"
 
+case "${1:-}" in
+  '') top=sequencer variant=bielt ;;
+  iq) top=sequencer_iq variant=bielt_iq ;;
+  *) echo "flow: the form is the single channel's (no argument) or iq, not '$1'" >&2; exit 2 ;;
+esac
+# config.mk takes the top module from here
+export BIELT_SEQUENCER_TOP=$top
+
 root=$(cd "$(dirname "$0")/.." && pwd)
-out=${SIGNOFF_DIR:-$root/build/flow}
+out=${SIGNOFF_DIR:-$root/build/flow/$top}
 mkdir -p "$out"
 out=$(cd "$out" && pwd)
 cores=${NUM_CORES:-$(nproc)}
-variant=bielt
 
 # the flow's rules check dates: a whole run starts from nothing
 rm -rf "$out/results" "$out/logs" "$out/reports" "$out/objects" "$out/sta"
@@ -56,8 +66,8 @@ for corner in $corners; do
 done
 end=$(date +%s)
 
-logs=$out/logs/sky130hd/sequencer/$variant
-echo "flow: $((end - start)) s on $cores cores; netlist $out/results/sky130hd/sequencer/$variant/1_2_yosys.v"
+logs=$out/logs/sky130hd/$top/$variant
+echo "flow: $top, $((end - start)) s on $cores cores; netlist $out/results/sky130hd/$top/$variant/1_2_yosys.v"
 set --
 for corner in $corners; do set -- "$@" "$out/sta/$corner.rpt"; done
 exec python3 "$root/flow/figures.py" --route "$logs/5_2_route.json" "$@"

@@ -9,8 +9,10 @@
 .include src/attenuator.sp
 .include src/rectifier.sp
 .include src/comparator.sp
+.include src/lo_detect.sp
 
-.subckt bielt_iq_analog rfp rfn lo2p lo2n ifip ifin ifqp ifqn ibias tstp tstn a0 a1 tone ten clkc verdict_i verdict_q vdd vss
+.subckt bielt_iq_analog rfp rfn lo2p lo2n ifip ifin ifqp ifqn ibias tstp tstn a0 a1 tone ten clkc verdict_i verdict_q lo_ok
++ vdd vss
 
 * RF PORT AND BIAS
 Xrp rfp rfn vrf vss rf_port
@@ -37,6 +39,7 @@ Xrei ifip ifin routi rthri ten vbni vdd vss rectifier
 Xcmpi routi rthri clkc verdict_i ten vdd vss comparator
 Xreq ifqp ifqn routq rthrq ten vbnq vdd vss rectifier
 Xcmpq routq rthrq clkc verdict_q ten vdd vss comparator
+Xld lo2p lo2n ten lo_ok vdd vss lo_detect
 
 * WIRE LOADS (estimates from the floorplan, ~0.1 fF/um of metal 2/3)
 * The divider and iq_bias sit between the channels, each channel's LO buffer beside its
@@ -68,5 +71,6 @@ Cw_a0 a0 vss 20f ; wire-load estimate: as tone
 Cw_a1 a1 vss 20f ; wire-load estimate: as tone
 Cw_ten ten vss 20f ; wire-load estimate: sequencer to both rectifiers and comparators
 Cw_clkc clkc vss 10f ; wire-load estimate: clock buffer to both comparators, ~100 um
+Cw_look lo_ok vss 20f ; wire-load estimate: lo_detect beside the divider to the sequencer, ~200 um
 
 .ends bielt_iq_analog

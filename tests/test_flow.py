@@ -134,18 +134,18 @@ finish:
 run:
 \tcp $(CASES)/$(BIELT_CORNER).rpt $(BIELT_STA_REPORT)
 """
-ROUTE_METRICS = ("mkdir -p $(WORK_HOME)/logs/sky130hd/sequencer/$(FLOW_VARIANT) && "
-                 "cp $(CASES)/route.json $(WORK_HOME)/logs/sky130hd/sequencer/$(FLOW_VARIANT)/5_2_route.json")
+ROUTE_METRICS = ("mkdir -p $(WORK_HOME)/logs/sky130hd/$(BIELT_SEQUENCER_TOP)/$(FLOW_VARIANT) && "
+                 "cp $(CASES)/route.json $(WORK_HOME)/logs/sky130hd/$(BIELT_SEQUENCER_TOP)/$(FLOW_VARIANT)/5_2_route.json")
 
 
-def run_script(tmp_path, finish):
-    """flow/run.sh against a stand-in for the flow's Makefile."""
+def run_script(tmp_path, finish, *form):
+    """flow/run.sh (in the form given, if any) against a stand-in for the flow's Makefile."""
     home = tmp_path / "orfs"
     home.mkdir()
     (home / "Makefile").write_text(FAKE_FLOW.format(finish=finish))
     env = dict(os.environ, FLOW_HOME=str(home), PDK_ROOT=str(tmp_path), CASES=str(CASES),
                SIGNOFF_DIR=str(tmp_path / "out"), NUM_CORES="1")
-    return subprocess.run(["sh", str(ROOT / "flow" / "run.sh")], cwd=ROOT, env=env,
+    return subprocess.run(["sh", str(ROOT / "flow" / "run.sh"), *form], cwd=ROOT, env=env,
                           capture_output=True, text=True)
 
 
@@ -180,3 +180,18 @@ def test_script_fails_without_reports(tmp_path):
     run = run_script(tmp_path, "true")  # the flow "passes" but leaves no metrics
     assert run.returncode != 0
     assert "violations" not in printed(run.stdout)
+
+
+def test_script_routes_the_pairs_form(tmp_path):
+    # the pair's form is sequencer_iq, under a variant of its own
+    run = run_script(tmp_path, ROUTE_METRICS, "iq")
+    assert run.returncode == 0, run.stdout + run.stderr
+    assert "flow: sequencer_iq," in run.stdout
+    assert (tmp_path / "out" / "logs" / "sky130hd" / "sequencer_iq" / "bielt_iq" / "5_2_route.json").is_file()
+    assert run.stdout.splitlines()[-1] == "violations = 2"
+
+
+def test_script_refuses_an_unknown_form(tmp_path):
+    run = run_script(tmp_path, ROUTE_METRICS, "quad")
+    assert run.returncode == 2
+    assert printed(run.stdout) == {}
