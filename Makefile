@@ -235,7 +235,9 @@ iq-crossings: setup layout
 # at every corner, LO2 absent at ss_hot and ff_cold, LO2 the iq bench's trapezoid at
 # ss_hot, IBIAS absent at tt, from power-up at
 # tt (every node at 0 V, TEST_EN 1 us later), and a 110 ohm bridge across the Q channel's
-# Gm drains at tt. meas.iq_selftest reads each run; recorded in docs/blocks.md.
+# Gm drains at tt. All 13 runs at once (a run takes one core for about 20 minutes), each
+# group's log in build/iq-records/; meas.iq_selftest reads each run; recorded in
+# docs/blocks.md.
 IQREC := build/iq-records
 IQ_RECORDS := iq_bist_low iq_bist_no_lo2 iq_bist_trapezoid iq_bist_no_ibias iq_bist_power_up iq_bist_bridge_q
 iq-records: setup rtl layout
@@ -261,12 +263,14 @@ iq-records: setup rtl layout
 	grep -q '^Rbridge' $(IQREC)/iq_bist_bridge_q.sp
 	{ echo 'include = "signoff/bielt_iq.toml"'; for r in $(IQ_RECORDS); do \
 	  printf '[[bench]]\nname = "%s"\ndeck = "$(IQREC)/%s.sp"\npost = "$(PY) -m meas.iq_selftest"\nminutes = 90\n' $$r $$r; done; } > $(IQREC)/records.toml
-	@failed=""; \
-	signoff sim signoff/bielt_iq.toml iq_bist --corner tt,ss_cold,ff_cold --samples 0 -j $(J) --out $(IQREC)/bist || failed="$$failed bist"; \
-	signoff sim $(IQREC)/records.toml iq_bist_low --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j $(J) --out $(IQREC)/low || failed="$$failed low"; \
-	signoff sim $(IQREC)/records.toml iq_bist_no_lo2 --corner ss_hot,ff_cold --samples 0 -j $(J) --out $(IQREC)/no_lo2 || failed="$$failed no_lo2"; \
-	signoff sim $(IQREC)/records.toml iq_bist_trapezoid --corner ss_hot --samples 0 --out $(IQREC)/trapezoid || failed="$$failed trapezoid"; \
-	signoff sim $(IQREC)/records.toml iq_bist_no_ibias iq_bist_power_up iq_bist_bridge_q --corner tt --samples 0 -j $(J) --out $(IQREC)/tt || failed="$$failed tt"; \
+	@pids=""; \
+	signoff sim signoff/bielt_iq.toml iq_bist --corner tt,ss_cold,ff_cold --samples 0 -j 3 --out $(IQREC)/bist > $(IQREC)/bist.log 2>&1 & pids="$$pids $$!:bist"; \
+	signoff sim $(IQREC)/records.toml iq_bist_low --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 4 --out $(IQREC)/low > $(IQREC)/low.log 2>&1 & pids="$$pids $$!:low"; \
+	signoff sim $(IQREC)/records.toml iq_bist_no_lo2 --corner ss_hot,ff_cold --samples 0 -j 2 --out $(IQREC)/no_lo2 > $(IQREC)/no_lo2.log 2>&1 & pids="$$pids $$!:no_lo2"; \
+	signoff sim $(IQREC)/records.toml iq_bist_trapezoid --corner ss_hot --samples 0 --out $(IQREC)/trapezoid > $(IQREC)/trapezoid.log 2>&1 & pids="$$pids $$!:trapezoid"; \
+	signoff sim $(IQREC)/records.toml iq_bist_no_ibias iq_bist_power_up iq_bist_bridge_q --corner tt --samples 0 -j 3 --out $(IQREC)/tt > $(IQREC)/tt.log 2>&1 & pids="$$pids $$!:tt"; \
+	failed=""; for p in $$pids; do wait $${p%%:*} || failed="$$failed $${p#*:}"; done; \
+	for g in bist low no_lo2 trapezoid tt; do echo "== $$g"; grep -v '^row\|^Not a sign-off' $(IQREC)/$$g.log; done; \
 	if [ -n "$$failed" ]; then echo "iq-records: runs that failed:$$failed"; exit 1; fi
 
 clean:
