@@ -182,7 +182,9 @@ is low; equal MIM on both inputs, so kickback is common mode. No static current;
 
 The self-test's state machine, synthesisable SystemVerilog, acting in the whole-IP
 benches through ngspice's d_cosim with Icarus; every signal passes a kit buffer on its
-way in and out.
+way in and out. One file holds its core, `sequencer_core`, with a channel count, and its
+two forms: `sequencer` (one channel, this IP) and `sequencer_iq` (the I/Q pair's, with
+sequencer_iq_cosim; see The I/Q pair).
 
 ## Results by corner
 
@@ -535,7 +537,8 @@ compress harder.
 
 ## The sequencer
 
-rtl/sequencer.sv, synthesisable SystemVerilog: a two-flop synchroniser on TEST_EN, reset
+rtl/sequencer.sv, synthesisable SystemVerilog, the single channel's form `sequencer` of
+the core that the I/Q pair shares: a two-flop synchroniser on TEST_EN, reset
 asserted asynchronously and released synchronously, 32 settling cycles and five steps of
 12 cycles, outputs registered. Its self-checking bench (tones at, above and below the
 screen level, a gain loss, a stuck or settling detector, every input order of the design
@@ -572,19 +575,22 @@ schematic and to Magic's capacitance.
 
 `bielt_iq` is a second top level beside `bielt`: two of the single channel's mixer
 chains on one RF port, their LO in quadrature from a CML divide-by-2 of a 4.8 GHz input,
-with the attenuator and each channel's rectifier and comparator present and held off.
-Its rows are the project's own, in signoff/bielt_iq.toml (kind models, the four corners
-of the lock); both channels' Gilbert cores are the drawn core's extraction. It has no
-self-test yet.
+with the loopback self-test of the single channel over both channels and the divided LO:
+the attenuator, a rectifier and comparator on each channel's IF pins, an LO2 amplitude
+detector (lo_detect) and the pair's form of the sequencer. Its rows are the project's
+own, in signoff/bielt_iq.toml (kind models, the four corners of the lock); both channels'
+Gilbert cores are the drawn core's extraction.
 
 ```
  LO2P/LO2N ─► lo_divider: 1.15 pF couplers, CML master-slave ÷2 ─► I (master) ─► lo_buffer ─► channel I's LO couplers
-                                                                └► Q (slave)  ─► lo_buffer ─► channel Q's LO couplers
+    │                                                           └► Q (slave)  ─► lo_buffer ─► channel Q's LO couplers
+    └► lo_detect (on while ten) ─► lo_ok ─────────────────────────────────────────────────────────────────┐
  IBIAS ─► iq_bias ─► 100 µA into each tail_mirror; vbd (VDD/2 over a res_high_po) to the divider's and buffers' tails
- RFP/RFN ─► rf_port: 2 × 50 Ω to VRF ─► the Gm gates of both channels
- channel I: tail_mirror + gilbert_cell + if_buffer ─► IFIP/IFIN   (rectifier, comparator: present, off)
- channel Q: the same                               ─► IFQP/IFQN   (rectifier, comparator: present, off)
- TSTP/TSTN ─► attenuator (off) ─► the RF port
+ RFP/RFN ─► rf_port: 2 × 50 Ω to VRF ─► the Gm gates of both channels                                      │
+ channel I: tail_mirror + gilbert_cell + if_buffer ─► IFIP/IFIN ─► rectifier ─► comparator ─► verdict_i ─┤
+ channel Q: the same                               ─► IFQP/IFQN ─► rectifier ─► comparator ─► verdict_q ─┤
+ TSTP/TSTN ─► attenuator (a0, a1, tone) ─► the RF port                                                     ▼
+ CLK, TEST_EN, RST_N ─► sequencer_iq (RTL, d_cosim) ─► a0 a1 tone ten; PASS, DONE, SIG[9:0] = {SIG_I, SIG_Q}
 ```
 
 ### Pins
@@ -596,9 +602,13 @@ self-test yet.
 | LO2P, LO2N | LO in | 4.8 GHz (4.70 to 5.00 GHz for an LO of 2.35 to 2.50 GHz), 0.6 V peak-to-peak differential open-circuit, 50 Ω a side, 50 ps edges; AC-coupled on chip (1.15 pF each into the divider's clock gates, 1 kΩ from 0.7 VDD) |
 | IFIP/IFIN, IFQP/IFQN | IF out | each pair as IFP/IFN: 2 pF from each pin to VSS and 10 kΩ between |
 | IBIAS | bias in | 100 µA into the pin, through 50 Ω |
-| TSTP, TSTN | test tone | a 100 Ω source at 0 V (the test hardware is held off) |
+| TSTP, TSTN | test tone | in test: −25 dBm at 2.42 GHz from 100 Ω differential; else a 100 Ω source at 0 V |
+| CLK | digital in | 50 MHz, 0/VDD, 100 ps edges, through 50 Ω (the sequencer and both comparators) |
+| TEST_EN, RST_N | digital in | as `bielt`: TEST_EN's rise starts a test, either low clears it |
+| PASS, DONE, SIG[9:0] | digital out | 10 fF each; SIG = {SIG_I, SIG_Q}, each {b_off, b0, b1, b2, b3} (SIG9 is I's b_off, SIG4 Q's) |
 
-Not yet: TEST_EN, CLK, RST_N, PASS, DONE and SIG[9:0] (the pair's self-test).
+The iq bench drives LO2 as a trapezoid; the self-test's bench, as a tester's synthesiser
+would, as a sine of the same swing (see The pair's self-test).
 
 ### Blocks
 
@@ -629,6 +639,18 @@ Not yet: TEST_EN, CLK, RST_N, PASS, DONE and SIG[9:0] (the pair's self-test).
   couplers. It works past its output pole, so the LO at the gates goes as its tail
   current over the gates' capacitance. 1.48 mA each at tt; together 2.95 mA against the
   plan's 2.5 (docs/failures.md 71).
+- **lo_detect** (lo2p lo2n ten lo_ok vdd vss): LO2's amplitude against a replica, powered
+  only while `ten`. Each pin drives, through a 0.2 pF coupler, one gate of a pair of LVT
+  followers (W=16 L=0.15) whose common source s1 follows the higher gate; a replica pair
+  has its gates at vb ± Voff, Voff (40 to 46 mV) a resistor ratio of an NMOS diode's
+  voltage near its zero-temperature-coefficient current, so the trip point holds with VDD
+  and temperature; a two-stage comparator (standard-Vt PMOS pair W=32 L=1) and a kit
+  nor2 with `ten` give lo_ok = ten and (s1 > s2), a full-swing level, 0 while `ten` is
+  low. It trips at 0.230 to 0.267 Vpp of LO2 at the corners (0.222 to 0.276 at the
+  crossings), lo_ok rises 23 to 44 ns after `ten` with 0.6 Vpp, and it takes 40 to 86 µA
+  while `ten` is high; each pin sees 15 fF with `ten` high and 12.5 fF with it low, alike
+  on both (docs/blocks.md). Under mismatch the 0.2 Vpp bound does not hold: high in 3 of 8
+  samples at tt (docs/failures.md 84; pending).
 
 ### Results by corner
 

@@ -347,6 +347,46 @@ there at 133 kΩ at tt, 1.9 times Rv's 70 kΩ and 52.9 dB over its value at low 
 about 30 degrees of phase margin by a two-pole estimate (docs/failures.md 80); on the
 pending list (iq_bias_loop).
 
+### lo_detect (lo_detect)
+
+LO2 through 50 Ω a side (the iq bench's trapezoid, 50 ps edges) onto the real lo_divider
+on the real iq_bias, each divider output into a real lo_buffer; `ten` from a kit buf_2,
+rising at 20 ns; lo_ok into a kit buf_1. Each case a 250 ns run from the operating point
+(10 ps maximum step), read over 200-250 ns; the difference is the detector's s1 − s2 (mV,
+positive: LO2 present). Run on the circuit of commit 0d70261 (the lo_detect of that
+commit; `signoff sim signoff/bielt_iq.toml lo_detect` at each corner, 2026-12-25, 168 to
+174 s of CPU a corner). Each cell: lo_ok / difference (mV).
+
+| case | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| LO2 absent (sources at 0 V; the divider runs free) | 0 / −15.97 | 0 / −11.33 | 0 / −18.59 | 0 / −20.04 |
+| LO2 pins open | 0 / −15.96 | 0 / −11.33 | 0 / −18.57 | 0 / −20.00 |
+| 0.2 Vpp at 4.70 / 4.80 / 5.00 GHz | 0 / −5.32, −5.42, −5.62 | 0 / −2.57, −2.69, −2.93 | 0 / −4.88, −5.02, −5.32 | 0 / −8.31, −8.42, −8.65 |
+| 0.25 Vpp at 4.8 GHz (read as a level only) | 0 / +0.08 | 1 / +1.81 | 1 / +1.46 | 0 / −2.35 |
+| 0.3 Vpp at 4.70 / 4.80 / 5.00 GHz | 1 / +6.56, +6.33, +5.86 | 1 / +7.30, +7.05, +6.53 | 1 / +8.88, +8.59, +7.98 | 1 / +4.68, +4.45, +4.00 |
+| 0.6 Vpp at 4.8 GHz | 1 / +52.6 | 1 / +48.5 | 1 / +58.1 | 1 / +53.2 |
+| `ten` low, 0.6 Vpp | 0 | 0 | 0 | 0 |
+| trip point at 4.8 GHz (Vpp, interpolated) | 0.249 | 0.230 | 0.239 | 0.267 |
+| `ten` to lo_ok high, 0.6 Vpp / 0.3 Vpp at its slowest frequency (ns) | 31.5 / 65 | 43.8 / 89 | 38.4 / 80 | 22.7 / 51 |
+| current, `ten` high (µA) / low (nA) | 64.8 / 2.1 | 50.8 / 30.0 | 40.0 / 0.9 | 86.4 / 0.3 |
+| capacitance a pin, `ten` high / low (fF) | 15.2 / 12.5 | 14.9 / 12.8 | 15.1 / 12.2 | 15.6 / 12.6 |
+
+Every low case holds lo_ok at or under 8 mV for the whole run, `ten`'s edge included, and
+every high case within 4 mV of VDD from 1 ns after it rises. With LO2's sources at 0 V the
+free-running divider (0.10 to 0.24 V peak at its outputs) puts 0.9 to 6.7 mVpp back on
+the pins, 2.5 to 12.7 mVpp with the pins open. At the six crossings of the pair's block
+benches (the same bench through benches/crossings_iq.toml, 2026-12-25) every case reads
+as at the corners: trip 0.222 to 0.276 Vpp, the least differences −1.8 mV at 0.2 Vpp
+(ff devices, high resistors, 1.62 V, 125 °C, 4.70 GHz) and +2.9 mV at 0.3 Vpp (ss devices,
+low resistors, 1.98 V, −40 °C, 5.00 GHz); with `ten` low it leaks about 1 µA at fast
+devices and 125 °C. Under mismatch (8 fixed-seed samples at tt, a scratch configuration
+with a samples row, outside the make targets): low in 8 of 8 with LO2 absent or the pins
+open (difference −8.2 to −17.8 mV), high in 8 of 8 at 0.3 and 0.6 Vpp, but high in 3 of 8
+at 0.2 Vpp: the followers' offset (~3.5 mV sigma) and the comparator's (~2 mV) against a
+2.6 to 5.6 mV margin (docs/failures.md 84; pending, lo_detect_mismatch). Not run: power-up
+from 0 V, `ten` toggled repeatedly, supply noise, chatter at the threshold (it has no
+hysteresis), LO2 with a duty error or a common-mode component.
+
 ### The pair converting at the crossings (iq, the drawn core extracted)
 
 | point | gain (dB) | LO at the gates (V) | supply (mA) | tail (mA a channel) | least margins (V): quad / tail cascode / tail bottom / Gm / divider clock pair / divider tail / buffer pair / buffer tail |

@@ -628,3 +628,48 @@ benches/crossings_iq.toml, 2026-12-25), unless an entry names the iq bench.
     crossover.
     The start-up transient shows no ringing at the corners because the loop slews there.
     Not fixed (entry 79).
+81. **lo_detect's first comparator was slow.** With a 10 uA tail, W=4 L=1 devices and a
+    W=4 L=1 second stage, 0.3 Vpp of LO2 at ss_hot left lo_ok at 0.5 V 80 to 100 ns after
+    `ten` rose, though the comparator had no offset at DC. Cause: its first-stage output
+    carried ~45 fF and moved at gm x dV / C, ~9 V/us for a 7 mV difference. Fix: a small
+    L=0.5 second stage and two units of tail current (its block bench, 2026-12-25).
+82. **lo_detect's threshold followed VDD.** Its offset voltage was a VDD ratio, so the trip
+    point ran from 0.212 Vpp at ss to 0.270 Vpp at ff_cold, 6% inside the 0.2 to 0.3 Vpp
+    window. Cause: the replica comparison depends on that voltage alone, which moved
+    +/-10% with VDD. Fix: the offset a resistor ratio of an NMOS diode's voltage run near
+    its zero-temperature-coefficient current: trip 0.230 to 0.267 Vpp at the corners.
+83. **lo_detect's comparator pair in triode.** With an LVT PMOS input pair over standard
+    NMOS loads, lo_ok read 1 with LO2 absent at ss_hot. Cause: the loads sat at 0.76 V and
+    left the pair 0.1 V: in triode, no gain. Fix: LVT NMOS loads (0.53 to 0.61 V).
+84. **lo_detect read LO2 present when it was absent, under mismatch.** An earlier cut read
+    high with LO2 absent in 2 of 8 fixed-seed samples at tt. Cause: the LVT PMOS pair's
+    offset (~4.5 mV sigma at 32 um2; standard-Vt ~2 mV) and small followers. Fix: a
+    standard-Vt pair W=32 L=1 (the tail keeps 0.09 V over VDSAT at ss_cold), followers and
+    couplers doubled: low in 8 of 8. Still open: at 0.2 Vpp it reads high in 3 of the 8
+    samples (the followers' ~3.5 mV sigma and the comparator's ~2 mV against a 2.6 to
+    5.6 mV margin); the limit is set at the corners, where it holds, and an auto-zero or a
+    trim would be the cure (on the pending list as lo_detect_mismatch).
+85. **lo_detect's gate bias settled slowly.** 40 kohm gate resistors fed from a 53 kohm
+    threshold chain kept the detector's difference moving ~150 ns after `ten` rose; at
+    ss_hot, 5 GHz, 0.3 Vpp lo_ok crossed only at 150 ns. Fix: 10 kohm, settled in ~80 ns
+    (lo_ok high 23 to 44 ns after `ten` at 0.6 Vpp, 51 to 89 ns at 0.3 Vpp).
+86. **lo_detect's bench read its own crossing.** The high cases read 0.5 because the least
+    lo_ok was taken from its VDD/2 crossing itself, and a case that may read either way
+    (0.25 Vpp) sat with the must-read-high ones, so its `when` measure found nothing at
+    ff_cold and voided the run. Fix: the least is taken from 1 ns after the crossing, and
+    the 0.25 Vpp case is read as a level only.
+87. **The pair's bist cost more than its budget.** The self-test's rows may cost 20
+    core-minutes in CI. The pair's bist with the iq bench's trapezoid LO2 and the Sparse
+    solver took 17.4 core-minutes at ss_hot with lo_detect a stand-in and the machine
+    lightly loaded, and 20.4 with the real lo_detect (about 10% more) under load; the flow
+    on 8 threads took 6.1 core-minutes more (1.9 on 2, the same figures). Cause: the
+    trapezoid's corners set a third of the simulation's time (the iq bench at tt: 50 s,
+    35 s with a sine; 8347 time points against 5138 in its window), and the flow's threads
+    spin. Fix: the self-test's LO2 a sine of the same swing (a tester's synthesiser; the
+    weaker drive for the divider and the detector), KLU as the pair's matrix solver (~10%),
+    the flow benches on two threads, and the trapezoid's bist kept as a record at ss_hot
+    (make iq-records). A smooth trapezoid (a behavioural source, 48 s) and Gear
+    integration (80 s) were tried on the iq bench and not taken.
+88. **CI one configuration after another would pass 30 minutes.** bielt's sign-off takes
+    ~16 minutes of wall time, and the pair's bist is one ngspice run of ~15 minutes.
+    Fix: .ci/run runs the configurations at once, each printing its own wall and CPU time.
