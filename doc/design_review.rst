@@ -4,7 +4,7 @@ Design review table
 The project's one review table: every finding of the review of the plan (D1-D11),
 of the second reading of the plan (R1-R3), of the review of the first whole circuit
 (W1-W8), of the review of the signed-off IP (X1-X11) and of the review of the I/Q plan
-(I1-I5: the pair converts, its self-test is not built), each with its failing case, severity, fix (or the reason for none), the test or
+(I1-I5: the pair converts and has its self-test), each with its failing case, severity, fix (or the reason for none), the test or
 run that shows it, and its status. "CI" means the test or bench runs in ``.ci/run``;
 "recorded" means a run made outside CI whose figures are in docs/. Circuit figures name
 the run that made them and whether they come from the schematic or the extracted core.
@@ -228,13 +228,13 @@ the run that made them and whether they come from the schematic or the extracted
      - a part with no LO reads PASS
      - high
      - lo_detect, powered while ``ten``, whose lo_ok the sequencer ANDs into PASS
-     - the pair's bist with LO2 absent at ss_hot and ff_cold. Open: the pair's self-test and lo_detect are not built; the divider's block bench, on the real bias and buffers, shows it running free at 2.8 to 4.3 GHz with LO2 absent at most corners and crossings (make iq-blocks, make iq-crossings, 2026-12-25)
+     - lo_detect (src/lo_detect.sp) and the sequencer's pair form, whose PASS needs lo_ok high at the end of all five steps. lo_detect's block bench, with the real divider running free on its pins (schematic, 2026-12-25, the circuit of 0d70261): lo_ok low with LO2 absent or the pins open and at 0.2 Vpp, high at 0.3 and 0.6 Vpp, at every corner (trip 0.230 to 0.267 Vpp) and at the six crossings of the pair's block benches (0.222 to 0.276). The pair's logic bench (row iq_logic_bench, CI): both channels converting with lo_ok low, or low in the tone-off or the last step only, read PASS = 0; the planted fault that drops lo_ok from the rule fails it (CI). make iq-records (both cores extracted, the tree of 9118598): the pair's bist with LO2 absent at ss_hot and ff_cold is flagged, SIG 00000 00000 (there the divider runs free away from the tone or not at all, so the IF flags it too; the records do not log lo_ok). Open: under mismatch lo_detect reads high at 0.2 Vpp in 3 of 8 samples at tt (docs/failures.md 84), pending as lo_detect_mismatch. Done at the corners
    * - I3
      - a bist of the pair costs 22 to 33 core-minutes; eight of them break CI's time
      - both configurations' CI passes 44 minutes on 8 cores
      - high
      - the pair's rows in CI cost at most 45 core-minutes, measured; the other corners are make records
-     - the pair's rows in CI are the iq bench at the four corners and its 20 samples at tt, about 30 CPU s a run, and the planted fault at the four corners; ``.ci/run`` prints each configuration's wall and CPU time: bielt_iq 148 s and 14.5 core-minutes, the whole CI 19 min 49 s and 131.0 core-minutes on 8 cores (CI of 95aae73). The pair's bist is not built yet (its self-test). Done for the converting pair
+     - the pair's rows in CI are the iq bench at the four corners and its 20 samples at tt, the planted phase fault at the four corners, the pair's bist at ss_hot alone (iq_signature_pass) and its logic rows (the bench, and the flow on two threads); the other corners, the tone 10 dB lower, LO2 absent, IBIAS absent, power-up and a bridge in one channel are make iq-records. The bist was cut by a sine LO2 and KLU (17.4 to 20.4 core-minutes at ss_hot with the trapezoid and Sparse, outside CI), and the flow from 6.1 to 1.9 core-minutes by two threads (docs/failures.md 87); the configurations run at once on shared cores (docs/failures.md 88). CI of 0a1bd33 (2026-12-25, green): bielt_iq 2628 s and 50.6 core-minutes with 3 cores, the whole CI 47 min 14 s and 208.1 core-minutes on 8 cores, with the host stealing 15 to 46% of the machine's CPU; over the 30 minutes, within the 220 core-minutes. The self-test's rows were not timed apart in that run. Open: the 30 minutes and the measured 20 core-minutes of the self-test's rows
    * - I4
      - a CML buffer's near-sine LO commutates less than the single channel's trapezoid
      - 0.7 to 1.0 dB of gain lost, 8.4 to 8.7 dB at the fast, hot, low-supply crossing

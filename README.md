@@ -70,8 +70,8 @@ core (its netlist in place of the schematic's), as its notes say.
 | model_gain | model.gain_error_db | ≤ 1 dB | 0.32 dB | ss_hot | 0.18 .. 0.32 | met; the model against the extracted core's mixer path |
 | logic_bench | logic.failures | 0 | 0 (4 runs of 55 checks: RTL and synthesised netlist, RST_N low and high at power-up) | — | — | met (Icarus) |
 | logic_reset | logic.unknown_outputs | 0 | 0 | — | — | met (Icarus, RTL and netlist) |
-| logic_setup_slack | flow.setup_slack_ns | ≥ 0 ns | +0.603 ns | ss −40 °C 1.60 V (of ss −40 °C and ss 100 °C) | — | met (ORFS, routed, 5% derate) |
-| logic_hold_slack | flow.hold_slack_ns | ≥ 0 ns | +0.143 ns | ff −40 °C 1.95 V | — | met (ORFS, routed, 5% derate) |
+| logic_setup_slack | flow.setup_slack_ns | ≥ 0 ns | +0.662 ns | ss −40 °C 1.60 V (of ss −40 °C and ss 100 °C) | — | met (ORFS, routed, 5% derate) |
+| logic_hold_slack | flow.hold_slack_ns | ≥ 0 ns | +0.152 ns | ff −40 °C 1.95 V | — | met (ORFS, routed, 5% derate) |
 | logic_routed | flow.violations | 0 | 0 | — | — | met (ORFS) |
 | noise_figure (stretch) | noise.nf_dsb_db | ≤ 14 dB | 13.44 dB | tt | 13.41 .. 13.55 at 1, 2, 5, 10 MHz | met (an estimate from .noise with the quad frozen); extracted core |
 | selftest_threshold_mismatch (project) | thr_mm.thr_err_abs_db | ≤ 1 dB | 0.768 dB | tt, worst of 20 samples | 0.024 .. 0.768 | met |
@@ -106,44 +106,65 @@ built.
 A second top level, `src/bielt_iq.sp`: two of the single channel's mixer chains on one
 RF port (rf_port), their LO in quadrature from a CML divide-by-2 of a 4.8 GHz input
 (lo_divider, one lo_buffer a phase), one IBIAS pin copied to both channels and the LO
-tails by iq_bias; the attenuator and each channel's rectifier and comparator are present
-and held off.
+tails by iq_bias; and the loopback self-test over both channels and the divided LO: the
+attenuator, a rectifier and comparator on each channel's IF pins, an LO2 amplitude
+detector (lo_detect) and the sequencer's pair form (`sequencer_iq`).
 
 ```
  LO2P/LO2N ─► lo_divider: 1.15 pF couplers, CML master-slave ÷2 ─► I (master) ─► lo_buffer ─► channel I's LO couplers
-                                                                └► Q (slave)  ─► lo_buffer ─► channel Q's LO couplers
+    │                                                           └► Q (slave)  ─► lo_buffer ─► channel Q's LO couplers
+    └► lo_detect (on while ten) ─► lo_ok ─────────────────────────────────────────────────────────────────┐
  IBIAS ─► iq_bias ─► 100 µA into each tail_mirror; vbd (VDD/2 over a res_high_po) to the divider's and buffers' tails
- RFP/RFN ─► rf_port: 2 × 50 Ω to VRF ─► the Gm gates of both channels
- channel I: tail_mirror + gilbert_cell + if_buffer ─► IFIP/IFIN   (rectifier, comparator: present, off)
- channel Q: the same                               ─► IFQP/IFQN   (rectifier, comparator: present, off)
- TSTP/TSTN ─► attenuator (off) ─► the RF port
+ RFP/RFN ─► rf_port: 2 × 50 Ω to VRF ─► the Gm gates of both channels                                      │
+ channel I: tail_mirror + gilbert_cell + if_buffer ─► IFIP/IFIN ─► rectifier ─► comparator ─► verdict_i ─┤
+ channel Q: the same                               ─► IFQP/IFQN ─► rectifier ─► comparator ─► verdict_q ─┤
+ TSTP/TSTN ─► attenuator (a0, a1, tone) ─► the RF port                                                     ▼
+ CLK, TEST_EN, RST_N ─► sequencer_iq (RTL, d_cosim) ─► a0 a1 tone ten; PASS, DONE, SIG[9:0] = {SIG_I, SIG_Q}
 ```
 
 Pins: RFP/RFN, LO2P/LO2N (4.8 GHz, 0.6 Vpp differential from 50 Ω a side),
-IFIP/IFIN and IFQP/IFQN (each as IFP/IFN), IBIAS, TSTP/TSTN, VDD, VSS. The datasheet's
-section on the pair has its diagram, pins, blocks and results by corner. Its rows are
-the project's own, in signoff/bielt_iq.toml; the iq bench (RF 2.42 GHz at −30 dBm, LO2
-4.8 GHz, a 20 MHz IF over one 50 ns window, both cores extracted) judges them (CI of
-8b985c0; the verdict SIGNOFF OPEN, the one miss on the pending list):
+IFIP/IFIN and IFQP/IFQN (each as IFP/IFN), IBIAS, TSTP/TSTN, CLK, TEST_EN, RST_N, PASS,
+DONE, SIG[9:0], VDD, VSS. PASS needs both channels' rules and lo_ok, which is low when
+LO2 is absent or under 0.2 Vpp (a divider with no input can run free and give the test
+tone its IF). The datasheet's section on the pair has its diagram, pins, blocks, results
+by corner, and the self-test's procedure, signature table and margins by corner for each
+channel. Its rows are the project's own, in signoff/bielt_iq.toml; the iq bench (RF
+2.42 GHz at −30 dBm, LO2 a 4.8 GHz trapezoid, a 20 MHz IF over one 50 ns window, both
+cores extracted) judges the converting rows, the pair's bist (a −25 dBm tone, LO2 a
+sine) the self-test's, and the pair's sequencer bench and flow the logic rows (CI of 0a1bd33; the verdict SIGNOFF
+OPEN, the one miss on the pending list):
 
 | row | figure | limit | worst | at | least .. greatest | source |
 |---|---|---|---|---|---|---|
 | iq_gain | iq.gain_db | ≥ 8 dB | 12.34 dB | ss_hot | 12.34 .. 15.08 | met; the lesser channel, both cores extracted |
-| iq_gain_imbalance | iq.gain_imbalance_db | ≤ 0.2 dB | 0.0006 dB | ff_cold | — | met (the corners have no mismatch; up to 0.65 dB over the 20 samples at tt) |
-| iq_phase_error | iq.phase_error_deg | ≤ 2° | 0.003° | ff_cold | — | met (up to 5.31° over the 20 samples at tt) |
-| iq_image_rejection | iq.image_rejection_db | ≥ 30 dB | 24.50 dB | tt, sample 2 of 20 | 24.50 .. 55.22 | **not met** (3 of 20 under 30 dB); pending |
+| iq_gain_imbalance | iq.gain_imbalance_db | ≤ 0.2 dB | 0.0008 dB | ff_cold | — | met (the corners have no mismatch; up to 0.65 dB over the 20 samples at tt) |
+| iq_phase_error | iq.phase_error_deg | ≤ 2° | 0.001° | tt | — | met (up to 5.31° over the 20 samples at tt) |
+| iq_image_rejection | iq.image_rejection_db | ≥ 30 dB | 24.50 dB | tt, sample 2 of 20 | 24.50 .. 55.21 | **not met** (3 of 20 under 30 dB); pending |
 | iq_supply_current | iq.idd_ma | ≤ 15 mA | 12.74 mA | tt | — | met |
+| iq_signature_pass | iq_bist.pass | 1 | 1 (SIG 01110 01110) | ss_hot | — | met, from the worse start; the other corners are make iq-records (PASS) |
+| iq_logic_bench | logic.failures | 0 | 0 (4 runs of 110 checks: RTL and netlist, RST_N low and high) | — | — | met (Icarus) |
+| iq_logic_reset | logic.unknown_outputs | 0 | 0 | — | — | met (Icarus, RTL and netlist) |
+| iq_logic_setup_slack | flow.setup_slack_ns | ≥ 0 ns | +0.656 ns | ss −40 °C 1.60 V | — | met (ORFS, routed, 5% derate) |
+| iq_logic_hold_slack | flow.hold_slack_ns | ≥ 0 ns | +0.091 ns | ss −40 °C 1.60 V | — | met (ORFS, routed, 5% derate) |
+| iq_logic_routed | flow.violations | 0 | 0 | — | — | met (ORFS) |
 
-Planted fault: the Q buffer's outputs crossed (the pair takes the image band), caught by
-iq_phase_error at every corner (it reads a phase error of 180° there). Outside CI (docs/blocks.md): at the seven crossings each
-channel converts with at least 9.53 dB and the LO at the quad gates is at least 0.393 V
-(make iq-crossings); 0.5% of LO2's duty costs 0.21 degrees each way (make iq-duty); the
-divider divides from 4.70 to 5.00 GHz and with 0.3 Vpp at every corner and crossing
-(make iq-blocks, make iq-crossings, the divider on the real bias and buffers). Not yet:
-the pair's self-test, a drawn divider, a model of the pair; the image rejection misses at
-its worst mismatch sample, set by the channels' tail_mirrors (docs/failures.md 78); the
-LO starts 86 to 143 ns after power-up, not within 20 ns, since iq_bias comes up slowly,
-and iq_bias's loop is underdamped (docs/failures.md 79, 80); all on signoff/pending.
+Planted faults: the Q buffer's outputs crossed (the pair takes the image band), caught by
+iq_phase_error at every corner (it reads a phase error of 180° there); and the pass rule
+that ignores lo_ok, caught by iq_logic_bench. Outside CI (docs/blocks.md): at the seven
+crossings each channel converts with at least 9.53 dB and the LO at the quad gates is at
+least 0.393 V (make iq-crossings); 0.5% of LO2's duty costs 0.21 degrees each way (make
+iq-duty); the divider divides from 4.70 to 5.00 GHz and with 0.3 Vpp at every corner and
+crossing (make iq-blocks, make iq-crossings, the divider on the real bias and buffers);
+lo_detect trips at 0.230 to 0.267 Vpp at the corners (make iq-blocks); the pair's
+self-test passes at the other corners and from power-up, and is flagged with the tone
+10 dB lower at every corner, with LO2 absent, with IBIAS absent, and, in the Q channel's
+bits only, with a 110 Ω bridge across that channel's Gm drains (make iq-records). Not
+yet: a drawn divider, a model of the pair, the pair's self-test at the crossings and
+under mismatch; the image rejection misses at its worst mismatch sample, set by the
+channels' tail_mirrors (docs/failures.md 78); the LO starts 86 to 143 ns after power-up,
+not within 20 ns, since iq_bias comes up slowly, and iq_bias's loop is underdamped
+(docs/failures.md 79, 80); lo_detect's 0.2 Vpp bound does not hold under mismatch (3 of 8
+samples at tt; docs/failures.md 84); all on signoff/pending.
 
 ## Commands
 
@@ -159,7 +180,8 @@ The tests (the measurements' known-answer tests, pytest):
 
 Other verbs:
 - `make logic`: the sequencer's self-checking bench and reset test in Icarus, on the RTL
-  and on the netlist that Yosys synthesises from it onto the kit's cells.
+  and on the netlist that Yosys synthesises from it onto the kit's cells, in both forms
+  (`sequencer` for bielt, `sequencer_iq` for the pair).
 - `make layout`: draws the Gilbert core in Magic into build/layout/ and extracts it for
   the rows (capacitance only, each device's fingers joined).
 - `make model`: compiles the behavioural model (OpenVAF); `make model-sweep`: the model's
@@ -172,13 +194,16 @@ Other verbs:
   no LO, no IBIAS, RF pins terminated, power-up).
 - `make faults`: the spot-defect campaign on the Gilbert core (outside CI, hours).
 - `make iq` (the I/Q pair converting at CORNER), `make iq-blocks` (the pair's block
-  benches at the four corners), `make iq-duty` (LO2 at 49.5% and 50.5% duty) and `make
-  iq-crossings` (the pair at the crossings), all outside CI.
+  benches at the four corners), `make iq-duty` (LO2 at 49.5% and 50.5% duty), `make
+  iq-crossings` (the pair at the crossings) and `make iq-records` (the pair's self-test at
+  the other corners, with the tone 10 dB lower, LO2 absent, IBIAS absent, from power-up
+  and with a bridge in one channel; 13 runs at once, about 40 minutes on 8 cores), all
+  outside CI.
 - `make plots`: the datasheet's plots from the run records.
 - `make signoff` (the whole sign-off), `make clean`.
 
-`sh flow/run.sh` runs the sequencer through the kit's stock OpenROAD flow (the flow
-bench). `.ci/run` is CI: it installs what it uses, builds from source, runs `make test`,
+`sh flow/run.sh` (or `sh flow/run.sh iq`, the pair's form) runs the sequencer through the
+kit's stock OpenROAD flow (the flow bench). `.ci/run` is CI: it installs what it uses, builds from source, runs `make test`,
 runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
 
 ## Sign-off
@@ -194,20 +219,24 @@ The project also needs the tools that its benches and the sign-off call: ngspice
 Yosys, OpenVAF, OpenROAD with the ORFS flow ($FLOW_HOME), Magic, netgen and KLayout,
 which `.ci/run` checks for.
 
-`.ci/run` took 19 min 49 s of wall time and 131.0 core-minutes of CPU on this machine
-(8 cores, nothing else running; CPU as bash's `times` counts it for everything that CI
-ran and waited for) on a clean clone of commit 95aae73 with an empty HOME, 2026-12-25:
-set-up, drawing and extracting the core, compiling the model, the tests, `make conv`, and
-the three `signoff run`s (every bench at its corners and samples, one ngspice thread a
-run, the flow, and the five planted faults). CI prints each configuration's own time:
-bielt 941 s of wall time and 113.5 core-minutes, bielt_iq 148 s and 14.5 core-minutes,
-gilbert_core 12 s and 0.6. Every figure of the three configurations equals that of the
-CI run of 8b985c0 (the circuit and benches are the same; that run took 22 min 0 s and
-141.2 core-minutes with 4 other simulations sharing the machine in its first minutes).
-bielt and gilbert_core read SIGNOFF PASS, bielt_iq SIGNOFF OPEN (its image-rejection
-row, on the pending list). The defect campaign (`make faults`), the crossings and the
-records are longer sweeps, run outside CI; their results are in the datasheet and
-docs/blocks.md.
+`.ci/run` runs the three configurations at once, the cores shared out (bielt_iq 3 of 8,
+gilbert_core 1, bielt the rest), and prints each one's wall and CPU time. On a clean
+clone of commit 0a1bd33 with an empty HOME (2026-12-25) it was green and took 47 min 14 s
+of wall time and 208.1 core-minutes of CPU on this machine's 8 cores (CPU as bash's
+`times` counts it for everything that CI ran and waited for): bielt 2717 s and 154.1
+core-minutes (SIGNOFF PASS), bielt_iq 2628 s and 50.6 core-minutes (SIGNOFF OPEN: its
+image-rejection row, on the pending list), gilbert_core 53 s and 0.6 (SIGNOFF PASS). That
+is over the 30 minutes that CI aims at, and within the 220 core-minutes and the 120
+minutes of a 2-core machine (208 / 2 = 104 minutes, were it to stay at that CPU time). The
+machine was shared during the run: `top` showed 15 to 46% of its CPU stolen by its host,
+and bielt, whose benches did not change, took 154.1 core-minutes against 113.5 in the CI
+of 95aae73 (8 cores to itself, nothing else running). The self-test's rows were not
+timed apart in that run; the pair's bist at ss_hot alone took 17.4 to 20.4 core-minutes
+outside CI as it was being cut down (docs/failures.md 87). Every figure of bielt and
+gilbert_core equals that of the CI of 95aae73, but for the sequencer's slack (the RTL
+now holds both forms): setup +0.662 ns, hold +0.152 ns. The defect campaign (`make
+faults`), the crossings and the records are longer sweeps, run outside CI; their results
+are in the datasheet and docs/blocks.md.
 
 ## Where things are
 

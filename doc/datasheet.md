@@ -548,16 +548,25 @@ register unknown: TEST_EN low alone must clear every output before the first CLK
 55 checks a run, 220 in all, no failure and no unknown output (CI). The reset test fails on any X or Z output. The kit's stock OpenROAD flow places
 and routes it on sky130hd and times three corners with a 5% derate: ss at 100 °C and at
 −40 °C (1.60 V), the slower for the flip-flops' setup being −40 °C, and ff at −40 °C
-(1.95 V); setup slack +0.603 ns at ss −40 °C (+0.654 ns at ss 100 °C), hold slack
-+0.143 ns at ff, no routing violation (CI, the flow bench's reports).
+(1.95 V); setup slack +0.662 ns at ss −40 °C (+0.690 ns at ss 100 °C), hold slack
++0.152 ns at ff, no routing violation (CI of 0a1bd33, the flow bench's reports, on two
+threads). The pair's form, `sequencer_iq` (45 flip-flops, 22 pins), has the same bench
+with both channels' verdicts and lo_ok: the single form's 55 checks with the channels
+alike, and cases that set the channels apart (each channel 6 dB up or down, no IF or a
+stuck detector in one), LO2 absent with both channels converting, lo_ok low in the
+tone-off or in the last step only, and lo_ok rising late within the settling; 110 checks
+a run, 440 in all, no failure and no unknown output; routed with setup slack +0.656 ns
+and hold slack +0.091 ns, both at ss −40 °C, no routing violation (CI of 0a1bd33).
 
 Timing at the pins: TEST_EN's fall clears `ten` about 2.7 ns later at ss and DONE, PASS and
-SIG about 3.8 ns later (one-off timing runs of the routed layout at ss −40 °C, not the
-flow's reports; not recomputed at the fast corner). The flow put one delay cell
+SIG about 3.8 ns later (one-off timing runs of the routed layout of the RTL before the
+pair's form, at ss −40 °C, not the flow's reports; not rerun on this RTL, nor at the fast
+corner). The flow put one delay cell
 (dlygate4sd3_1) between the synchroniser and the asynchronous clears of 13 flip-flops, to
 hold the reset's release against the clock at ss −40 °C (0.07 ns of room without it,
 against the 0.1 ns that the flow asks); it is a real check, and the cost is those 1.3 ns
-on the clear.
+on the clear. The routed netlist of this RTL (CI of 0a1bd33) holds one dlygate4sd3_1
+again (its nets not re-read); the pair's form's holds none.
 
 ## The drawn Gilbert core
 
@@ -654,7 +663,7 @@ would, as a sine of the same swing (see The pair's self-test).
 
 ### Results by corner
 
-From the CI run of commit 8b985c0 (`signoff run signoff/bielt_iq.toml`, 2026-12-25): the iq bench,
+From the CI run of commit 0a1bd33 (`signoff run signoff/bielt_iq.toml`, 2026-12-25; lo_detect and the sequencer added moved the figures of 8b985c0's run by at most 0.001 dB of gain, 0.002 degrees and 0.002 V): the iq bench,
 RF 2.42 GHz at −30 dBm available from 100 Ω, LO2 4.8 GHz, IF 20 MHz over one 50 ns
 window; both channels' cores extracted, every other block on its schematic. At the
 corners there is no mismatch, so the two channels read alike.
@@ -662,17 +671,18 @@ corners there is no mismatch, so the two channels read alike.
 | figure | tt | ss_hot | ss_cold | ff_cold | row |
 |---|---|---|---|---|---|
 | conversion gain, each channel (dB) | 12.99 | 12.34 | 15.08 | 12.51 | iq_gain ≥ 8 |
-| gain imbalance (dB) | 0.0001 | 0.00004 | 0.000002 | 0.0006 | iq_gain_imbalance ≤ 0.2 |
-| phase error (deg) | 0.001 | 0.0007 | 0.00004 | 0.003 | iq_phase_error ≤ 2 |
+| gain imbalance (dB) | 0.0001 | 0.0001 | 0.000004 | 0.0008 | iq_gain_imbalance ≤ 0.2 |
+| phase error (deg) | 0.001 | 0.0009 | 0.0006 | 0.001 | iq_phase_error ≤ 2 |
 | supply current, test mode off (mA) | 12.74 | 11.44 | 11.38 | 14.50 | iq_supply_current ≤ 15 at tt |
 | LO at the quad gates, fundamental (V peak) | 0.620 | 0.398 | 0.543 | 0.813 | ≥ 0.385 planned |
 | each channel's two tails (mA) | 2.612 | 2.598 | 2.551 | 2.637 | — |
-| least VDS − VDSAT, quad / tail cascode / tail bottom / Gm (V) | 0.088 / 0.096 / 0.114 / 0.462 | 0.154 / 0.084 / 0.123 / 0.131 | 0.154 / 0.062 / 0.140 / 0.230 | **0.013** / 0.128 / 0.104 / 0.755 | ≥ 0.05 planned |
-| the same, divider clock pair / divider tail / buffer pair / buffer tail (V) | 0.080 / 0.245 / **0.013** / 0.373 | **−0.020** / 0.140 / 0.125 / 0.219 | **0.049** / 0.157 / 0.121 / 0.252 | 0.191 / 0.349 / **−0.043** / 0.540 | ≥ 0.05 planned |
+| least VDS − VDSAT, quad / tail cascode / tail bottom / Gm (V) | 0.088 / 0.096 / 0.114 / 0.461 | 0.154 / 0.084 / 0.123 / 0.131 | 0.154 / 0.062 / 0.140 / 0.230 | **0.013** / 0.128 / 0.104 / 0.755 | ≥ 0.05 planned |
+| the same, divider clock pair / divider tail / buffer pair / buffer tail (V) | 0.081 / 0.244 / **0.014** / 0.373 | **−0.019** / 0.139 / 0.125 / 0.219 | **0.050** / 0.157 / 0.121 / 0.252 | 0.193 / 0.349 / **−0.042** / 0.540 | ≥ 0.05 planned |
 
 Under mismatch (the iq_image_rejection row, 20 fixed-seed samples at tt, the same CI
-run): the image rejection is 24.50 dB at its worst (sample 2; 24.50 to 55.22 dB, three
-samples under 30), against 30 dB: not met, on the pending list. Over the 20 samples the
+run): the image rejection is 24.50 dB at its worst (sample 2; 24.50 to 55.21 dB, three
+samples under 30), against 30 dB: not met, on the pending list. Over the 20 samples of
+8b985c0's run (the same draws; not re-read from 0a1bd33's) the
 imbalance reaches 0.65 dB and the phase error 5.31° (both sample 2), the gain stays
 within 12.54 to 13.08 dB and the current within 12.32 to 13.09 mA. The IF phase error
 has a sigma of 2.50°: the LO's quadrature at the quad gates 0.40° of it, the two
@@ -698,11 +708,76 @@ image rejection 35 dB at every corner (the corners read the measurement's 80 dB 
 30 dB at the worst of 20 samples at tt (24.50 dB, not met); the buffers' 2.5 mA (2.95 mA);
 the divider's 1.5 mA (1.50 mA); iq_bias's 0.3 mA (0.285 mA); the pair's 15 mA (12.74 mA).
 
+### The pair's self-test: procedure, signature and margins
+
+With the RF pins open, a −25 dBm tone at 2.42 GHz on TSTP/TSTN, LO2 running, CLK at
+50 MHz and RST_N high, raise TEST_EN. The procedure is the single channel's (The
+self-test, above): the sequencer (`sequencer_iq`) synchronises TEST_EN, powers both
+rectifiers and comparators and lo_detect (`ten`), lets them settle for 32 cycles with the
+tone off, then runs the five steps of 12 cycles, tone off and 0, −3, −6, −9 dB; both
+channels are read in every step, each step's bit of a channel the majority of its last
+three decisions, and lo_ok is sampled with them and recorded at the end of each step.
+DONE rises about 1.89 µs after TEST_EN (1.946 µs in the bench, TEST_EN at 60 ns), with
+
+    SIG[9:0] = {SIG_I, SIG_Q}, each {b_off, b0, b1, b2, b3}
+    PASS = I's rule and Q's rule and lo_ok high at the end of all five steps
+    a channel's rule: b_off = 0, b1 = 1 and b0 ≥ b1 ≥ b2 ≥ b3
+
+| SIG_I SIG_Q | PASS | reading |
+|---|---|---|
+| 01110 01110, 01111 01111 (or mixed) | 1 if lo_ok held | both channels convert the screen's tone; 01111 where the gain is highest |
+| 00000 00000 | 0 | nothing converts: no LO, no bias, or the tone 10 dB low |
+| one channel 00000 or 01000, the other passing | 0 | that channel lost its gain (a defect in its Gm, quad, loads or LO buffer) |
+| 1xxxx in a channel | 0 | that channel's detector reads a tone with the tone off |
+| a passing pattern in both | 0 | lo_ok was low in a step: LO2 absent or under 0.2 Vpp while the divider ran free |
+
+The self-test's bench drives LO2 as a sine of 0.6 Vpp from 50 Ω a side (a tester's
+synthesiser at 4.8 GHz): the weaker drive of the two for the divider and lo_detect (its
+fundamental 13.5% under the trapezoid's of the same swing), and a third cheaper to
+simulate than the trapezoid's corners, which kept the pair's bist inside its CI budget
+(docs/failures.md 87). With the iq bench's trapezoid the bist reads the same at ss_hot
+(make iq-records: SIG 01110 01110, IF 39.35 mV at −3 dB against the sine's 39.28).
+
+Margins in dB of tone, by corner and channel: the pass margin is the −3 dB step's IF
+over the threshold, the fail margin the same with the tone 10 dB lower (its record's own
+IF); thresholds are the single channel's (the rectifier_law block bench, above: the same
+rectifier and comparator on the same IF load). I and Q read alike to 0.01 mV at the
+corners, which have no mismatch, so one figure stands for both.
+
+| corner | IF at 0 dB (mV) | IF at −3 dB (mV) | threshold (mV) | pass margin, I / Q (dB) | IF at −3 dB, tone −10 dB (mV) | fail margin, I / Q (dB) | SIG_I SIG_Q |
+|---|---|---|---|---|---|---|---|
+| tt | 63.69 | 45.31 | 26.55 | +4.64 / +4.64 | 14.34 | −5.35 / −5.35 | 01110 01110 |
+| ss_hot | 56.19 | 39.28 | 27.22 | **+3.19** / +3.19 | 12.43 | −6.81 / −6.81 | 01110 01110 |
+| ss_cold | 85.84 | 61.70 | 28.04 | +6.85 / +6.85 | 19.54 | **−3.14** / −3.14 | 01111 01111 |
+| ff_cold | 62.46 | 45.41 | 26.84 | +4.57 / +4.57 | 14.38 | −5.42 / −5.42 | 01110 01110 |
+
+ss_hot is CI's row (iq_signature_pass; CI of 0a1bd33, the same figures as the run of 0d70261's tree outside CI), the other corners and the tone −10 dB
+records are make iq-records (docs/blocks.md, the tree of 9118598, 2026-12-25). Against
+the single channel the pair's IF at the 0 dB step is 0.74 to 1.10 dB lower (the
+attenuator drives both channels' Gm gates on the port; not traced further) and its pass
+margin 0.72 to 1.10 dB smaller;
+ss_hot keeps 3.19 dB for what the corners do not hold: the threshold's mismatch (0.77 dB
+at most over 20 samples at tt, the single channel's thr_mm row) and the crossings (the
+threshold moves −1.35 to +1.72 dB with the supply, the IF with it). The pair's self-test
+has not been run at the crossings or under mismatch.
+
+The records (make iq-records): the pair passes from power-up (SIG 01110 01110, DONE at
+2.886 µs, TEST_EN at 1 µs); it is flagged with the tone 10 dB lower at every corner, with
+LO2 absent at ss_hot and ff_cold, and with IBIAS absent; and a 110 Ω bridge across the Q
+channel's Gm drains reads SIG 01111 00000: I keeps its rule, Q fails it (its IF 16.87 mV
+at −3 dB against I's 47.18), so the signature names the channel.
+
+What lo_ok adds (I2): with LO2 absent the divider of these corners runs free away from
+2.42 GHz or not at all, so the records above are flagged by their IF as well; lo_ok is
+what flags a part whose divider runs free near the tone. lo_detect's bench shows lo_ok
+low with LO2 absent (the divider running free on the pins) at every corner and crossing,
+and the pair's logic bench shows a part whose two channels both convert, with lo_ok low,
+flagged (and catches the planted fault that drops lo_ok from the rule).
+
 ### What the pair does not have yet
 
-- Its self-test: lo_detect, a verdict from each channel's comparator into the sequencer,
-  SIG[9:0] and the pins that carry them. Without lo_detect, a part with no LO could pass:
-  the divider runs free at 2.8 to 4.3 GHz with LO2 absent at most corners (docs/blocks.md).
+- Its self-test at the crossings and under mismatch (run at the four corners only), and
+  lo_detect's 0.2 Vpp bound under mismatch (high in 3 of 8 samples at tt; pending).
 - A drawn divider or buffer: the LO path is schematic, with wire-load estimates in
   bielt_iq_analog (the divider's outputs 10 fF, the buffers' outputs 20 fF a side).
 - A model of the pair.
@@ -738,3 +813,7 @@ the divider's 1.5 mA (1.50 mA); iq_bias's 0.3 mA (0.285 mA); the pair's 15 mA (1
   where the LO is largest (iq_margins); its start from power-up, 86 to 143 ns against
   the plan's 20 ns (iq_start); and iq_bias's underdamped loop (iq_bias_loop), all on the
   pending list.
+- lo_detect's 0.2 Vpp bound under mismatch: high in 3 of 8 samples at tt
+  (lo_detect_mismatch); and CI's time: 47 min 14 s against the 30 minutes aimed at, on a
+  shared machine, with the self-test's rows not yet timed apart (ci_wall_time,
+  iq_selftest_cost); both on the pending list.

@@ -417,3 +417,40 @@ the LO is largest; on the pending list (iq_margins).
 less than the 0.9 degrees that 180° × duty gives. LO2's on-chip coupling takes off the
 trapezoid's mean, which by calculation halves the duty's shift of the crossings at the
 clock gates; the rest of the difference was not examined.
+
+### The pair's self-test records (make iq-records)
+
+The pair's bist (benches/iq_bist.sp: a −25 dBm tone at 2.42 GHz at the test input, RF pins
+open, LO2 a 0.6 Vpp sine from 50 Ω a side, both rectifiers' floating gates at VSS at the
+start, TEST_EN at 60 ns) at the corners that CI does not run, and benches of it changed by
+one stated substitution (build/iq-records/, written by the Makefile), run through
+`signoff sim` with the drawn core extracted in both channels; the tree of commit 9118598
+(its circuit and benches those of 0d70261; it changed only the Makefile's way of running
+them), 2026-12-25, all 13 runs at once. SIG_I and SIG_Q are each {b_off, b0, b1,
+b2, b3}; IF is each channel's 20 MHz IF peak differential over the last 200 ns of the
+0 dB and the −3 dB steps (meas.iq_selftest; I and Q read alike to 0.01 mV where both
+convert, so one figure stands for both).
+
+| record | corner | SIG_I SIG_Q | verdict | IF 0 dB / −3 dB (mV) | what it shows |
+|---|---|---|---|---|---|
+| iq_bist | tt | 01110 01110 | PASS | 63.69 / 45.31 | the screen at typical |
+| iq_bist | ss_cold | 01111 01111 | PASS | 85.84 / 61.70 | the highest gain |
+| iq_bist | ff_cold | 01110 01110 | PASS | 62.46 / 45.41 | |
+| iq_bist with LO2 the iq bench's trapezoid | ss_hot | 01110 01110 | PASS | 56.29 / 39.35 | the sine of CI's row reads the same (56.19 / 39.28) |
+| tone 10 dB lower (−35 dBm) | tt | 00000 00000 | flagged | 20.18 / 14.34 | the screen's fail side |
+| tone 10 dB lower | ss_hot | 00000 00000 | flagged | 17.80 / 12.43 | |
+| tone 10 dB lower | ss_cold | 00000 00000 | flagged | 27.21 / 19.54 | the least fail margin |
+| tone 10 dB lower | ff_cold | 00000 00000 | flagged | 19.81 / 14.38 | |
+| LO2 absent (its sources at 0 V) | ss_hot | 00000 00000 | flagged | < 0.06 | I2: no LO, no IF |
+| LO2 absent | ff_cold | 00000 00000 | flagged | < 0.002 | I2 |
+| IBIAS absent | tt | 00000 00000 | flagged | < 1e-9 | no bias, nothing converts |
+| from power-up (every node at 0 V, TEST_EN at 1 µs) | tt | 01110 01110 | PASS, DONE at 2.886 µs | 63.69 / 45.31 | the start a part can have |
+| 110 Ω across the Q channel's Gm drains | tt | 01111 00000 | flagged; I keeps its rule, Q fails it | I 66.32 / 47.18, Q 23.73 / 16.87 | a soft defect in one channel, flagged in that channel's bits |
+
+The IF falls 9.97 to 9.99 dB with the tone's 10 dB at every corner, so the margins below
+take it as linear. With LO2 absent the divider converts nothing near the tone in these two
+runs (at ss_hot it does not run free; at ff_cold it runs free far from 2.42 GHz, docs/blocks.md,
+lo_divider), so both the IF and lo_ok flag them; lo_detect's own bench shows lo_ok low with
+LO2 absent at every corner, and the logic bench shows a part whose channels both convert
+with lo_ok low flagged (its case "LO2 absent, both channels converting"). These runs do
+not record lo_ok itself.

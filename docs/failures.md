@@ -672,4 +672,8 @@ benches/crossings_iq.toml, 2026-12-25), unless an entry names the iq bench.
     integration (80 s) were tried on the iq bench and not taken.
 88. **CI one configuration after another would pass 30 minutes.** bielt's sign-off takes
     ~16 minutes of wall time, and the pair's bist is one ngspice run of ~15 minutes.
-    Fix: .ci/run runs the configurations at once, each printing its own wall and CPU time.
+    Fix: .ci/run runs the configurations at once, each printing its own wall and CPU time,
+    the cores shared out. Not enough yet: the CI of 0a1bd33 took 47 min 14 s, with the
+    host stealing 15 to 46% of the CPU, and signoff starts each configuration's benches in
+    the order listed, so the pair's bist and bielt's bists began only 8 minutes in
+    (pending, ci_wall_time).
