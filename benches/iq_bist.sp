@@ -36,6 +36,8 @@ option klu
 * The tone comes on at ~0.99 us and DONE rises at ~1.95 us; meas.iq_selftest reads each
 * channel's IF in the 0 dB and -3 dB steps, and the signature's pins at the end
 tran 10p 1.97u 0.98u 10p
+* the run's CPU time in its log (the self-test rows' cost in CI is measured from it)
+rusage time
 let vdd = v(vdd)
 let vifi = v(ifip) - v(ifin)
 let vifq = v(ifqp) - v(ifqn)

@@ -68,6 +68,9 @@ end=$(date +%s)
 
 logs=$out/logs/sky130hd/$top/$variant
 echo "flow: $top, $((end - start)) s on $cores cores; netlist $out/results/sky130hd/$top/$variant/1_2_yosys.v"
+# the CPU time of this script's tools (the second line: user, system), for the rows' cost
+echo "flow: CPU time, as sh's times prints it (this shell, then the flow's tools):"
+times
 set --
 for corner in $corners; do set -- "$@" "$out/sta/$corner.rpt"; done
 exec python3 "$root/flow/figures.py" --route "$logs/5_2_route.json" "$@"
