@@ -234,7 +234,7 @@ the run that made them and whether they come from the schematic or the extracted
      - both configurations' CI passes 44 minutes on 8 cores
      - high
      - the pair's rows in CI cost at most 45 core-minutes, measured; the other corners are make records
-     - the pair's rows in CI are the iq bench at the four corners and its 20 samples at tt, the planted phase fault at the four corners, the pair's bist at ss_hot alone (iq_signature_pass) and its logic rows (the bench, and the flow on two threads); the other corners, the tone 10 dB lower, LO2 absent, IBIAS absent, power-up and a bridge in one channel are make iq-records. The bist was cut by a sine LO2 and KLU (17.4 to 20.4 core-minutes at ss_hot with the trapezoid and Sparse, outside CI), and the flow from 6.1 to 1.9 core-minutes by two threads (docs/failures.md 87); the configurations run at once on shared cores (docs/failures.md 88). CI of 0a1bd33 (2026-12-25, green): bielt_iq 2628 s and 50.6 core-minutes with 3 cores, the whole CI 47 min 14 s and 208.1 core-minutes on 8 cores, with the host stealing 15 to 46% of the machine's CPU; over the 30 minutes, within the 220 core-minutes. The self-test's rows were not timed apart in that run. Open: the 30 minutes and the measured 20 core-minutes of the self-test's rows
+     - the pair's rows in CI are the iq bench at the four corners and its 20 samples at tt, the planted phase fault at the four corners, the pair's bist at ss_hot alone (iq_signature_pass) and its logic rows (the bench, and the flow on two threads); the other corners, the tone 10 dB lower, LO2 absent, IBIAS absent, power-up and a bridge in one channel are make iq-records. The bist was cut by a sine LO2 and KLU (17.4 to 20.4 core-minutes at ss_hot with the trapezoid and Sparse, outside CI), and the flow from 6.1 to 1.9 core-minutes by two threads (docs/failures.md 87); the configurations run at once on shared cores (docs/failures.md 88). CI of 0a1bd33 (2026-12-25, green): bielt_iq 2628 s and 50.6 core-minutes with 3 cores, the whole CI 47 min 14 s and 208.1 core-minutes on 8 cores, with the host stealing 15 to 46% of the machine's CPU; over the 30 minutes, within the 220 core-minutes. The CI of f73e7ca (green): 43 min 21 s and 215.3 core-minutes, bielt_iq 2479 s and 56.7; the self-test's rows about 21 core-minutes (the bist about 19, the flow 2.08, the logic 0.02). Open: the 30 minutes and the self-test's 20 core-minutes, both pending
    * - I4
      - a CML buffer's near-sine LO commutates less than the single channel's trapezoid
      - 0.7 to 1.0 dB of gain lost, 8.4 to 8.7 dB at the fast, hot, low-supply crossing

@@ -221,22 +221,25 @@ which `.ci/run` checks for.
 
 `.ci/run` runs the three configurations at once, the cores shared out (bielt_iq 3 of 8,
 gilbert_core 1, bielt the rest), and prints each one's wall and CPU time. On a clean
-clone of commit 0a1bd33 with an empty HOME (2026-12-25) it was green and took 47 min 14 s
-of wall time and 208.1 core-minutes of CPU on this machine's 8 cores (CPU as bash's
-`times` counts it for everything that CI ran and waited for): bielt 2717 s and 154.1
-core-minutes (SIGNOFF PASS), bielt_iq 2628 s and 50.6 core-minutes (SIGNOFF OPEN: its
-image-rejection row, on the pending list), gilbert_core 53 s and 0.6 (SIGNOFF PASS). That
-is over the 30 minutes that CI aims at, and within the 220 core-minutes and the 120
-minutes of a 2-core machine (208 / 2 = 104 minutes, were it to stay at that CPU time). The
-machine was shared during the run: `top` showed 15 to 46% of its CPU stolen by its host,
-and bielt, whose benches did not change, took 154.1 core-minutes against 113.5 in the CI
-of 95aae73 (8 cores to itself, nothing else running). The self-test's rows were not
-timed apart in that run; the pair's bist at ss_hot alone took 17.4 to 20.4 core-minutes
-outside CI as it was being cut down (docs/failures.md 87). Every figure of bielt and
-gilbert_core equals that of the CI of 95aae73, but for the sequencer's slack (the RTL
-now holds both forms): setup +0.662 ns, hold +0.152 ns. The defect campaign (`make
-faults`), the crossings and the records are longer sweeps, run outside CI; their results
-are in the datasheet and docs/blocks.md.
+clone of commit f73e7ca with an empty HOME (2026-12-25) it was green and took 43 min 21 s
+of wall time and 215.3 core-minutes of CPU on this machine's 8 cores (CPU as bash's
+`times` counts it for everything that CI ran and waited for): bielt 2449 s and 155.3
+core-minutes (SIGNOFF PASS), bielt_iq 2479 s and 56.7 core-minutes (SIGNOFF OPEN: its
+image-rejection row, on the pending list), gilbert_core 53 s and 0.6 (SIGNOFF PASS); the
+CI of 0a1bd33 before it took 47 min 14 s and 208.1 core-minutes, every figure the same.
+Over the 30 minutes that CI aims at, and just within the 220 core-minutes. The machine
+was shared: `top` showed 15 to 46% of its CPU stolen by its host during both runs, and
+bielt, whose benches did not change, took 155.3 core-minutes against 113.5 in the CI of
+95aae73 with the machine to itself. signoff starts each configuration's runs in the order
+of its rows, so the pair's bist and bielt's bists began 8 to 20 minutes in. The
+self-test's rows cost about 21 core-minutes in the CI of f73e7ca against their 20: the
+pair's bist about 19 (sampled with ps: 18.2 core-minutes 24 minutes into its 26-minute
+run; its log's ngspice analysis time, 1543 s, follows the wall clock here), the flow 2.08
+(its tools' CPU, printed by flow/run.sh), the logic bench 0.02. Both on the pending list.
+Every figure of bielt and gilbert_core equals that of the CI of 95aae73, but for the
+sequencer's slack (the RTL now holds both forms): setup +0.662 ns, hold +0.152 ns. The
+defect campaign (`make faults`), the crossings and the records are longer sweeps, run
+outside CI; their results are in the datasheet and docs/blocks.md.
 
 ## Where things are
 

@@ -814,6 +814,6 @@ flagged (and catches the planted fault that drops lo_ok from the rule).
   the plan's 20 ns (iq_start); and iq_bias's underdamped loop (iq_bias_loop), all on the
   pending list.
 - lo_detect's 0.2 Vpp bound under mismatch: high in 3 of 8 samples at tt
-  (lo_detect_mismatch); and CI's time: 47 min 14 s against the 30 minutes aimed at, on a
-  shared machine, with the self-test's rows not yet timed apart (ci_wall_time,
-  iq_selftest_cost); both on the pending list.
+  (lo_detect_mismatch); and CI's time: 43 min 21 s against the 30 minutes aimed at, on a
+  shared machine, and the self-test's rows at about 21 core-minutes against 20 (CI of
+  f73e7ca; ci_wall_time, iq_selftest_cost); both on the pending list.

@@ -674,6 +674,7 @@ benches/crossings_iq.toml, 2026-12-25), unless an entry names the iq bench.
     ~16 minutes of wall time, and the pair's bist is one ngspice run of ~15 minutes.
     Fix: .ci/run runs the configurations at once, each printing its own wall and CPU time,
     the cores shared out. Not enough yet: the CI of 0a1bd33 took 47 min 14 s, with the
-    host stealing 15 to 46% of the CPU, and signoff starts each configuration's benches in
-    the order listed, so the pair's bist and bielt's bists began only 8 minutes in
-    (pending, ci_wall_time).
+    host stealing 15 to 46% of the CPU, and signoff starts each configuration's runs in
+    the order of its rows (listing the benches first, in f73e7ca, changed nothing), so the
+    pair's bist and bielt's bists began 8 to 20 minutes in; the CI of f73e7ca took
+    43 min 21 s (pending, ci_wall_time).
