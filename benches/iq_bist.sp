@@ -36,7 +36,7 @@ option klu
 * The tone comes on at ~0.99 us and DONE rises at ~1.95 us; meas.iq_selftest reads each
 * channel's IF in the 0 dB and -3 dB steps, and the signature's pins at the end
 tran 10p 1.97u 0.98u 10p
-* the run's CPU time in its log (the self-test rows' cost in CI is measured from it)
+* the run's analysis time in its log (ngspice's; on this machine it follows the wall clock, not the CPU)
 rusage time
 let vdd = v(vdd)
 let vifi = v(ifip) - v(ifin)
