@@ -2,9 +2,7 @@
 .subckt lo_detect lo2p lo2n ten lo_ok vdd vss
 Xinv ten vss vss vdd vdd tenb sky130_fd_sc_hd__inv_1 ; tenb for the switches and the output gate
 
-* THRESHOLD (on while ten is high)
-* Voff is a resistor ratio of a diode's voltage, not of VDD: the trip is an LO2 amplitude,
-* and a VDD ratio moved it with VDD, 0.212 to 0.270 Vpp over the corners.
+* THRESHOLD
 Xmh ctop tenb vdd vdd sky130_fd_pr__pfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; header, 30 mV at 18 uA
 XRs ctop d vss sky130_fd_pr__res_high_po W=1 L=161 ; ~53 kohm: 18 uA at tt, 10 into the diode and 8 into the chain
 Xmdd d d vss vss sky130_fd_pr__nfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 6-14 uA at W/L 1, near its zero temperature coefficient: d 0.79-0.89 V at the corners
@@ -12,7 +10,7 @@ XR1 d vb vss sky130_fd_pr__res_high_po W=1 L=15.5 ; ~5.4 kohm: d - vb = Voff, 43
 XR2 vb rn vss sky130_fd_pr__res_high_po W=1 L=15.5 ; equal to XR1: vb - rn = Voff, the replica's gates at vb +/- Voff
 XRb rn vss vss sky130_fd_pr__res_high_po W=1 L=290 ; ~95 kohm: vb 0.80 V at tt (0.75 to 0.84), 8 uA
 
-* BIAS (a PMOS diode on a resistor; pb and nb held off while ten is low)
+* BIAS
 Xmpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; the unit, 6 uA at tt (3.5 at ss_cold)
 XRr pb rf vss sky130_fd_pr__res_high_po W=0.35 L=100 ; ~98 kohm
 Xmrf rf ten vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; footer
@@ -21,15 +19,13 @@ Xmpn nb pb vdd vdd sky130_fd_pr__pfet_01v8 W=4 L=1 nf=1 ad=1.16 as=1.16 pd=8.58 
 Xmnb nb nb vss vss sky130_fd_pr__nfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; wide: the sinks keep 0.15 V over VDSAT at ss_cold
 Xmnd nb tenb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; nb at VSS while ten is low
 
-* INPUT COUPLERS (no DC into the pins; equal on both: 15 fF a pin with ten high, 12.5 with ten low)
+* INPUT COUPLERS
 XCa lo2p ga sky130_fd_pr__cap_mim_m3_1 W=10 L=10 ; ~0.2 pF: 92% of LO2 at the gates
 XCb lo2n gb sky130_fd_pr__cap_mim_m3_1 W=10 L=10
 XRga vb ga vss sky130_fd_pr__res_high_po W=0.35 L=10 ; ~10 kohm: >> the coupler's 0.17 kohm at 4.7 GHz; ga at vb 80 ns after ten rises
 XRgb vb gb vss sky130_fd_pr__res_high_po W=0.35 L=10
 
-* DETECTORS (each pair's common source follows the higher gate: signal at vb + LO2/2 and
-* vb - LO2/2, replica at vb + Voff and vb - Voff; for a square LO2 the two pairs are alike
-* when its peak at the gates is Voff, whatever the devices' law)
+* DETECTORS
 XM1a vdd ga s1 vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 ; L=0.15 to follow 5 GHz; 2.4 um^2 each for matching at 15 fF a pin; LVT: s1 0.21 V at ss_cold
 XM1b vdd gb s1 vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9
 XM2a vdd d s2 vss sky130_fd_pr__nfet_01v8_lvt W=16 L=0.15 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 ; replica: the same devices and current
@@ -41,7 +37,7 @@ XC2 s2 vss sky130_fd_pr__cap_mim_m3_1 W=10 L=10 ; the same on the replica: both 
 Xmd1 s1 tenb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; both start from VSS when ten rises
 Xmd2 s2 tenb vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* COMPARATOR (two stages, open loop: o1 rises when s1 > s2, o2 falls, lo_ok rises)
+* COMPARATOR
 Xmt ct pb vdd vdd sky130_fd_pr__pfet_01v8 W=8 L=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; 2 units, 12 uA at tt; 0.09 V over VDSAT at ss_cold
 Xmpa da s1 ct vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; standard Vt: ~2 mV sigma a pair at 32 um^2 (LVT: 4.5 mV); ct 1.40 V at ss_cold
 Xmpb2 o1 s2 ct vdd sky130_fd_pr__pfet_01v8 W=32 L=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
