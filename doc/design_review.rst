@@ -3,7 +3,7 @@ Design review table
 
 The project's one review table: every finding of the review of the plan (D1-D11),
 of the second reading of the plan (R1-R3), of the review of the first whole circuit
-(W1-W8), of the review of the signed-off IP (X1-X11) and of the review of the I/Q plan
+(W1-W8), of the review of the signed-off IP (X1-X12) and of the review of the I/Q plan
 (I1-I5: the pair converts and has its self-test), each with its failing case, severity, fix (or the reason for none), the test or
 run that shows it, and its status. "CI" means the test or bench runs in ``.ci/run``;
 "recorded" means a run made outside CI whose figures are in docs/. Circuit figures name
@@ -217,6 +217,12 @@ the run that made them and whether they come from the schematic or the extracted
      - high
      - make conv reads gain_db and idd_ma from the run's own record (the conv bench's post step) and prints them, failing if either is missing
      - ``.ci/run`` runs make conv in its clean clone with an empty HOME (CI: conversion gain 13.08 dB, supply current 3.966 mA in the CI run of bd3a8d4). Done
+   * - X12
+     - the datasheet overstated the self-test's margins and omitted start-up behind the RF couplers
+     - ff, 1.62 V, 125 C with mismatch: a good part can read FAIL
+     - medium
+     - none in the circuit; documents corrected
+     - no project bench under mismatch there; pending (selftest_crossing_mismatch)
    * - I1
      - a master-slave divide-by-2 gives a quadrature phase of 180 degrees times LO2's duty
      - 52% duty gives 3.6 degrees and, with 0.1 dB of imbalance, 29.9 dB of image rejection

@@ -97,9 +97,11 @@ circuit): the signature flags 43.9% of 221 spot defects against the 80% aim (59.
 before the noise design), the tester's DC at the pins and IDD 65.2%, either 76.5%, and 8
 faults escape (PASS and under 8 dB at ss_hot). Open beyond the rows (signoff/pending): the
 defect campaign's aim, the comparator's ramp and margin checks at ss_cold and 0.6 V, the
-stacked devices under the 50 mV budget at the crossings, and for the I/Q pair its image
-rejection, its margins, its start from power-up, iq_bias's loop and its self-test, not
-built.
+stacked devices under the 50 mV budget at the crossings, the self-test under mismatch at
+the crossing of least gain (a good part can read FAIL there; the datasheet's self-test
+section), and for the I/Q pair its image rejection, its margins, its start from
+power-up, iq_bias's loop, lo_detect under mismatch and its self-test's cost in CI; and
+CI's time against the 30 minutes.
 
 ## The I/Q pair (bielt_iq)
 

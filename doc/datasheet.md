@@ -56,7 +56,7 @@ replica of the rectifier path.
 | pin | kind | drive or load (as the benches apply it) |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V (1.62 to 1.98 V), −40 to 125 °C |
-| RFP, RFN | RF in | 100 Ω differential on chip (2 × 50 Ω to VRF); DC is VRF from inside, so AC-couple the source; leave open in test mode |
+| RFP, RFN | RF in | 100 Ω differential on chip (2 × 50 Ω to VRF); DC is VRF from inside, so AC-couple the source; leave open in test mode. After power-up the gain waits until VRF has charged the source's coupling capacitors from its 50 µA replica (microseconds with 100 pF a side) |
 | LOP, LON | LO in | 2.4 GHz, 0.6 V peak-to-peak differential, 50 Ω a side; AC-coupled on chip (2 pF MIM each, 5 kΩ from VLO) |
 | IFP, IFN | IF out | source followers; rated into 2 pF from each pin to VSS and 10 kΩ between |
 | IBIAS | bias in | 100 µA into the pin (the pin sits near 0.95 V at tt) |
@@ -79,7 +79,10 @@ blocks, and what each block may assume of them:
 | VBP | a cascoded PMOS mirror of a 1/26 NMOS tail replica | the bleed PMOS gates: 15/26 of each tail, 0.78 mA | — |
 | VBN | 25 µA into a diode nfet W = 2 µm, L = 1 µm | the followers' sinks (24 ×) and the rectifier's tails; gates only | — |
 
-A block that takes VBN or VBP takes gate current only. With IBIAS absent, a clamp pulls
+A block that takes VBN or VBP takes gate current only. VRF's replica sources about 50 µA,
+and after power-up it must charge the RF source's coupling capacitors through the port's
+2 × 50 Ω before the Gm pair is biased: 2 × 100 pF to 1.162 V takes 4.6 µs at tt at that
+current (a calculation, not a run). With IBIAS absent, a clamp pulls
 the rectifier's `out` to VSS, so the self-test reads FAIL (make records, bist with IBIAS
 absent: SIG 00000).
 
@@ -256,12 +259,21 @@ The IF levels are the atten bench's (CI, commit bd3a8d4, the drawn core extracte
 0 dB step's level and the −3 dB step's error), the thresholds the IF amplitude at which
 out = thr in the rectifier_law block bench (signoff sim --schematic at each corner,
 2026-12-25, the comparator in precharge as its load); the margins treat the IF as linear
-in the tone. The corners leave at least 4.29 dB on the pass side (ss_hot) and 2.22 dB on
-the fail side (ss_cold, where the gain is highest: the noise design raised it there most)
-for what they do not hold: the mismatch of replica, reference and comparator takes at
-most 0.77 dB at tt (thr_mm, 20 samples, CI), and at the crossings the threshold moves
-−1.35 to +1.72 dB with the supply and the IF with it (docs/blocks.md), where bist passed
-and bist_low was flagged at the four points of least margin. The threshold sits about
+in the tone. These margins are for settled levels. Each step's decisions are read before
+the rectifier has settled from the step before, which moves them toward pass, so the
+fail margins are smaller than listed.
+
+Settled, the corners leave at least 4.29 dB on the pass side (ss_hot) and 2.22 dB on the
+fail side (ss_cold, where the gain is highest: the noise design raised it there most).
+The mismatch of replica, reference and comparator takes at most 0.77 dB at tt (thr_mm,
+20 samples, CI); at the crossings the threshold moves −1.35 to +1.72 dB with the supply
+(docs/blocks.md), and bist passed and bist_low was flagged at the four points of least
+margin, without mismatch. The threshold is referred to a replica of the rectifier path,
+not to the mixer, so it does not follow the gain, which is least at ff devices with low
+resistors and capacitors, 1.62 V, 125 °C (9.35 dB, make crossings); there the −6 dB step
+reads 0. At the crossing of least gain (ff, 1.62 V, 125 °C) the −3 dB step sits close to
+the threshold: little pass margin is left with the 50 ps trapezoid LO and none with a
+sine LO, and with mismatch a good part can read FAIL there. The threshold sits about
 5.8 dB of tone below the typical −3 dB step (it was set at 5 dB when the typical gain was
 0.8 dB lower): a part may lose that much gain and still pass (see The spot-defect
 campaign).
@@ -755,11 +767,13 @@ ss_hot is CI's row (iq_signature_pass; CI of 0a1bd33, the same figures as the ru
 records are make iq-records (docs/blocks.md, the tree of 9118598, 2026-12-25). Against
 the single channel the pair's IF at the 0 dB step is 0.74 to 1.10 dB lower (the
 attenuator drives both channels' Gm gates on the port; not traced further) and its pass
-margin 0.72 to 1.10 dB smaller;
-ss_hot keeps 3.19 dB for what the corners do not hold: the threshold's mismatch (0.77 dB
-at most over 20 samples at tt, the single channel's thr_mm row) and the crossings (the
-threshold moves −1.35 to +1.72 dB with the supply, the IF with it). The pair's self-test
-has not been run at the crossings or under mismatch.
+margin 0.72 to 1.10 dB smaller. As the single channel's, these margins are for settled
+levels, and the fail margins are smaller than listed. Settled, ss_hot keeps 3.19 dB
+against what the corners do not hold: the threshold's mismatch (0.77 dB at most over 20
+samples at tt, the single channel's thr_mm row) and the crossings, where the threshold
+moves −1.35 to +1.72 dB with the supply and the single channel keeps little or no pass
+margin at the crossing of least gain (above). The pair's self-test has not been run at
+the crossings or under mismatch.
 
 The records (make iq-records): the pair passes from power-up (SIG 01110 01110, DONE at
 2.886 µs, TEST_EN at 1 µs); it is flagged with the tone 10 dB lower at every corner, with
@@ -804,8 +818,14 @@ flagged (and catches the planted fault that drops lo_ok from the rule).
   docs/failures.md 25).
 - The gain's spread: 2.3 dB over typical at ss_cold against the plan's 1.5 dB, the price
   of the noise figure (docs/failures.md 53); the self-test rows hold it.
+- The self-test under mismatch at the crossing of least gain (ff devices with low
+  resistors and capacitors, 1.62 V, 125 °C): it fails there, since a good part can read
+  FAIL; the −3 dB step sits close to the threshold, which does not follow the gain (The
+  self-test, above). The project's run at that point is without mismatch (bist PASS,
+  SIG 01100, make crossings) and prints no out − thr; on the pending list
+  (selftest_crossing_mismatch).
 - Not checked here: antenna rules on the drawn core, the core's wire resistance (its
-  extraction is capacitance only), mismatch at corners other than typical (the model
+  extraction is capacitance only), mismatch at the other corners and crossings (the model
   bench's six samples aside), and the noise of the clocked self-test circuits.
 - The I/Q pair's image rejection at its worst mismatch sample: 24.50 dB against 30 dB
   (sample 2 of 20 at tt, CI of 8b985c0), set by the channels' tail_mirrors (The I/Q pair,

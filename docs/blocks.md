@@ -249,6 +249,8 @@ Run on 2026-12-25 on the tree of commit 38e0102 (the circuit that src/ holds), w
 noise design moved the gain most: up to 15.60 dB at the cold, high-supply points, against
 13.97 dB before. At the two hot, low-supply points the −6 dB step reads 0 (at the corners
 it reads 1): the pass margin is smaller there, and b1, which PASS needs, still reads 1.
+These runs have no mismatch, and bist prints the signature, not out − thr, so they give
+no margin; the datasheet's self-test section says what is left at ff, 1.62 V, 125 °C.
 
 ## Whole-IP records (make records)
 

@@ -26,10 +26,21 @@ SIG is {b_off, b0, b1, b2, b3}, from the same CI run (bist and bist_low at each 
 whole IP, sequencer by d_cosim, RF pins open, the rectifier's floating gates starting at
 VSS, the 32 settling cycles before the tone-off step).
 
-What the corners leave for the rest of the budget: at least 4.29 dB on the pass side
-(ss_hot) and 2.22 dB on the fail side (ss_cold). The mismatch of replica, reference and
-comparator takes at most 0.77 dB over the 20 samples of thr_mm at tt (the same CI run).
-At the crossings (docs/blocks.md) the threshold moves −1.35 to +1.72 dB with the supply
-and the gain with it; bist passed at the two hot, low-supply points (SIG 01100) and
-bist_low was flagged at the two cold, high-supply points (2026-12-25, the final circuit). Not in the table: mismatch at
-the other corners.
+These margins are for settled levels. Each step's decisions are read before the
+rectifier has settled from the step before, which moves them toward pass, so the fail
+margins are smaller than listed.
+
+What the corners leave, settled: at least 4.29 dB on the pass side (ss_hot) and 2.22 dB
+on the fail side (ss_cold). The mismatch of replica, reference and comparator takes at
+most 0.77 dB over the 20 samples of thr_mm at tt (the same CI run). At the crossings
+(docs/blocks.md) the threshold moves −1.35 to +1.72 dB with the supply; bist passed at
+the two hot, low-supply points (SIG 01100) and bist_low was flagged at the two cold,
+high-supply points (2026-12-25, the final circuit, no mismatch; bist prints the
+signature, not out − thr). The threshold is referred to a replica of the rectifier path,
+not to the mixer, so it does not follow the gain, which is least at ff devices with low
+resistors and capacitors, 1.62 V, 125 °C (9.35 dB, make crossings, conv, the drawn core
+extracted). At the crossing of least gain (ff, 1.62 V, 125 °C) the −3 dB step sits close
+to the threshold: little pass margin is left with the 50 ps trapezoid LO and none with a
+sine LO, and with mismatch a good part can read FAIL there. The project's benches have
+not run that point under mismatch (selftest_crossing_mismatch on the pending list). Not
+run either: mismatch at the other corners and crossings.
