@@ -81,8 +81,8 @@ blocks, and what each block may assume of them:
 
 A block that takes VBN or VBP takes gate current only. VRF's replica sources about 50 µA,
 and after power-up it must charge the RF source's coupling capacitors through the port's
-2 × 50 Ω before the Gm pair is biased: 2 × 100 pF to 1.162 V takes 4.6 µs at tt at that
-current (a calculation, not a run). With IBIAS absent, a clamp pulls
+2 × 50 Ω before the Gm pair is biased: 2 × 100 pF to 1.162 V (VRF at tt in the table)
+takes 4.6 µs at that current (a calculation, not a run). With IBIAS absent, a clamp pulls
 the rectifier's `out` to VSS, so the self-test reads FAIL (make records, bist with IBIAS
 absent: SIG 00000).
 
@@ -270,8 +270,8 @@ The mismatch of replica, reference and comparator takes at most 0.77 dB at tt (t
 (docs/blocks.md), and bist passed and bist_low was flagged at the four points of least
 margin, without mismatch. The threshold is referred to a replica of the rectifier path,
 not to the mixer, so it does not follow the gain, which is least at ff devices with low
-resistors and capacitors, 1.62 V, 125 °C (9.35 dB, make crossings); there the −6 dB step
-reads 0. At the crossing of least gain (ff, 1.62 V, 125 °C) the −3 dB step sits close to
+resistors and capacitors, 1.62 V, 125 °C (9.35 dB, make crossings, conv, the drawn core
+extracted); there the −6 dB step reads 0 (bist at that point, the same run). At the crossing of least gain (ff, 1.62 V, 125 °C) the −3 dB step sits close to
 the threshold: little pass margin is left with the 50 ps trapezoid LO and none with a
 sine LO, and with mismatch a good part can read FAIL there. The threshold sits about
 5.8 dB of tone below the typical −3 dB step (it was set at 5 dB when the typical gain was
