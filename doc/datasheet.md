@@ -271,9 +271,11 @@ The mismatch of replica, reference and comparator takes at most 0.77 dB at tt (t
 margin, without mismatch. The threshold is referred to a replica of the rectifier path,
 not to the mixer, so it does not follow the gain, which is least at ff devices with low
 resistors and capacitors, 1.62 V, 125 °C (9.35 dB, make crossings, conv, the drawn core
-extracted); there the −6 dB step reads 0 (bist at that point, the same run). At the crossing of least gain (ff, 1.62 V, 125 °C) the −3 dB step sits close to
-the threshold: little pass margin is left with the 50 ps trapezoid LO and none with a
-sine LO, and with mismatch a good part can read FAIL there. The threshold sits about
+extracted); there the −6 dB step reads 0 (bist at that point, signoff sim of
+benches/crossings.toml, docs/blocks.md). At the crossing of least gain (ff, 1.62 V,
+125 °C) the −3 dB step sits close to the threshold: little pass margin is left with the
+50 ps trapezoid LO and none with a sine LO, and with mismatch a good part can read FAIL
+there. The threshold sits about
 5.8 dB of tone below the typical −3 dB step (it was set at 5 dB when the typical gain was
 0.8 dB lower): a part may lose that much gain and still pass (see The spot-defect
 campaign).
